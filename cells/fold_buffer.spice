@@ -1,0 +1,18 @@
+.subckt fold_buffer vdda vss in out vbn en
+
+* sink switch
+* the switch gate lags en by two slow inverters, so that TG1 is open before the buffer turns off
+XMdelay1p late en vdda vdda sg13_hv_pmos w=0.3u l=2u $ long channel sets the turn-off lag
+XMdelay1n late en vss vss sg13_hv_nmos w=0.3u l=2u $ long channel sets the turn-off lag
+XMdelay2p gate late vdda vdda sg13_hv_pmos w=0.6u l=0.4u $ quick turn-on
+XMdelay2n gate late vss vss sg13_hv_nmos w=0.3u l=2u $ weak pull-down on the switch gate is the turn-off edge
+XMswitch out gate sink vss sg13_hv_nmos w=4u l=0.45u $ in the drain so that its resistance does not touch the mirror
+
+* follower
+XM4 vdda in out vss sg13_hv_nmos w=18.75u l=0.45u $ wide for a small level shift and gm near 0.6 mS, C1 settles in about 3 ns
+XM5 sink vbn vss vss sg13_hv_nmos w=30u l=2u $ 30 times the 1 uA reference diode
+
+* wire loads
+XCout out vss cparasitic c=3f
+XCsink sink vss cparasitic c=2f
+.ends
