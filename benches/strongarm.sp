@@ -24,8 +24,8 @@ vbreak breaksource 0 {vref}
 xrbreak breaksource vbrk 0 rhigh w=0.5u l=10u
 xcbreak vbrk 0 cap_cmim w=11.5u l=11.5u
 
-* hold side: 3 MOhm against 1.5 pF gives 4.5 us, so the node keeps its kick over a strobe
-* flat for the kick measurement, then 2 mV steps between strobes
+* hold node
+* the feed is 3 MOhm, 4.5 us on 1.5 pF, so the kick stays on the node over one strobe. The source is flat for the kick measurement and then rises in 2 mV steps between strobes.
 vstair stairsource 0 pwl(0 {vref-0.03} 2.7u {vref-0.03}
 + 2.701u {vref-0.028} 3.7u {vref-0.028} 3.701u {vref-0.026} 4.7u {vref-0.026} 4.701u {vref-0.024}
 + 5.7u {vref-0.024} 5.701u {vref-0.022} 6.7u {vref-0.022} 6.701u {vref-0.020} 7.7u {vref-0.020}
@@ -52,7 +52,7 @@ xloadbit bitcore 0 cparasitic c=20f
 .control
 set num_threads=1
 save v(clk) v(q) v(x) v(vbrk) v(vdda) v(bitcore) v(breaksource)
-tran 0.1n 34u
+tran 0.5n 34u
 
 let clkrel = v(clk) / v(vdda)
 let qrel = v(q) / v(vdda)
@@ -68,8 +68,6 @@ let kick_mv = (xafter - xbefore) * 1000
 
 * trip point from the first strobe whose decision differs from the one before
 meas tran vbreakdc find v(breaksource) at=1u
-let tripmv = 1e6
-let decision = -1
 let found = 0
 let strobe = 3
 let lastq = -1
@@ -82,6 +80,7 @@ while strobe < 33
   if found = 0
     if lastq > -1
       if abs(qnow - lastq) > 0.5
+        * trip taken halfway between the two strobes around the change
         let tripmv = ((xnow + xlast) / 2 - vbreakdc) * 1000
         meas tran qvalid when qrel=0.5 cross=1 from=$&edge
         let decision = (qvalid - edge) * 1e9

@@ -20,4 +20,11 @@ XM11 middleb left vdda vdda sg13_hv_pmos w=0.3u l=0.4u $ same as XM7
 XM12 middleb left vss vss sg13_hv_nmos w=0.3u l=0.45u $ same as XM8
 XM13 outb middleb vdda vdda sg13_hv_pmos w=0.6u l=0.4u $ same as XM9
 XM14 outb middleb vss vss sg13_hv_nmos w=0.3u l=0.45u $ same as XM10
+
+* estimated wire loads
+XC1 inb vss cparasitic c=1f $ short local wire
+XC2 left vss cparasitic c=1f $ short local wire
+XC3 right vss cparasitic c=1f $ short local wire
+XC4 middle vss cparasitic c=1f $ short local wire
+XC5 middleb vss cparasitic c=1f $ short local wire
 .ends

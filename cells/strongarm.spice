@@ -17,13 +17,30 @@ XM9 outn clk vdda vdda sg13_hv_pmos w=0.6u l=0.4u $ matches XM8
 XM10 drainp clk vdda vdda sg13_hv_pmos w=0.3u l=0.4u $ minimum, clears the memory of the last decision on drainp
 XM11 drainn clk vdda vdda sg13_hv_pmos w=0.3u l=0.4u $ matches XM10
 
-* nand latch, set by outp low
-XM12 q outp vdda vdda sg13_hv_pmos w=0.6u l=0.4u $ drives bit_out and a short wire
-XM13 q qb vdda vdda sg13_hv_pmos w=0.6u l=0.4u $ holds q high
-XM14 q outp stackq vss sg13_hv_nmos w=0.6u l=0.45u $ series pair, twice minimum
-XM15 stackq qb vss vss sg13_hv_nmos w=0.6u l=0.45u $ series pair, twice minimum
-XM16 qb outn vdda vdda sg13_hv_pmos w=0.6u l=0.4u $ mirror of XM12, loads outn as XM12 loads outp
-XM17 qb q vdda vdda sg13_hv_pmos w=0.6u l=0.4u $ mirror of XM13
-XM18 qb outn stackqb vss sg13_hv_nmos w=0.6u l=0.45u $ mirror of XM14
-XM19 stackqb q vss vss sg13_hv_nmos w=0.6u l=0.45u $ mirror of XM15
+* output inverters
+* the latch is buffered so that both outputs see the same load whatever the held bit, because a direct nand latch loaded them unequally and gave the comparator hysteresis
+XM12 setp outp vdda vdda sg13_hv_pmos w=0.3u l=0.4u $ minimum, equal light load on outp
+XM13 setp outp vss vss sg13_hv_nmos w=0.3u l=0.45u $ minimum, equal light load on outp
+XM14 setn outn vdda vdda sg13_hv_pmos w=0.3u l=0.4u $ mirror of XM12
+XM15 setn outn vss vss sg13_hv_nmos w=0.3u l=0.45u $ mirror of XM13
+
+* nor latch, set by setp high
+XM16 q setn stackq vdda sg13_hv_pmos w=1.2u l=0.4u $ series pair, four times minimum to drive bit_out
+XM17 stackq qb vdda vdda sg13_hv_pmos w=1.2u l=0.4u $ series pair, four times minimum to drive bit_out
+XM18 q setn vss vss sg13_hv_nmos w=0.3u l=0.45u $ minimum, resets q
+XM19 q qb vss vss sg13_hv_nmos w=0.3u l=0.45u $ minimum, holds q low
+XM20 qb setp stackqb vdda sg13_hv_pmos w=1.2u l=0.4u $ mirror of XM16
+XM21 stackqb q vdda vdda sg13_hv_pmos w=1.2u l=0.4u $ mirror of XM17
+XM22 qb setp vss vss sg13_hv_nmos w=0.3u l=0.45u $ mirror of XM18
+XM23 qb q vss vss sg13_hv_nmos w=0.3u l=0.45u $ mirror of XM19
+
+* estimated wire loads, equal on both halves
+XC1 tail vss cparasitic c=1f $ short local wire
+XC2 drainp vss cparasitic c=1f $ short local wire
+XC3 drainn vss cparasitic c=1f $ short local wire
+XC4 outp vss cparasitic c=1f $ short local wire
+XC5 outn vss cparasitic c=1f $ short local wire
+XC6 setp vss cparasitic c=1f $ short local wire
+XC7 setn vss cparasitic c=1f $ short local wire
+XC8 qb vss cparasitic c=1f $ short local wire
 .ends

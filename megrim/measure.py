@@ -12,6 +12,7 @@ PERIOD_WINDOW = 30
 LONGEST_PERIOD = 20
 NO_PERIOD = 60
 DEFAULT_ITERATIONS = 60
+FEWEST_PLATEAUS = 50
 
 
 class MeasureError(Exception):
@@ -342,6 +343,73 @@ def measure_loop(directory, iterations):
     return figures
 
 
+def plateau_ends(time, source, step):
+    """The last instant of each flat step of a staircase whose levels are whole multiples of step."""
+    level = np.round(source / step)
+    flat = np.abs(source - level * step) < 1e-3 * step
+    ends = [time[flat & (level == value)][-1] for value in np.unique(level[flat])]
+    return np.sort(np.array(ends))
+
+
+def staircase_sweep(table, step):
+    ends = plateau_ends(table["time"], table["copy_source"], step)
+    if len(ends) < FEWEST_PLATEAUS:
+        raise MeasureError(f"{len(ends)} steps in the staircase, at least {FEWEST_PLATEAUS} needed")
+    x = values_at(table["time"], table["copy_x"], ends)
+    f = values_at(table["time"], table["copy_f"], ends)
+    require_increasing(x, "copy_x")
+    return x, f
+
+
+def write_sweep(path, x, f):
+    lines = [f"{'v-sweep':>15} {'x':>15} {'f':>15}"]
+    lines += [f"{a:15.8e} {a:15.8e} {b:15.8e}" for a, b in zip(x, f)]
+    try:
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be written ({error.strerror})") from None
+
+
+def measure_staircase(directory, step):
+    path = os.path.join(directory, "loop.txt")
+    table = read_table(path, ["time", "copy_source", "copy_x", "copy_f"])
+    try:
+        x, f = staircase_sweep(table, step)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    write_sweep(os.path.join(directory, "sweep.txt"), x, f)
+    return {}
+
+
+def escape_iteration(samples, breaks):
+    """1-based index of the first x(n) above the break, or one past the record when there is none."""
+    beyond = np.flatnonzero(samples > breaks)
+    return int(beyond[0]) + 1 if len(beyond) else len(samples) + 1
+
+
+def measure_startup(directory):
+    path = os.path.join(directory, "loop.txt")
+    levels = read_levels(os.path.join(directory, "levels.txt"), ["vdd", "vcore"])
+    table = read_table(path, ["time", "x", "vbrk", "p1", "bit", "bit_valid"])
+    time = table["time"]
+    try:
+        opens = crossings(time, table["p1"], levels["vdd"] / 2, "falling")
+        if len(opens) < 2:
+            raise MeasureError(f"{len(opens)} falling crossings of p1, at least 2 needed")
+        samples = values_at(time, table["x"], opens)
+        breaks = values_at(time, table["vbrk"], opens)
+        bits = sample_bits(time, table["bit"], pulse_middles(time, table["bit_valid"], levels["vcore"] / 2),
+                           levels["vcore"] / 2)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    ones = np.flatnonzero(bits)
+    return {
+        "escape_iterations": escape_iteration(samples, breaks),
+        "first_one_bit": int(ones[0]) + 1 if len(ones) else len(bits) + 1,
+    }
+
+
 # command line
 
 class Parser(argparse.ArgumentParser):
@@ -358,11 +426,13 @@ def format_value(value):
 def main(argv=None):
     parser = Parser(prog="python3 -m megrim.measure")
     benches = parser.add_subparsers(dest="bench", required=True)
-    for bench in ("map", "loop"):
+    for bench in ("map", "staircase", "loop", "startup"):
         command = benches.add_parser(bench)
         command.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
         if bench == "loop":
             command.add_argument("--iterations", type=int, default=DEFAULT_ITERATIONS)
+        if bench == "staircase":
+            command.add_argument("--step", type=float, required=True)
 
     try:
         arguments = parser.parse_args(argv)
@@ -370,6 +440,12 @@ def main(argv=None):
             raise MeasureError("no directory given and SIGNOFF_DIR is not set")
         if arguments.bench == "map":
             figures = measure_map(arguments.directory)
+        elif arguments.bench == "startup":
+            figures = measure_startup(arguments.directory)
+        elif arguments.bench == "staircase":
+            if not arguments.step > 0:
+                raise MeasureError(f"--step must be positive, not {arguments.step}")
+            figures = measure_staircase(arguments.directory, arguments.step)
         else:
             if arguments.iterations < 2:
                 raise MeasureError(f"--iterations must be at least 2, not {arguments.iterations}")

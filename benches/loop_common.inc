@@ -1,0 +1,53 @@
+* cells
+.include cells/level_shifter.spice
+.include cells/tgate.spice
+.include cells/map_cell.spice
+.include cells/fold_buffer.spice
+.include cells/fold_core.spice
+.include cells/fold_bias.spice
+.include cells/break_replica.spice
+.include cells/strongarm.spice
+.include cells/bit_out.spice
+.include cells/megrim_fold.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/sequencer.inc
+
+* supplies ramped from 0 V in 1 us, one ground for both domains
+vground vss 0 0
+vanalog vdda 0 pwl(0 0 1u {vdd})
+vcoresupply vcore 0 pwl(0 0 1u {vcore})
+
+* 1 uA reference from its own supply, 20 MOhm source resistance
+vreference supply_ref 0 pwl(0 0 1u {vdd})
+ireference supply_ref ref_source 1u
+rreference supply_ref ref_source 20meg
+rref_series ref_source iref 1k
+
+* default fold code 8, core-level pins
+rcode0 code0 0 1k
+rcode1 code1 0 1k
+rcode2 code2 0 1k
+rcode3 vcore code3 1k
+
+xdut vdda vcore 0 iref code0 code1 code2 code3 phi1_c clr_c phi2_c strobe_c bias_c bit_c megrim_fold
+
+* open-loop copy on its own supply, phases held on, swept during the transient
+vcopy vdda_copy 0 {vdd}
+vcopy_reference copy_supply_ref 0 {vdd}
+icopy_reference copy_supply_ref copy_ref_source 1u
+rcopy_reference copy_supply_ref copy_ref_source 20meg
+rcopy_ref_series copy_ref_source copy_iref 1k
+rcopy_code0 copy_code0 0 1k
+rcopy_code1 copy_code1 0 1k
+rcopy_code2 copy_code2 0 1k
+rcopy_code3 vcore copy_code3 1k
+rcopy_on vdda_copy copy_on 1k
+rcopy_off copy_off 0 1k
+* staircase of 5 mV steps every 125 ns from 3 us, each step rising in 5 ns
+bsweep copy_x_source 0 v=0.005*min(440, floor(max(0, time-3u)/125n) + min(1, 25*(max(0, time-3u)/125n - floor(max(0, time-3u)/125n))))
+rsweep copy_x_source copy_x 1k
+xcopy_bias vdda_copy 0 copy_iref copy_code0 copy_code1 copy_code2 copy_code3 copy_on copy_vfold copy_vbn fold_bias
+xcopy vdda_copy 0 copy_x copy_xfb copy_vfold copy_vbn copy_on copy_off copy_on copy_off copy_off copy_on copy_off fold_core
+
+* supply power
+bpower power 0 v=-i(vanalog)*v(vdda)*1e6
