@@ -4,15 +4,16 @@
 XMswitch rail enb vdda vdda sg13_hv_pmos w=2.5u l=0.4u $ an eighth of the map's switch
 
 * fold branch at one eighth
-XM3 top vfold rail rail sg13_hv_pmos w=0.58u l=1u $ M3 of the map over 8
+XM3 top vfold rail rail sg13_hv_pmos w=0.35u l=1u $ M3 of the map over 8
 XRy rail top vss rppd w=0.5u l=640u $ Ry of the map times 8
-XM1 top vbrk source vss sg13_hv_nmos w=0.54u l=0.6u $ M1 of the map over 8
-XRs source vss vss rppd w=0.5u l=87.4u $ Rs of the map times 8
-XMd top top stack vss sg13_hv_nmos w=3.75u l=0.45u $ level-shift diode of the map over 8
+XM1 top vbrk source vss sg13_hv_nmos w=0.66u l=1u $ M1 of the map over 8
+XRs source vss vss rppd w=0.5u l=104u $ Rs of the map times 8
+XMd top top stack vss sg13_hv_nmos w=4.06u l=0.45u $ level-shift diode of the map over 8
 
 * follower replica
 * M2's copy is diode-connected, so its gate sits where the map's input would be at the break
-XM2 vbrk vbrk stack stack sg13_hv_pmos w=5u l=0.4u $ M2 of the map over 8
+XM2 vbrk vbrk stack stack sg13_hv_pmos w=4.65u l=0.4u $ M2 of the map over 8
+XMstack_bleed stack vbn vss vss sg13_hv_nmos w=0.82u l=2u $ the map's diode bleed over 8
 XMbleed vbrk vbn vss vss sg13_hv_nmos w=0.5u l=2u $ 0.5 uA keeps the follower copy just conducting
 XChold vbrk vss cap_cmim w=11.5u l=11.5u $ 0.2 pF takes the comparator's kickback
 

@@ -16,7 +16,7 @@ XMcode3 tap code3 leg3 vss sg13_hv_nmos w=2u l=0.45u $ twice as wide for the lar
 
 * fold diode
 XMenable vfold en tap vss sg13_hv_nmos w=1u l=0.45u $ cuts the branch current outside the bias window
-XMdiode vfold vfold vdda vdda sg13_hv_pmos w=0.5u l=1u $ M3 in the map is 9.3 times this
+XMdiode vfold vfold vdda vdda sg13_hv_pmos w=0.5u l=1u $ M3 in the map is 5.5 times this
 XMpullup vfold en vdda vdda sg13_hv_pmos w=0.5u l=0.4u $ holds M3 off between windows
 
 * wire loads

@@ -1,4 +1,4 @@
-.subckt map_cell vdda vss x y vfold en enb
+.subckt map_cell vdda vss x y vfold vbn en enb
 
 * power switch
 * the switch gate lags enb by two slow inverters, so that TG1 is open before the map collapses
@@ -9,12 +9,13 @@ XMdelay2n gate late vss vss sg13_hv_nmos w=0.6u l=0.45u $ quick turn-on
 XMswitch rail gate vdda vdda sg13_hv_pmos w=20u l=0.4u $ about 25 mV drop at the largest map current of 100 uA
 
 * fold
-XM3 y vfold rail rail sg13_hv_pmos w=4.64u l=1u $ shared load, 9.3 times the fold_bias diode, about 37 uA at the default code
-XRy rail y vss rppd w=0.5u l=80u $ 41.6 kOhm sets the falling slope against Rs and M1, and the 15 ns settling on C2
-XM1 y x source vss sg13_hv_nmos w=4.3u l=0.6u $ common source, wide enough that Rs dominates its 1/gm
-XRs source vss vss rppd w=0.5u l=10.93u $ 5.7 kOhm, with 1/gm1 gives a falling slope of about -2.8
-XMd y y stack vss sg13_hv_nmos w=30u l=0.45u $ level-shift diode, cuts the follower off near the break point; wide for low 1/gm on the rising branch
-XM2 vss x stack stack sg13_hv_pmos w=40u l=0.4u $ source follower, body on its source; wide for a rising slope near 0.75
+XM3 y vfold rail rail sg13_hv_pmos w=2.77u l=1u $ shared load, 5.5 times the fold_bias diode, about 22 uA at the default code
+XRy rail y vss rppd w=0.5u l=80u $ 41.6 kOhm sets the falling slope against Rs and M1, and about 13 ns of settling on C2
+XM1 y x source vss sg13_hv_nmos w=5.31u l=1u $ common source, wide enough that Rs dominates its 1/gm
+XRs source vss vss rppd w=0.5u l=13u $ 6.8 kOhm, with 1/gm1 gives a falling slope of about -2.6
+XMd y y stack vss sg13_hv_nmos w=32.45u l=0.45u $ level-shift diode, cuts the follower off near the break point; wide for low 1/gm on the rising branch
+XM2 vss x stack stack sg13_hv_pmos w=37.18u l=0.4u $ source follower, body on its source; wide for a rising slope near 0.75
+XMbleed stack vbn vss vss sg13_hv_nmos w=6.53u l=2u $ 6.5 uA keeps the diode conducting as M2 cuts off, which halves the rounding of the peak
 
 * wire loads
 XCy y vss cparasitic c=5f

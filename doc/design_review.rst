@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan of megrim-fold was reviewed twice before design work, by reading the requirements and the plan and working cases by hand. No circuit was simulated in either review. The table below keeps every finding that held for the plan, with the fix that the design carries now and the bench or run that covers it. Findings R1 to R9 come from the first review, S1 to S5 from the second. Severity says what the case would have cost: *blocks* names the rows it would have failed, *margin* a budget it would have eaten.
+
+The iteration timing changed after the reviews (see the datasheet, section Timing). The map and the buffer now stay powered from phase 2 through phase 1, phase 2 precedes phase 1 in each window, and the clear moves to the start of the window. That change has not had a review of its own yet, which signoff/pending records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A saturated current-source load makes the falling branch a cliff 20 to 60 mV wide, far short of the 400 mV span.
+     - blocks map_fold_span
+     - The falling slope is set by Ry against Rs plus 1/gm of M1. M3 stays the shared load and sets the fold.
+     - map bench at tt, ss_cold and ff_hot (fold_span_mv)
+   * - R2
+     - The NMOS follower only pulls up, so a falling step on C1 through a small sink does not settle within phase 2.
+     - blocks fast_track, slow_track
+     - C1 is cleared to vss before phase 2, so every move is upward. The follower is wide (gm near 0.6 mS at 30 uA), which gives a time constant of a few ns on 1.5 pF.
+     - buffer_step bench; track_mv of loop_fast and loop_slow
+   * - R3
+     - A transmission gate and the power switch of its stage share a gate net, so the collapsing stage moves the held node before the gate opens.
+     - blocks fast_track at ss_cold and ff_hot
+     - Each power switch has its own gate net through two slow inverters inside its cell, so it turns off after TG1 opens. TG2 opens while the buffer stays on, so no switch follows it within the window.
+     - loop benches print tg1_lead_min_ns and tg2_lead_min_ns
+   * - R4
+     - The headroom rule was written on f, but M3 sits on y, which is higher by Vgs of M4 with body effect.
+     - margin, or blocks rows at ss_cold
+     - The rule is on y. The map bench prints y at the peak and the smallest Vsd margin of M3 over the orbit.
+     - map bench (peak_y_v, m3_margin_min_mv); not yet met at ss_cold, see signoff/pending
+   * - R5
+     - The map-shape box allowed ones fractions of 0.41 to 0.60.
+     - blocks model_ones
+     - The slope box was narrowed in the plan. The model that judges the ones fraction is not built yet.
+     - model bench, in a later part
+   * - R6
+     - Gate coupling onto the floating holds added up to about 10 mV.
+     - blocks fast_track, slow_track
+     - The map and the buffer stay powered from the write of C1 to the read of C1 and C2, so their gate charge is the same at both instants and cancels. Only the comparator's kickback and the switches' injection are left.
+     - loop benches print c1_float_max_mv and c2_float_max_mv
+   * - R7
+     - StrongARM kickback moves the 15 fF replica node by about 100 mV and the trip point by tens of mV.
+     - margin
+     - 0.2 pF cap_cmim on vbrk. The model will take the measured trip point.
+     - slicer bench (trip_minus_vbrk_mv)
+   * - R8
+     - The energy table left out the replica's window, level-shifter crowbar charge and the vfold pull-up.
+     - margin; the 30 uW stretch row stays unmet
+     - The shifters are sized for about 0.15 pC per edge. The measured power exceeds the plan, see S5.
+     - level_shifter bench; power_uw of loop_fast and loop_slow
+   * - R9
+     - On the fold, y settles with C2 times the output resistance, which the slope ties to Ry.
+     - blocks fast_track, slow_track
+     - C2 is 0.25 pF of cap_cmim plus the follower's gate, and Ry is 35 kOhm, about 11 ns at tt.
+     - fold_settling bench
+   * - S1
+     - M2 still conducts at the loop's fixed point, so the slope there is about -0.9 and the loop settles.
+     - blocks chaos_typical and the period rows
+     - A diode-connected NMOS (Md) sits between y and M2's source, so the follower branch cuts off near the break point. The NMOS diode also tracks the body-effected Vgs of the buffer's follower.
+     - map bench (fall_slope_orbit); loop_fast (min_period)
+   * - S2
+     - Phase 1 ends and the C1 clear starts on the same clock edge, so routed skew can clear C1 before TG1 opens.
+     - blocks fast_track after routing
+     - The clear is now in cycle 0, four cycles after phase 1 ends, and a dead cycle separates the end of phase 2 from the start of phase 1.
+     - sequencer timing; seq_tb in a later part
+   * - S3
+     - The comparator's inputs made bit_c 1 below the break, so start-up passed with x stuck at 0.
+     - blocks startup
+     - The slicer takes vbrk on inp and x on inn, so bit_c is 1 for x above the break. startup counts iterations until x(n) exceeds vbrk, and prints the first bit of 1 beside it.
+     - startup bench (escape_iterations, first_one_bit)
+   * - S4
+     - The replica had no follower branch, so vbrk lay above the whole orbit.
+     - blocks model_ones, fast_ones
+     - The replica holds an eighth-size copy of Md and M2, with M2's copy diode-connected onto vbrk and a 0.5 uA bleed.
+     - slicer bench (vbrk_dc_v against the map's peak); loop_fast (ones, zeros)
+   * - S5
+     - The map current left out what Ry draws, and the corrected power at 50 kS/s exceeds 5 uW.
+     - blocks slow_power
+     - Ry returns to the map's switched vdda rail. The measured power is still over the limit, so the row is listed in signoff/pending.
+     - loop_slow (power_uw)
