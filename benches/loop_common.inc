@@ -31,23 +31,5 @@ rcode3 vcore code3 1k
 
 xdut vdda vcore 0 iref code0 code1 code2 code3 phi1_c clr_c phi2_c strobe_c bias_c bit_c megrim_fold
 
-* open-loop copy on its own supply, phases held on, swept during the transient
-vcopy vdda_copy 0 {vdd}
-vcopy_reference copy_supply_ref 0 {vdd}
-icopy_reference copy_supply_ref copy_ref_source 1u
-rcopy_reference copy_supply_ref copy_ref_source 20meg
-rcopy_ref_series copy_ref_source copy_iref 1k
-rcopy_code0 copy_code0 0 1k
-rcopy_code1 copy_code1 0 1k
-rcopy_code2 copy_code2 0 1k
-rcopy_code3 vcore copy_code3 1k
-rcopy_on vdda_copy copy_on 1k
-rcopy_off copy_off 0 1k
-* staircase of 5 mV steps every 125 ns from 3 us, each step rising in 5 ns
-bsweep copy_x_source 0 v=0.005*min(440, floor(max(0, time-3u)/125n) + min(1, 25*(max(0, time-3u)/125n - floor(max(0, time-3u)/125n))))
-rsweep copy_x_source copy_x 1k
-xcopy_bias vdda_copy 0 copy_iref copy_code0 copy_code1 copy_code2 copy_code3 copy_on copy_vfold copy_vbn fold_bias
-xcopy vdda_copy 0 copy_x copy_xfb copy_vfold copy_vbn copy_on copy_off copy_on copy_off copy_off copy_on copy_off fold_core
-
 * supply power
 bpower power 0 v=-i(vanalog)*v(vdda)*1e6

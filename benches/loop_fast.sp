@@ -2,6 +2,7 @@ megrim-fold loop at 1 MS/s, 60 iterations from reset release
 
 .param vdd=3.3 vcore=1.2
 .include benches/loop_common.inc
+.include benches/open_loop_copy.inc
 .param seq_release=2u seq_rate=0
 
 .meas tran power_uw avg v(power) from=12u to=62u
@@ -11,7 +12,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdda vcore xdut.x xdut.xcore.hold xdut.p1 xdut.p2 xdut.xcore.xmap.gate xdut.xcore.xbuffer.gate bit bit_valid power copy_x_source copy_x copy_xfb
-tran 1n 64u
+tran 20n 64u
 let x = v(xdut.x)
 let c2 = v(xdut.xcore.hold)
 let p1 = v(xdut.p1)

@@ -62,10 +62,12 @@ xcopy_bias vdda_copy 0 copy_iref copy_code0 copy_code1 copy_code2 copy_code3 cop
 xcopy_replica vdda_copy 0 copy_vfold copy_vbn copy_enb copy_vbrk break_replica
 
 * held x
-* the staircase starts 24 mV under the DC break and rises 2 mV in cycle 6 of every
-* iteration. The 3 MOhm feed (4.5 us on 1.5 pF) keeps the kick on x over a strobe,
-* so x trails the source by about 9 mV once the ramp is under way.
-bstair stair 0 v=v(copy_vbrk) - 0.024 + 0.002 * (floor(max(0, time - 750n) / 1u) + min(1, 200 * (max(0, time - 750n) / 1u - floor(max(0, time - 750n) / 1u))))
+* the staircase rises one step in cycle 6 of every iteration from an offset below
+* the DC break, both set by the control block. The 3 MOhm feed (4.5 us on 1.5 pF)
+* keeps the kick on x over a strobe, so x trails the source once the ramp is under way.
+vstair_start stair_start 0 -0.1
+vstair_step stair_step 0 0.01
+bstair stair 0 v=v(copy_vbrk) + v(stair_start) + v(stair_step) * (floor(max(0, time - 750n) / 1u) + min(1, 200 * (max(0, time - 750n) / 1u - floor(max(0, time - 750n) / 1u))))
 xfeed stair x 0 rhigh w=0.5u l=1103u
 xhold x 0 cap_cmim w=31.5u l=31.5u
 xwire_x x 0 cparasitic c=10f
@@ -79,54 +81,69 @@ xsink sink bit_c vcore 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(strobe) v(q) v(x) v(vbrk) v(copy_vbrk) v(vdda)
-tran 2n 26u
 
-let strobe_rel = v(strobe) / v(vdda)
-let q_rel = v(q) / v(vdda)
-
-* trip from the first strobe whose decision differs from the one before
+* coarse pass in 10 mV steps from 100 mV under the break, then a fine pass in
+* 2 mV steps from 10 mV under the coarse trip
+let pass = 1
+let strobes = 16
 let found = 0
-let count = 1
-let last_q = -1
-while count < 26
-  meas tran edge when strobe_rel=0.5 rise=$&count
-  let sample = edge - 1n
-  let read = edge + 110n
-  meas tran x_now find v(x) at=$&sample
-  meas tran q_now find q_rel at=$&read
-  if found = 0
-    if last_q > -1
-      if abs(q_now - last_q) > 0.5
-        let trip_edge = edge
-        let trip_x = (x_now + x_last) / 2
-        let found = 1
+while pass <= 2
+  if pass = 2
+    alter vstair_start dc = $coarse_start
+    alter vstair_step dc = 0.002
+    let strobes = 15
+  end
+  tran 2n $&strobes""u
+  let strobe_rel = v(strobe) / v(vdda)
+  let q_rel = v(q) / v(vdda)
+
+  * first strobe whose decision differs from the one before
+  let found = 0
+  let count = 1
+  let last_q = -1
+  while count < strobes
+    meas tran edge when strobe_rel=0.5 rise=$&count
+    let sample = edge - 1n
+    let read = edge + 110n
+    meas tran x_now find v(x) at=$&sample
+    meas tran q_now find q_rel at=$&read
+    if found = 0
+      if last_q > -1
+        if abs(q_now - last_q) > 0.5
+          let trip_edge = edge
+          let trip_x = (x_now + x_last) / 2
+          let found = 1
+        end
       end
     end
+    let last_q = q_now
+    let x_last = x_now
+    let count = count + 1
   end
-  let last_q = q_now
-  let x_last = x_now
-  let count = count + 1
+  if found = 0
+    echo "error: the decision never changed over the staircase of pass $&pass"
+    quit
+  end
+  meas tran vbrk_dc find v(copy_vbrk) at=$&trip_edge
+  let start = trip_x - vbrk_dc - 0.01
+  set coarse_start = "$&start"
+  let pass = pass + 1
 end
 
 * vbrk is read 1 ns ahead of the strobe edge, because its kick starts within the edge
-if found = 1
-  let before = trip_edge - 1n
-  meas tran vbrk_dc find v(copy_vbrk) at=$&before
-  meas tran vbrk_strobe find v(vbrk) at=$&before
-  let decision = -1
-  meas tran decision when q_rel=0.5 cross=1 from=$&trip_edge
-  let trip_mv = (trip_x - vbrk_dc) * 1000
-  let decision_ns = (decision - trip_edge) * 1e9
-  echo "trip_minus_vbrk_mv = $&trip_mv"
-  echo "vbrk_dc_v = $&vbrk_dc"
-  echo "vbrk_at_strobe_v = $&vbrk_strobe"
-  if decision > trip_edge
-    echo "decision_ns = $&decision_ns"
-  else
-    echo "error: q did not settle after the strobe at the trip"
-  end
+let before = trip_edge - 1n
+meas tran vbrk_strobe find v(vbrk) at=$&before
+let decision = -1
+meas tran decision when q_rel=0.5 cross=1 from=$&trip_edge
+let trip_mv = (trip_x - vbrk_dc) * 1000
+let decision_ns = (decision - trip_edge) * 1e9
+echo "trip_minus_vbrk_mv = $&trip_mv"
+echo "vbrk_dc_v = $&vbrk_dc"
+echo "vbrk_at_strobe_v = $&vbrk_strobe"
+if decision > trip_edge
+  echo "decision_ns = $&decision_ns"
 else
-  echo "error: the decision never changed over the staircase"
+  echo "error: q did not settle after the strobe at the trip"
 end
 .endc
 

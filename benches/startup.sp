@@ -9,7 +9,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdda vcore xdut.x xdut.vbrk xdut.p1 bit bit_valid
-tran 1n 14u
+tran 20n 14u
 let x = v(xdut.x)
 let vbrk = v(xdut.vbrk)
 let p1 = v(xdut.p1)
