@@ -41,9 +41,10 @@ xclear_path vcore vdda 0 clr_c clr clrb control_path
 xbias_path vcore vdda 0 bias_c en enb control_path
 xphi2_path vcore vdda 0 phi2_c p2 p2b control_path
 xphi1_path vcore vdda 0 phi1_c p1 p1b control_path
+
+* gates of the map and replica on en and enb
 xload_en en 0 cparasitic c=5f
 xload_enb enb 0 cparasitic c=10f
-xload_clrb clrb 0 cparasitic c=30f
 
 xbias vdda 0 iref code0 code1 code2 code3 en vfold vbn fold_bias
 

@@ -43,11 +43,12 @@ xphi1_path vcore vdda 0 phi1_c p1 p1b control_path
 rclear clr 0 1k
 
 * x levels, one per iteration, moved in cycle 6
-* the control block sets vlevel1 to vlevel3 from the DC sweep before the transient
+* the control block sets vlevel1 to vlevel3 from the DC sweep before the transient.
+* A lead-in iteration at level 2 leaves C2 at a real map output for iteration 1.
 vlevel1 level1 0 1
 vlevel2 level2 0 1
 vlevel3 level3 0 1
-bx x_source 0 v=v(level1) + (v(level2) - v(level1)) * min(1, max(0, (time - 750n) / 1n)) + (v(level3) - v(level2)) * min(1, max(0, (time - 1750n) / 1n))
+bx x_source 0 v=v(level2) + (v(level1) - v(level2)) * min(1, max(0, (time - 750n) / 1n)) + (v(level2) - v(level1)) * min(1, max(0, (time - 1750n) / 1n)) + (v(level3) - v(level2)) * min(1, max(0, (time - 2750n) / 1n))
 rx x_source x 1k
 
 xbias vdda 0 iref code0 code1 code2 code3 en vfold vbn fold_bias
@@ -146,18 +147,18 @@ alter vlevel1 dc = $x1
 alter vlevel2 dc = $x2
 alter vlevel3 dc = $x3
 
-* three iterations
+* lead-in and three iterations
 * C2 is read 1 ns before p1 falls through half supply. TG1's pair and dummies move
 * C2 by about a millivolt within the edge, which is injection and not settling.
 save p1 xdut.hold vdda
-tran 0.5n 2.6u
+tran 0.5n 3.6u
 let p1_rel = v(p1) / v(vdda)
 let open1 = -1
 let open2 = -1
 let open3 = -1
-meas tran open1 when p1_rel=0.5 fall=1
-meas tran open2 when p1_rel=0.5 fall=2
-meas tran open3 when p1_rel=0.5 fall=3
+meas tran open1 when p1_rel=0.5 fall=2
+meas tran open2 when p1_rel=0.5 fall=3
+meas tran open3 when p1_rel=0.5 fall=4
 let ordered = (open1 gt 0) * (open2 gt open1) * (open3 gt open2)
 if ordered = 0
   echo "error: phase 1 edges not found"

@@ -37,13 +37,14 @@ vbias bias_c 0 pulse(0 {vcore} 125n 1n 1n 374n 1u)
 vstrobe strobe_c 0 pulse(0 {vcore} 250n 1n 1n 124n 1u)
 xbias_path vcore vdda 0 bias_c en enb control_path
 xstrobe_path vcore vdda 0 strobe_c strobe strobeb control_path
+
+* gates of the map and buffer on en and enb
 xload_en en 0 cparasitic c=5f
 xload_enb enb 0 cparasitic c=5f
-xload_strobeb strobeb 0 cparasitic c=30f
 
 * switched bias and replica
 xbias vdda 0 iref code0 code1 code2 code3 en vfold vbn fold_bias
-xreplica vdda 0 vfold vbn enb vbrk break_replica
+xreplica vdda 0 vfold vbn en enb vbrk break_replica
 xwire_vbrk vbrk 0 cparasitic c=5f
 
 * held-on copy on its own supply for the DC break
@@ -59,16 +60,16 @@ rcopy_code3 vcore copy_code3 1k
 rcopy_on vdda_copy copy_en 1k
 rcopy_off copy_enb 0 1k
 xcopy_bias vdda_copy 0 copy_iref copy_code0 copy_code1 copy_code2 copy_code3 copy_en copy_vfold copy_vbn fold_bias
-xcopy_replica vdda_copy 0 copy_vfold copy_vbn copy_enb copy_vbrk break_replica
+xcopy_replica vdda_copy 0 copy_vfold copy_vbn copy_en copy_enb copy_vbrk break_replica
 
 * held x
 * the staircase rises one step in cycle 6 of every iteration from an offset below
-* the DC break, both set by the control block. The 3 MOhm feed (4.5 us on 1.5 pF)
-* keeps the kick on x over a strobe, so x trails the source once the ramp is under way.
-vstair_start stair_start 0 -0.1
-vstair_step stair_step 0 0.01
+* the DC break, both set by the control block. The 1 MOhm feed (1.5 us on 1.5 pF)
+* lets x follow the steps yet holds the kick on x within a few percent over a strobe.
+vstair_start stair_start 0 -0.14
+vstair_step stair_step 0 0.012
 bstair stair 0 v=v(copy_vbrk) + v(stair_start) + v(stair_step) * (floor(max(0, time - 750n) / 1u) + min(1, 200 * (max(0, time - 750n) / 1u - floor(max(0, time - 750n) / 1u))))
-xfeed stair x 0 rhigh w=0.5u l=1103u
+xfeed stair x 0 rhigh w=0.5u l=368u
 xhold x 0 cap_cmim w=31.5u l=31.5u
 xwire_x x 0 cparasitic c=10f
 
@@ -82,18 +83,19 @@ xsink sink bit_c vcore 0 sg13g2_buf_1
 set num_threads=1
 save v(strobe) v(q) v(x) v(vbrk) v(copy_vbrk) v(vdda)
 
-* coarse pass in 10 mV steps from 100 mV under the break, then a fine pass in
-* 2 mV steps from 10 mV under the coarse trip
+* coarse pass in 12 mV steps from 140 mV under the break, then a fine pass in
+* 2 mV steps from 14 mV under the coarse trip
 let pass = 1
 let strobes = 16
-let found = 0
+set stop_time = 16u
 while pass <= 2
   if pass = 2
     alter vstair_start dc = $coarse_start
     alter vstair_step dc = 0.002
     let strobes = 15
+    set stop_time = 15u
   end
-  tran 2n $&strobes""u
+  tran 2n $stop_time
   let strobe_rel = v(strobe) / v(vdda)
   let q_rel = v(q) / v(vdda)
 
@@ -125,7 +127,7 @@ while pass <= 2
     quit
   end
   meas tran vbrk_dc find v(copy_vbrk) at=$&trip_edge
-  let start = trip_x - vbrk_dc - 0.01
+  let start = trip_x - vbrk_dc - 0.014
   set coarse_start = "$&start"
   let pass = pass + 1
 end

@@ -1,20 +1,21 @@
-.subckt break_replica vdda vss vfold vbn enb vbrk
+.subckt break_replica vdda vss vfold vbn en enb vbrk
 
 * power switch
 XMswitch rail enb vdda vdda sg13_hv_pmos w=2.5u l=0.4u $ an eighth of the map's switch
 
 * fold branch at one eighth
-XM3 top vfold rail rail sg13_hv_pmos w=0.35u l=1u $ M3 of the map over 8
+XM3 top vfold rail rail sg13_hv_pmos w=0.3u l=1.2u $ M3 of the map over 8, lengthened to stay above minimum width
 XRy rail top vss rppd w=0.5u l=640u $ Ry of the map times 8
-XM1 top vbrk source vss sg13_hv_nmos w=0.66u l=1u $ M1 of the map over 8
+XM1 top vbrk source vss sg13_hv_nmos w=0.63u l=1u $ M1 of the map over 8
 XRs source vss vss rppd w=0.5u l=104u $ Rs of the map times 8
 XMd top top stack vss sg13_hv_nmos w=4.06u l=0.45u $ level-shift diode of the map over 8
 
 * follower replica
 * M2's copy is diode-connected, so its gate sits where the map's input would be at the break
-XM2 vbrk vbrk stack stack sg13_hv_pmos w=4.65u l=0.4u $ M2 of the map over 8
-XMstack_bleed stack vbn vss vss sg13_hv_nmos w=0.82u l=2u $ the map's diode bleed over 8
-XMbleed vbrk vbn vss vss sg13_hv_nmos w=0.5u l=2u $ 0.5 uA keeps the follower copy just conducting
+XM2 vbrk vbrk stack stack sg13_hv_pmos w=4.94u l=0.4u $ M2 of the map over 8
+XMstack_bleed stack vbn vss vss sg13_hv_nmos w=0.74u l=2u $ the map's diode bleed over 8
+XMbleed hold_bleed vbn vss vss sg13_hv_nmos w=0.5u l=2u $ 0.5 uA keeps the follower copy just conducting
+XMbleed_switch vbrk en hold_bleed vss sg13_hv_nmos w=0.5u l=0.45u $ opens the bleed between windows, so vbrk holds on its capacitor and settles within the first cycle
 XChold vbrk vss cap_cmim w=11.5u l=11.5u $ 0.2 pF takes the comparator's kickback
 
 * wire loads

@@ -9,8 +9,8 @@ XMdelay2n gate late vss vss sg13_hv_nmos w=0.3u l=2u $ weak pull-down on the swi
 XMswitch out gate sink vss sg13_hv_nmos w=4u l=0.45u $ in the drain so that its resistance does not touch the mirror
 
 * follower
-XM4 vdda in out vss sg13_hv_nmos w=19.85u l=0.45u $ wide for a small level shift and gm near 0.3 mS at 12 uA, C1 settles in about 5 ns
-XM5 sink vbn vss vss sg13_hv_nmos w=12u l=2u $ 12 times the 1 uA reference diode
+XM4 vdda in out vss sg13_hv_nmos w=20.49u l=0.45u $ wide for a small level shift, in weak inversion at 4.6 uA, so C1 settles with about 10 ns
+XM5 sink vbn vss vss sg13_hv_nmos w=4.55u l=2u $ 4.6 uA, the least that keeps the level shift and the map chaotic at every corner
 
 * wire loads
 XCout out vss cparasitic c=3f

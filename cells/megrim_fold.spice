@@ -13,7 +13,7 @@ Xcore vdda vss x x vfold vbn en enb p1 p1b clr p2 p2b fold_core
 
 * slicer
 * inp takes the break and inn the held x, so that bit_c is 1 for x above the break
-Xreplica vdda vss vfold vbn enb vbrk break_replica
+Xreplica vdda vss vfold vbn en enb vbrk break_replica
 Xslicer vdda vss vbrk x strobe q strongarm
 Xbit vcore vss q bit_c bit_out
 
