@@ -27,3 +27,18 @@ Period-3 cycle at typical
 -------------------------
 
 The first sizing met the span and tracking rows at tt, but the 60-iteration loop settled into a period-3 cycle (x near 1.70, 0.28 and 1.11 V). The top of the map is rounded over about 0.2 V, because the follower branch hands its current to M1 gradually. The orbit of the peak returned to the rounded top after three steps, where the slope is near zero, so the cycle was stable. The Lyapunov exponent of the DC map at tt was -0.2. The map is now sized by the Lyapunov exponent of its DC sweep at tt, ss_cold and ff_hot, with M3's current also moved by 12 percent either way, and the loop bench checks the result on transistors.
+
+Replica late at the strobe
+--------------------------
+
+The break replica's 0.5 uA bleed hangs on vbn, which the reference holds up at all times, so vbrk drained to about 0 V between windows and had to recharge its 0.2 pF in the 125 ns before the strobe. The slicer bench found vbrk 9 mV (tt) to 29 mV (ss_cold) short of its DC value at the strobe, and the trip point followed it. The bleed now passes through a switch that the bias enable opens between windows, so vbrk holds on its capacitor. At tt vbrk is now 4 mV short at the strobe (run: signoff sim signoff/megrim.toml slicer --corner tt).
+
+Kick on vbn
+-----------
+
+vbn sits behind a 21 kOhm filter and feeds the fold_bias legs, the buffer's sink and the map's bleed. Each enable edge kicked it, and it took 25 to 30 ns to recover, which moved the map's current during phase 1. With vbn held ideal in a hand run the settling error of the map fell from about 2 to 4 mV to under 0.2 mV. vbn now has 1 pF of cap_cmim, about ten times the gates that switch on it.
+
+Power at 50 kS/s
+----------------
+
+With a 12 uA buffer sink and 22 uA in M3 the 50 kS/s loop drew 5.02 uW at tt, just over the limit (run: signoff sim signoff/megrim.toml loop_slow --corner tt). Almost all of it is spent in the 375 ns window, and the idle power between windows is under 1 nW. The map was sized again with the window current as a third goal beside the span and the Lyapunov exponent, which brought M3 to 16 uA and the sink to 4.6 uA. The same run then gave 4.38 uW.

@@ -307,6 +307,10 @@ def loop_figures(table, sweep_x, sweep_f, vdd, vcore, iterations):
         "f_of_x_n_prev": np.concatenate(([np.nan], map_values(sweep_x, sweep_f, samples[:-1]))),
         "error_mv": np.concatenate(([np.nan], 1e3 * errors)),
         "bit": bits,
+        "c1_float_mv": np.concatenate(([np.nan], 1e3 * c1_float)),
+        "c2_float_mv": 1e3 * c2_float,
+        "tg1_lead_ns": 1e9 * tg1_leads,
+        "tg2_lead_ns": 1e9 * tg2_leads,
     }
     return figures, rows
 
@@ -314,8 +318,12 @@ def loop_figures(table, sweep_x, sweep_f, vdd, vcore, iterations):
 def write_iterations(path, rows):
     lines = [" ".join(f"{name:>15}" for name in ["n", *rows])]
     for n in range(len(rows["x_n"])):
-        values = [f"{rows[name][n]:15.8e}" for name in ("x_n", "f_of_x_n_prev", "error_mv")]
-        lines.append(f"{n:>15} " + " ".join(values) + f" {rows['bit'][n]:>15}")
+        values = [f"{rows[name][n]:>15}" if name == "bit" else f"{rows[name][n]:15.8e}" for name in rows]
+        lines.append(f"{n:>15} " + " ".join(values))
+    write_lines(path, lines)
+
+
+def write_lines(path, lines):
     try:
         with open(path, "w") as handle:
             handle.write("\n".join(lines) + "\n")
@@ -364,11 +372,7 @@ def staircase_sweep(table, step):
 def write_sweep(path, x, f):
     lines = [f"{'v-sweep':>15} {'x':>15} {'f':>15}"]
     lines += [f"{a:15.8e} {a:15.8e} {b:15.8e}" for a, b in zip(x, f)]
-    try:
-        with open(path, "w") as handle:
-            handle.write("\n".join(lines) + "\n")
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot be written ({error.strerror})") from None
+    write_lines(path, lines)
 
 
 def measure_staircase(directory, step):

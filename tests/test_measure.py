@@ -495,7 +495,13 @@ def test_loop_command(tmp_path, worst_last):
     assert figures["tg2_lead_min_ns"] == pytest.approx(-0.5, abs=1e-3)
 
     lines = (tmp_path / "iterations.txt").read_text().splitlines()
-    assert lines[0].split() == ["n", "x_n", "f_of_x_n_prev", "error_mv", "bit"]
+    assert lines[0].split() == ["n", "x_n", "f_of_x_n_prev", "error_mv", "bit", "c1_float_mv", "c2_float_mv",
+                                "tg1_lead_ns", "tg2_lead_ns"]
+    assert lines[1].split()[5] == "nan"
+    assert max(abs(float(line.split()[5])) for line in lines[2:]) == pytest.approx(2.1, abs=1e-3)
+    assert max(abs(float(line.split()[6])) for line in lines[1:]) == pytest.approx(1.3, abs=1e-3)
+    assert min(float(line.split()[7]) for line in lines[1:]) == pytest.approx(2.2, abs=1e-3)
+    assert min(float(line.split()[8]) for line in lines[1:]) == pytest.approx(-0.5, abs=1e-3)
     assert len(lines) == 61
     row = lines[1 + 1].split()
     assert int(row[0]) == 1
