@@ -2,6 +2,7 @@ megrim-fold start-up from discharged holds
 
 .param vdd=3.3 vcore=1.2
 .include benches/loop_common.inc
+* the post script's --start in signoff/megrim.toml is this release time
 .param seq_release=1.2u seq_rate=0
 
 .control

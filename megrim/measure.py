@@ -331,7 +331,15 @@ def write_lines(path, lines):
         raise MeasureError(f"{path}: cannot be written ({error.strerror})") from None
 
 
-def measure_loop(directory, iterations):
+def since(table, start):
+    """The rows from start on, so that power-up glitches before the reset release are not taken as iterations."""
+    keep = table["time"] >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"the record ends before {start:g} s")
+    return {name: values[keep] for name, values in table.items()}
+
+
+def measure_loop(directory, iterations, start=0.0):
     path = os.path.join(directory, "loop.txt")
     sweep_path = os.path.join(directory, "sweep.txt")
     levels = read_levels(os.path.join(directory, "levels.txt"), ["vdd", "vcore"])
@@ -343,6 +351,7 @@ def measure_loop(directory, iterations):
     table = read_table(
         path, ["time", "x", "c2", "p1", "p1sw", "p2", "p2sw", "bit", "bit_valid"])
     try:
+        table = since(table, start)
         figures, rows = loop_figures(
             table, sweep["x"], sweep["f"], levels["vdd"], levels["vcore"], iterations)
     except MeasureError as error:
@@ -392,12 +401,13 @@ def escape_iteration(samples, breaks):
     return int(beyond[0]) + 1 if len(beyond) else len(samples) + 1
 
 
-def measure_startup(directory):
+def measure_startup(directory, start=0.0):
     path = os.path.join(directory, "loop.txt")
     levels = read_levels(os.path.join(directory, "levels.txt"), ["vdd", "vcore"])
     table = read_table(path, ["time", "x", "vbrk", "p1", "bit", "bit_valid"])
-    time = table["time"]
     try:
+        table = since(table, start)
+        time = table["time"]
         opens = crossings(time, table["p1"], levels["vdd"] / 2, "falling")
         if len(opens) < 2:
             raise MeasureError(f"{len(opens)} falling crossings of p1, at least 2 needed")
@@ -435,6 +445,8 @@ def main(argv=None):
         command.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
         if bench == "loop":
             command.add_argument("--iterations", type=int, default=DEFAULT_ITERATIONS)
+        if bench in ("loop", "startup"):
+            command.add_argument("--start", type=float, default=0.0)
         if bench == "staircase":
             command.add_argument("--step", type=float, required=True)
 
@@ -445,7 +457,7 @@ def main(argv=None):
         if arguments.bench == "map":
             figures = measure_map(arguments.directory)
         elif arguments.bench == "startup":
-            figures = measure_startup(arguments.directory)
+            figures = measure_startup(arguments.directory, arguments.start)
         elif arguments.bench == "staircase":
             if not arguments.step > 0:
                 raise MeasureError(f"--step must be positive, not {arguments.step}")
@@ -453,7 +465,7 @@ def main(argv=None):
         else:
             if arguments.iterations < 2:
                 raise MeasureError(f"--iterations must be at least 2, not {arguments.iterations}")
-            figures = measure_loop(arguments.directory, arguments.iterations)
+            figures = measure_loop(arguments.directory, arguments.iterations, arguments.start)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

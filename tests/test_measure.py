@@ -415,11 +415,13 @@ def test_map_peak_outside_sweep_fails(tmp_path, capsys):
     assert "map.txt: x = 2.4 V lies outside the sweep" in captured.err
 
 
-def write_loop(directory, samples, bits, c1_drift, c2_drift, tg1_leads, tg2_leads, count=None):
+def write_loop(directory, samples, bits, c1_drift, c2_drift, tg1_leads, tg2_leads, count=None, glitch=False):
     """A 1 MS/s record of len(samples) - 1 iterations with known figures, times in ns."""
     count = len(samples) - 1 if count is None else count
     signals = {name: [(0.0, 0.0)] for name in LOOP_COLUMNS[1:]}
     signals["x"] = [(0.0, samples[0]), (575.5, samples[0])]
+    if glitch:
+        signals["p1"] += [(50.0, 0.0), (51.0, VDD), (80.0, VDD), (81.0, 0.0)]
 
     def add(name, *points):
         signals[name].extend(points)
@@ -613,3 +615,23 @@ def test_escape_follows_a_moving_break():
     samples = np.array([0.8, 0.9, 1.0])
     assert measure.escape_iteration(samples, np.array([0.7, 1.0, 1.1])) == 1
     assert measure.escape_iteration(samples, np.array([0.85, 0.95, 0.9])) == 3
+
+
+def test_loop_ignores_a_power_up_glitch_before_start(tmp_path):
+    samples, bits, *rest = loop_case()
+    write_loop(tmp_path, samples, bits, *rest)
+    clean = run("loop", str(tmp_path))
+    write_loop(tmp_path, samples, bits, *rest, glitch=True)
+    glitched = run("loop", str(tmp_path))
+    assert glitched.returncode == 1 and "bit_valid" in glitched.stderr
+    started = run("loop", str(tmp_path), "--start", "150e-9")
+    assert started.returncode == 0, started.stderr
+    assert started.stdout == clean.stdout
+
+
+def test_start_after_the_record_fails(tmp_path):
+    samples, bits, *rest = loop_case(count=10)
+    write_loop(tmp_path, samples, bits, *rest)
+    result = run("loop", str(tmp_path), "--iterations", "8", "--start", "1")
+    assert result.returncode == 1
+    assert "the record ends before 1 s" in result.stderr
