@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of megrim-fold was reviewed twice before design work, by reading the requirements and the plan and working cases by hand. No circuit was simulated in either review. The table below keeps every finding that held for the plan, with the fix that the design carries now and the bench or run that covers it. Findings R1 to R9 come from the first review, S1 to S5 from the second. Severity says what the case would have cost: *blocks* names the rows it would have failed, *margin* a budget it would have eaten.
+Two reviews of the plan of megrim-fold worked cases by hand from the requirements and the plan before design work began. Neither simulated a circuit. The table below keeps every finding that held for the plan, with the fix that the design carries now and the bench or run that covers it. Findings R1 to R9 come from the first review, S1 to S5 from the second. Severity says what the case would have cost: *blocks* names the rows it would have failed, *margin* a budget it would have eaten.
 
-The iteration timing changed after the reviews (see the datasheet, section Timing). The map and the buffer now stay powered from phase 2 through phase 1, phase 2 precedes phase 1 in each window, and the clear moves to the start of the window. That change has not had a review of its own yet, which signoff/pending records.
+The iteration timing changed after the reviews (megrim-fold overview, section Block diagram). The map and the buffer now stay powered from phase 2 through phase 1, phase 2 precedes phase 1 in each window, and the clear moves to the start of the window. That change has not had a review of its own yet, which signoff/pending records.
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,31 @@ megrim-fold is an analog entropy source for a microcontroller's random-number pe
  phi1_c, phi2_c, clr_c, strobe_c --LS--> 3.3 V gate nets    fold_core = map, buffer, TG1, TG2, clear, C1, C2
 ```
 
-bit_c is 1 when x(n) is above the break point. The sequencer (rtl/megrim_seq.sv) makes the five control signals from an 8 MHz clock.
+bit_c is 1 when x(n) is above the break point.
+
+| Port of megrim_fold | Domain | Function |
+|---|---|---|
+| vdda | 3.0 to 3.6 V | analog supply |
+| vcore | 1.08 to 1.32 V | core supply of bit_out |
+| vss | | ground of both domains |
+| iref | analog | sinks the 1 uA reference from its own supply |
+| code0 to code3 | core level | fold code, default 8 (code3 high) |
+| bias_c, clr_c, phi2_c, strobe_c, phi1_c | core level | phases from the sequencer |
+| bit_c | core level | the comparator's decision, 1 for x above the break |
+
+| Port of megrim_seq | Direction | Function |
+|---|---|---|
+| clk | in | 8 MHz clock |
+| rst_n | in | reset, asserted asynchronously and released on a clock edge through two flip-flops |
+| en | in | runs the iterations; taken at an iteration boundary |
+| rate | in | 0 for 1 MS/s (8 cycles), 1 for 50 kS/s (160 cycles); taken at an iteration boundary |
+| bit_c | in | from megrim_fold |
+| bias_c, clr_c, phi2_c, strobe_c, phi1_c | out | registered phases |
+| bit, bit_valid | out | the raw bit, registered at the end of cycle 3, and its one-cycle strobe |
+
+The output bit is an escaped identifier in SystemVerilog (`\bit`), because bit is a keyword.
+
+The sequencer (rtl/megrim_seq.sv) makes the five control signals from an 8 MHz clock, one iteration at a time.
 
 | Cycle of 125 ns | bias_c | clr_c | phi2_c | strobe_c | phi1_c | What happens |
 |---|---|---|---|---|---|---|
@@ -31,7 +55,41 @@ The bit is registered at the end of cycle 3 and bit_valid is high in cycle 4.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic: every block is simulated as transistors from its SPICE netlist, with estimated wire loads, and nothing is drawn or extracted yet. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on commit 86ed658 (`signoff run signoff/megrim.toml`).
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| map_fold_span: span of df/dx <= -2 (map) | at least 400 mV | 529 mV | 561 mV | 454 mV |
+| chaos_typical, fast_period: shortest period in 60 iterations at 1 MS/s (loop_fast) | at least 17 | 60 (none found) | 60 | 60 |
+| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 38 and 22 | 40 and 20 | 43 and 17 |
+| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 2.18 mV | 3.02 mV | 1.83 mV |
+| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 2.06 mV | 2.90 mV | 2.51 mV |
+| startup: iterations to the first x(n) above the break (startup) | at most 8 | 2 | 2 | 2 |
+| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in every sample, ones 36 to 42, zeros 18 to 24 | | |
+| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.38 uW | | |
+| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 84.7 uW, unmet | | |
+| model_lyapunov, model_lyapunov_mismatch, model_ones, predict_rms, model_min_entropy | | not built yet | | |
+| seq_bench, seq_reset, flow_setup, flow_hold, flow_route | | not built yet | | |
+
+The map bench also prints the shape of the composite map.
+
+| Map figure (map bench, CI run) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| peak c, f(c) | 1.073, 1.683 V | 0.969, 1.678 V | 1.166, 1.676 V |
+| lowest orbit point f(f(c)), floor | 0.317, 0.078 V | 0.108, 0.002 V | 0.603, 0.214 V |
+| y at the peak | 2.56 V | 2.66 V | 2.43 V |
+| smallest Vsd margin of M3 over the orbit | 303 mV | -33 mV | 662 mV |
+| mean slope, rising and falling over the orbit | 0.72, -2.42 | 0.79, -2.35 | 0.60, -2.31 |
+
+Block benches, run one at a time at tt with `signoff sim signoff/megrim.toml BENCH --corner tt` on the same cells:
+
+| Bench | Figure | tt |
+|---|---|---|
+| slicer | trip point minus DC vbrk; vbrk at the strobe against DC | -5.9 mV; 1.029 against 1.033 V |
+| fold_settling | y on C2 at the end of phase 1 minus DC y, where df/dx is -2.0, -2.6 and -2.3 | 3.5, 0.4 and 3.4 mV |
+| buffer_step | x on C1 at the end of phase 2 minus the buffer's DC output, for C2 at 1.2, 2.0 and 2.7 V | 1.1, 0.2 and 0.3 mV |
+
+In the mismatch samples track_mv compares the loop with an open-loop copy that has its own mismatch draw, so it is not a tracking figure there, and no row uses it.
 
 ## Getting started
 
@@ -46,7 +104,7 @@ make loop          # the 1 MS/s loop at typical: prints the figures, then x(n), 
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with the kit's OSDI models, Icarus Verilog and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CI_TIME
+The CI run on commit 86ed658 took 1090 s on this machine with 8 cores, of which the specification rows took 1084 s; the 13 runs of loop_fast (three corners and ten mismatch samples) are most of it.
 
 ## Layout of the repository
 
