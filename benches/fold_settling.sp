@@ -10,12 +10,7 @@ fold settling testbench, y on C2 at the end of phase 1 against the DC map
 .include cells/fold_core.spice
 .include cells/fold_bias.spice
 
-* core-level control through a kit buffer and a level shifter
-.subckt control_path vcore vdda vss source out outb
-rsource source pad 1k
-xbuffer drive pad vcore vss sg13g2_buf_1
-xshifter vcore vdda vss drive out outb level_shifter
-.ends
+.include benches/control_path.inc
 
 * supplies
 vanalog vdda 0 {vdd}

@@ -9,12 +9,7 @@ slicer testbench, kickback onto the break replica
 .include cells/strongarm.spice
 .include cells/bit_out.spice
 
-* core-level control through a kit buffer and a level shifter
-.subckt control_path vcore vdda vss source out outb
-rsource source pad 1k
-xbuffer drive pad vcore vss sg13g2_buf_1
-xshifter vcore vdda vss drive out outb level_shifter
-.ends
+.include benches/control_path.inc
 
 * supplies
 vanalog vdda 0 {vdd}

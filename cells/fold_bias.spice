@@ -2,7 +2,7 @@
 
 * reference
 XMref iref iref vss vss sg13_hv_nmos w=1u l=2u $ 1 uA reference diode, long channel for matching
-XRfilter iref vbn vss rppd w=0.5u l=40u $ 21 kOhm and 1 pF keep the sink and bleed gates\' switching kick off the reference
+XRfilter iref vbn vss rppd w=0.5u l=40u $ 21 kOhm and 1 pF keep the switching kick of the sink and bleed gates off the reference
 
 * weighted branches
 XMleg0 leg0 vbn vss vss sg13_hv_nmos w=0.5u l=2u $ unit branch, 0.5 uA

@@ -3,7 +3,7 @@
 * map and first hold
 Xmap vdda vss x y vfold vbn en enb map_cell
 Xtg1 y hold p1 p1b vdda vss tgate
-XC2 hold vss cap_cmim w=12.5u l=12.5u $ 0.25 pF with M4 gives 0.3 pF, 14 ns against Ry at ss with wcs
+XC2 hold vss cap_cmim w=12.5u l=12.5u $ 0.25 pF with M4 gives 0.3 pF, about 15 ns against Ry at ss with wcs
 Xbuffer vdda vss hold out vbn en fold_buffer
 
 * second hold and clear

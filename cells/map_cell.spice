@@ -4,9 +4,9 @@
 * the switch gate lags enb by two slow inverters, so that TG1 is open before the map collapses
 XMdelay1p late enb vdda vdda sg13_hv_pmos w=0.3u l=2u $ long channel sets the turn-off lag
 XMdelay1n late enb vss vss sg13_hv_nmos w=0.3u l=2u $ long channel sets the turn-off lag
-XMdelay2p gate late vdda vdda sg13_hv_pmos w=0.3u l=2u $ weak pull-up on the switch gate is the turn-off edge, about 4 ns at tt
+XMdelay2p gate late vdda vdda sg13_hv_pmos w=0.3u l=2u $ weak pull-up on the switch gate is the turn-off edge, about 5 ns after TG1 opens at tt
 XMdelay2n gate late vss vss sg13_hv_nmos w=0.6u l=0.45u $ quick turn-on
-XMswitch rail gate vdda vdda sg13_hv_pmos w=20u l=0.4u $ about 25 mV drop at the largest map current of 100 uA
+XMswitch rail gate vdda vdda sg13_hv_pmos w=20u l=0.4u $ wide, so that M3 and Ry keep their headroom at the largest map current
 
 * fold
 XM3 y vfold rail rail sg13_hv_pmos w=1.98u l=1u $ shared load, 4 times the fold_bias diode, about 16 uA at the default code
@@ -15,7 +15,7 @@ XM1 y x source vss sg13_hv_nmos w=5.02u l=1u $ common source, wide enough that R
 XRs source vss vss rppd w=0.5u l=13u $ 6.8 kOhm, with 1/gm1 gives a falling slope of about -2.5
 XMd y y stack vss sg13_hv_nmos w=32.45u l=0.45u $ level-shift diode, cuts the follower off near the break point; wide for low 1/gm on the rising branch
 XM2 vss x stack stack sg13_hv_pmos w=39.51u l=0.4u $ source follower, body on its source; wide for a rising slope near 0.75
-XMbleed stack vbn vss vss sg13_hv_nmos w=5.94u l=2u $ 5.9 uA keeps the diode conducting as M2 cuts off, which halves the rounding of the peak
+XMbleed stack vbn vss vss sg13_hv_nmos w=5.94u l=2u $ 5.9 uA keeps the diode conducting as M2 cuts off, which narrows the rounded top of the map
 
 * wire loads
 XCy y vss cparasitic c=5f

@@ -81,13 +81,16 @@ The map bench also prints the shape of the composite map.
 | smallest Vsd margin of M3 over the orbit | 303 mV | -33 mV | 662 mV |
 | mean slope, rising and falling over the orbit | 0.72, -2.42 | 0.79, -2.35 | 0.60, -2.31 |
 
-Block benches, run one at a time at tt with `signoff sim signoff/megrim.toml BENCH --corner tt` on the same cells:
+Block benches, run one at a time with `signoff sim signoff/megrim.toml BENCH --corner tt` (or ss_cold where the row says so) on the same cells:
 
 | Bench | Figure | tt |
 |---|---|---|
 | slicer | trip point minus DC vbrk; vbrk at the strobe against DC | -5.9 mV; 1.029 against 1.033 V |
 | fold_settling | y on C2 at the end of phase 1 minus DC y, where df/dx is -2.0, -2.6 and -2.3 | 3.5, 0.4 and 3.4 mV |
 | buffer_step | x on C1 at the end of phase 2 minus the buffer's DC output, for C2 at 1.2, 2.0 and 2.7 V | 1.1, 0.2 and 0.3 mV |
+| level_shifter | delay rising and falling; vdda charge per rising and falling edge, 30 fF on each output | 1.00 and 0.88 ns; 0.149 and 0.155 pC |
+| level_shifter at ss_cold (vcore 1.08 V) | the same | 1.25 and 1.46 ns; 0.145 and 0.154 pC |
+| strongarm, with a resistive stand-in for the replica | trip offset; decision time; net kick on a floating 1.5 pF input | -1.1 mV; 2.3 ns; -0.003 mV |
 
 In the mismatch samples track_mv compares the loop with an open-loop copy that has its own mismatch draw, so it is not a tracking figure there, and no row uses it.
 
