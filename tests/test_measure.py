@@ -635,3 +635,36 @@ def test_start_after_the_record_fails(tmp_path):
     result = run("loop", str(tmp_path), "--iterations", "8", "--start", "1")
     assert result.returncode == 1
     assert "the record ends before 1 s" in result.stderr
+
+
+def write_startup(directory, samples, breaks, glitch=False):
+    """Start-up record, times in ns: TG1 opens at 1375 + 1000 n, x and vbrk held from 1300 + 1000 n."""
+    rows = [(0.0, 0.0, 0.0, 0.0, 0.0, 0.0)]
+    if glitch:
+        rows += [(t, 0.0, 0.0, level, 0.0, 0.0) for t, level in ((50, 0), (51, VDD), (80, VDD), (81, 0))]
+    bit = 0.0
+    for n, (sample, level) in enumerate(zip(samples, breaks)):
+        start = 1000.0 + 1000.0 * n
+        rows += [(start + 300, sample, level, 0.0, bit, 0.0), (start + 301, sample, level, VDD, bit, 0.0),
+                 (start + 375, sample, level, VDD, bit, 0.0), (start + 376, sample, level, 0.0, bit, 0.0)]
+        bit = VCORE if sample > level else 0.0
+        rows += [(start + 377, sample, level, 0.0, bit, VCORE), (start + 500, sample, level, 0.0, bit, VCORE),
+                 (start + 501, sample, level, 0.0, bit, 0.0)]
+    time, x, vbrk, p1, bits, valid = (np.array(column) for column in zip(*rows))
+    write_table(directory / "loop.txt", ["time", "x", "vbrk", "p1", "bit", "bit_valid"],
+                [time * 1e-9, x, vbrk, p1, bits, valid])
+    (directory / "levels.txt").write_text(f"vdd = {VDD}\nvcore = {VCORE}\n")
+
+
+def test_startup_command_counts_to_the_first_x_above_the_break(tmp_path):
+    write_startup(tmp_path, [0.0, 0.6, 0.9, 1.3, 0.4], [1.1, 1.1, 1.0, 1.1, 1.1])
+    result = run("startup", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout) == {"escape_iterations": 4, "first_one_bit": 4}
+
+
+def test_startup_command_ignores_a_glitch_before_start(tmp_path):
+    write_startup(tmp_path, [0.0, 1.3, 0.4], [1.1, 1.1, 1.1], glitch=True)
+    assert figures_of(run("startup", str(tmp_path)).stdout)["escape_iterations"] == 3
+    started = run("startup", str(tmp_path), "--start", "500e-9")
+    assert figures_of(started.stdout) == {"escape_iterations": 2, "first_one_bit": 2}
