@@ -42,7 +42,7 @@ The iteration timing changed after the reviews (megrim-fold overview, section Bl
    * - R6
      - Gate coupling onto the floating holds added up to about 10 mV.
      - blocks fast_track, slow_track
-     - The map and the buffer stay powered from the write of C1 to the read of C1 and C2, so their gate charge is the same at both instants and cancels. Only the comparator's kickback and the switches' injection are left.
+     - The map and the buffer stay powered from the write of C1 to the read of C1 and C2, so their gate charge is the same at both instants and cancels. C2 still rises by about 7 mV when the buffer turns off after TG1 opens, and falls back by the end of the next phase 2. In iteration 20 of the CI run at tt it ended 1 mV below its value 1 ns before TG1 opened. c2_float_max_mv reads up to 9 mV because it starts at the instant p1 crosses half the supply, inside TG1's own switching transient.
      - loop benches print c1_float_max_mv and c2_float_max_mv
    * - R7
      - StrongARM kickback moves the 15 fF replica node by about 100 mV and the trip point by tens of mV.
