@@ -15,7 +15,7 @@ XMd top top stack vss sg13_hv_nmos w=4.06u l=0.45u $ level-shift diode of the ma
 XM2 vbrk vbrk stack stack sg13_hv_pmos w=4.94u l=0.4u $ M2 of the map over 8
 XMstack_bleed stack vbn vss vss sg13_hv_nmos w=0.74u l=2u $ the map's diode bleed over 8
 XMbleed hold_bleed vbn vss vss sg13_hv_nmos w=0.5u l=2u $ 0.5 uA keeps the follower copy just conducting
-XMbleed_switch vbrk en hold_bleed vss sg13_hv_nmos w=0.5u l=0.45u $ opens the bleed between windows, so vbrk holds on its capacitor and settles within the first cycle
+XMbleed_switch vbrk en hold_bleed vss sg13_hv_nmos w=0.5u l=0.45u $ opens the bleed between windows, so vbrk holds on its capacitor instead of draining
 XChold vbrk vss cap_cmim w=11.5u l=11.5u $ 0.2 pF takes the comparator's kickback
 
 * wire loads
