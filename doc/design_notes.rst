@@ -26,7 +26,7 @@ With the map and the buffer powered only in their own phases, C2 moved by up to 
 Period-3 cycle at typical
 -------------------------
 
-The first sizing met the span and tracking rows at tt, but the 60-iteration loop settled into a period-3 cycle (x near 1.70, 0.28 and 1.11 V). The top of the map is rounded over about 0.2 V, because the follower branch hands its current to M1 gradually. The orbit of the peak returned to the rounded top after three steps, where the slope is near zero, so the cycle was stable. The Lyapunov exponent of that run's open-loop sweep at tt, computed by the throwaway sizing script described below, was -0.2. The map was then sized by the Lyapunov exponent of its DC sweep at tt, ss_cold and ff_hot, with M3's current also moved by 12 percent either way, together with the span and the window current. That search ran as a throwaway script outside the project, on copies of the map and buffer netlists. The model part will compute the exponent in the project itself. A 5.9 uA bleed on the node between Md and M2 keeps the diode conducting while M2 cuts off, which halves the rounding that the diode adds. The loop benches check the result on transistors (chaos_typical and fast_period are met at every corner in the CI run).
+The first sizing met the span and tracking rows at tt, but the 60-iteration loop (signoff sim signoff/megrim.toml loop_fast --corner tt) settled into a period-3 cycle (x near 1.70, 0.28 and 1.11 V). The top of the map is rounded over about 0.2 V, because the follower branch hands its current to M1 gradually. The orbit of the peak returned to the rounded top after three steps, where the slope is near zero, so the cycle was stable. The Lyapunov exponent of that run's open-loop sweep at tt, computed by the throwaway sizing script described below, was -0.2. The map was then sized by the Lyapunov exponent of its DC sweep at tt, ss_cold and ff_hot, with M3's current also moved by 12 percent either way, together with the span and the window current. That search ran as a throwaway script outside the project, on copies of the map and buffer netlists. The model part will compute the exponent in the project itself. A 5.9 uA bleed on the node between Md and M2 keeps the diode conducting while M2 cuts off, which narrows the rounding that the diode adds. The loop benches check the result on transistors (chaos_typical and fast_period are met at every corner in the CI run).
 
 Replica late at the strobe
 --------------------------
