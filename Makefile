@@ -2,10 +2,10 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := map loop_fast loop_slow startup level_shifter strongarm slicer fold_settling buffer_step
+BENCHES := map loop_fast loop_slow startup startup_vdda_first startup_vcore_first level_shifter strongarm slicer slicer_slow fold_settling buffer_step bias_skew
 CORNER ?= tt
 
-.PHONY: all cosim test loop $(BENCHES) clean
+.PHONY: all cosim test loop $(BENCHES) map_grid crossings clean
 
 all: cosim
 
@@ -33,6 +33,36 @@ loop: cosim
 # one bench at one corner, e.g. make slicer CORNER=ss_cold
 $(BENCHES): cosim
 	$(SIGNOFF) sim signoff/megrim.toml $@ --corner $(CORNER) --samples 0
+
+# off CI: the DC map over every process, supply and temperature
+GRID_CORNERS := grid_tt,grid_ss,grid_ff,grid_sf,grid_fs
+map_grid:
+	-$(SIGNOFF) sim sweeps/grid.toml map --corner $(GRID_CORNERS) --at vdd=3.0,3.3,3.6 --at temp=-40,27,85 \
+		--samples 0 --out build/sweeps/grid
+	$(PYTHON) -m megrim.tables build/sweeps/grid/spec --title "DC map over the operating range" \
+		--command "make map_grid" \
+		--text "Each row is one sweep of the map bench at a process, analog supply and temperature, with typical passives and a 1.2 V core supply. Misses name the figures outside the project's rows (exponent at least 0.2, ones fraction 0.45 to 0.55, span at least 400 mV)." \
+		--table map:lyapunov,ones_fraction,fold_span_mv,peak_height_mv,rise_slope,fall_slope_orbit,top_width_mv,orbit_margin_mv,vbrk_minus_peak_mv,peak_per_vdda \
+		--bound lyapunov:0.2: --bound ones_fraction:0.45:0.55 --bound fold_span_mv:400: > doc/map_grid.rst.new && mv doc/map_grid.rst.new doc/map_grid.rst
+
+# off CI: the shortest bench of each block at the crossings of the ranges
+CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs,sf,fs
+CROSSING_BENCHES := map buffer_step fold_settling bias_skew slicer strongarm level_shifter
+crossings: cosim
+	-$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		--out build/sweeps/crossings
+	$(PYTHON) -m megrim.tables build/sweeps/crossings/spec --title "Crossings" \
+		--command "make crossings" \
+		--text "Each block's shortest bench at the crossings of the specification's ranges: ss at -40 C with vdda 3.6 V and vcore 1.08 V (ss_cold_high), ff at 85 C with vdda 3.0 V and vcore 1.08 V (ff_hot_low), ss transistors with bcs passives and ff transistors with wcs passives, and the skewed processes sf and fs at 3.3 V and 27 C. The map rows are also run at the supply and temperature ends of each crossing." \
+		--table map:fold_span_mv,lyapunov,ones_fraction,peak_height_mv,rise_slope,fall_slope_orbit,m3_margin_min_mv,vbrk_minus_peak_mv \
+		--table buffer_step:buffer_error1_mv,buffer_error2_mv,buffer_error3_mv \
+		--table fold_settling:settle_error1_mv,settle_error2_mv,settle_error3_mv \
+		--table bias_skew:c2_skew_error_mv,vfold_lead_ns \
+		--table slicer:trip_minus_vbrk_mv,vbrk_dc_v,vbrk_at_strobe_v,decision_ns \
+		--table strongarm:sa_trip_offset_mv,sa_decision_ns,sa_kick_c1_mv \
+		--table level_shifter:ls_rise_delay_ns,ls_fall_delay_ns,ls_charge_rise_pc,ls_charge_fall_pc,ls_idle_na \
+		--bound lyapunov:0.2: --bound ones_fraction:0.45:0.55 --bound fold_span_mv:400: \
+		--bound c2_skew_error_mv:-1:1 > doc/crossings.rst.new && mv doc/crossings.rst.new doc/crossings.rst
 
 clean:
 	rm -rf build

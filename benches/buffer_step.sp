@@ -9,23 +9,18 @@ buffer step testbench, C1 charged from clear in phase 2
 .include cells/fold_buffer.spice
 .include cells/fold_bias.spice
 
-.include benches/control_path.inc
+.include benches/bench_sources.inc
 
 * supplies
 vanalog vdda 0 {vdd}
 vcoresupply vcore 0 {vcore}
 
-* 1 uA reference from its own supply, 20 MOhm source resistance
+* 1 uA reference from its own supply
 vreference supply_ref 0 {vdd}
-ireference supply_ref ref_source 1u
-rreference supply_ref ref_source 20meg
-rref_series ref_source iref 1k
+xreference supply_ref iref bench_reference
 
 * default fold code 8
-rcode0 code0 0 1k
-rcode1 code1 0 1k
-rcode2 code2 0 1k
-rcode3 vcore code3 1k
+xcode vcore 0 code0 code1 code2 code3 default_code
 
 * clear in cycle 0, bias in cycles 1 to 3, phase 2 in cycle 1, phase 1 in cycle 3
 vclear clr_c 0 pulse(0 {vcore} 0 1n 1n 124n 1u)
@@ -64,13 +59,8 @@ xwire_x x 0 cparasitic c=6f
 * held-on copies on their own supply, one for each level
 vcopy vdda_copy 0 {vdd}
 vcopy_reference copy_supply_ref 0 {vdd}
-icopy_reference copy_supply_ref copy_ref_source 1u
-rcopy_reference copy_supply_ref copy_ref_source 20meg
-rcopy_ref_series copy_ref_source copy_iref 1k
-rcopy_code0 copy_code0 0 1k
-rcopy_code1 copy_code1 0 1k
-rcopy_code2 copy_code2 0 1k
-rcopy_code3 vcore copy_code3 1k
+xcopy_reference copy_supply_ref copy_iref bench_reference
+xcopy_code vcore 0 copy_code0 copy_code1 copy_code2 copy_code3 default_code
 rcopy_on vdda_copy copy_on 1k
 xcopy_bias vdda_copy 0 copy_iref copy_code0 copy_code1 copy_code2 copy_code3 copy_on copy_vfold copy_vbn fold_bias
 vcopy_level1 copy_in1 0 {level1}

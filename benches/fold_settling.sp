@@ -10,23 +10,18 @@ fold settling testbench, y on C2 at the end of phase 1 against the DC map
 .include cells/fold_core.spice
 .include cells/fold_bias.spice
 
-.include benches/control_path.inc
+.include benches/bench_sources.inc
 
 * supplies
 vanalog vdda 0 {vdd}
 vcoresupply vcore 0 {vcore}
 
-* 1 uA reference from its own supply, 20 MOhm source resistance
+* 1 uA reference from its own supply
 vreference supply_ref 0 {vdd}
-ireference supply_ref ref_source 1u
-rreference supply_ref ref_source 20meg
-rref_series ref_source iref 1k
+xreference supply_ref iref bench_reference
 
 * default fold code 8
-rcode0 code0 0 1k
-rcode1 code1 0 1k
-rcode2 code2 0 1k
-rcode3 vcore code3 1k
+xcode vcore 0 code0 code1 code2 code3 default_code
 
 * bias in cycles 1 to 3, phase 2 in cycle 1, phase 1 in cycle 3, no clear
 vbias bias_c 0 pulse(0 {vcore} 125n 1n 1n 374n 1u)
@@ -52,13 +47,8 @@ xdut vdda 0 x xfb vfold vbn en enb p1 p1b clr p2 p2b fold_core
 * held-on copy on its own supply for the DC map
 vcopy vdda_copy 0 {vdd}
 vcopy_reference copy_supply_ref 0 {vdd}
-icopy_reference copy_supply_ref copy_ref_source 1u
-rcopy_reference copy_supply_ref copy_ref_source 20meg
-rcopy_ref_series copy_ref_source copy_iref 1k
-rcopy_code0 copy_code0 0 1k
-rcopy_code1 copy_code1 0 1k
-rcopy_code2 copy_code2 0 1k
-rcopy_code3 vcore copy_code3 1k
+xcopy_reference copy_supply_ref copy_iref bench_reference
+xcopy_code vcore 0 copy_code0 copy_code1 copy_code2 copy_code3 default_code
 rcopy_on vdda_copy copy_on 1k
 rcopy_off copy_off 0 1k
 vsweep copy_x_source 0 0

@@ -19,10 +19,20 @@ xshifter vcore vdda 0 in out outb level_shifter
 xloadout out 0 cparasitic c=30f
 xloadoutb outb 0 cparasitic c=30f
 
+* unpowered core domain
+* a second shifter sees vdda rise in 1 us with vcore held at 0 V, and must come up with out low
+vunpowered_supply vdda_alone 0 pwl(0 0 1u {vdd})
+vunpowered_core vcore_off 0 0
+xunpowered_buffer in_off pad_off vcore_off 0 sg13g2_buf_1
+rpad_off pad_off 0 1k
+xunpowered vcore_off vdda_alone 0 in_off out_off outb_off level_shifter
+xloadout_off out_off 0 cparasitic c=30f
+xloadoutb_off outb_off 0 cparasitic c=30f
+
 .control
 set num_threads=1
-save v(in) v(out) v(outb) v(vdda) v(vcore) i(vsupply)
-tran 20p 1u
+save v(in) v(out) v(outb) v(vdda) v(vcore) i(vsupply) v(out_off) v(outb_off) i(vunpowered_supply)
+tran 20p 2u
 
 let inrel = v(in) / v(vcore)
 let outrel = v(out) / v(vdda)
@@ -44,6 +54,16 @@ echo "ls_fall_delay_ns = $&fall_ns"
 echo "ls_charge_rise_pc = $&rise_pc"
 echo "ls_charge_fall_pc = $&fall_pc"
 echo "ls_idle_na = $&idle_na"
+
+* state with vcore at 0 V, from 0.5 us after the ramp
+meas tran unpowered_out max v(out_off) from=1.5u to=2u
+meas tran unpowered_outb min v(outb_off) from=1.5u to=2u
+let unpowered_supply = -i(vunpowered_supply)
+meas tran unpowered_idle avg unpowered_supply from=1.5u to=2u
+let unpowered_na = unpowered_idle * 1e9
+echo "ls_unpowered_out_v = $&unpowered_out"
+echo "ls_unpowered_outb_v = $&unpowered_outb"
+echo "ls_unpowered_na = $&unpowered_na"
 .endc
 
 .end

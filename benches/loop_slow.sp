@@ -9,24 +9,7 @@ megrim-fold loop at 50 kS/s, 8 iterations from reset release
 * iterations 2 to 8 are seven whole periods from 22 us
 .meas tran power_uw avg v(power) from=22u to=162u
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save vdda vcore xdut.x xdut.xcore.hold xdut.p1 xdut.p2 xdut.xcore.xmap.gate xdut.xcore.xbuffer.gate bit bit_valid power copy_x_source copy_x copy_xfb
-tran 20n 163u
-let x = v(xdut.x)
-let c2 = v(xdut.xcore.hold)
-let p1 = v(xdut.p1)
-let p1sw = v(vdda) - v(xdut.xcore.xmap.gate)
-let p2 = v(xdut.p2)
-let p2sw = v(xdut.xcore.xbuffer.gate)
-let copy_source = v(copy_x_source)
-let copy_f = v(copy_xfb)
-wrdata loop.txt x c2 p1 p1sw p2 p2sw bit bit_valid copy_source copy_x copy_f
-meas tran vdd_level find v(vdda) at=162u
-meas tran vcore_level find v(vcore) at=162u
-echo "vdd = $&vdd_level" > levels.txt
-echo "vcore = $&vcore_level" >> levels.txt
-.endc
+.csparam record_stop=163u
+.csparam level_time=162u
+.include benches/loop_record.inc
 .end

@@ -6,22 +6,20 @@ megrim-fold composite map, x to xfb with both phases held on
 .include cells/tgate.spice
 .include cells/fold_core.spice
 .include cells/fold_bias.spice
+.include cells/break_replica.spice
+
+.include benches/bench_sources.inc
 
 * supplies
 vanalog vdda 0 {vdd}
 
-* 1 uA reference from its own supply, 20 MOhm source resistance
+* 1 uA reference from its own supply
 vreference supply_ref 0 {vdd}
-ireference supply_ref ref_source 1u
-rreference supply_ref ref_source 20meg
-rref_series ref_source iref 1k
+xreference supply_ref iref bench_reference
 
 * default fold code 8, core-level pins
 vcode_high code_high 0 {vcore}
-rcode0 code0 0 1k
-rcode1 code1 0 1k
-rcode2 code2 0 1k
-rcode3 code_high code3 1k
+xcode code_high 0 code0 code1 code2 code3 default_code
 
 * phases held on, clear off, at 3.3 V
 vheld_on held_on 0 {vdd}
@@ -40,16 +38,28 @@ rinput x_source x 1k
 xbias vdda 0 iref code0 code1 code2 code3 en vfold vbn fold_bias
 xdut vdda 0 x xfb vfold vbn en enb p1 p1b clr p2 p2b fold_core
 
+* break replica held on beside the core
+xreplica vdda 0 vfold vbn en enb vbrk break_replica
+xwire_vbrk vbrk 0 cparasitic c=5f
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save x xfb xdut.y xdut.xmap.rail @n.xdut.xmap.xm3.nsg13_hv_pmos[vdss]
+save x xfb xdut.y xdut.xmap.rail vbrk vdda @n.xdut.xmap.xm3.nsg13_hv_pmos[vdss]
 dc vinput 0 2.2 1m
 let f = v(xfb)
 let y = v(xdut.y)
 let m3_vsd = v(xdut.xmap.rail) - v(xdut.y)
 let m3_vsd_sat = @n.xdut.xmap.xm3.nsg13_hv_pmos[vdss]
-wrdata map.txt x f y m3_vsd m3_vsd_sat
+wrdata map.txt x f y m3_vsd m3_vsd_sat vbrk vdda
+
+* the same sweep with vdda and the reference supply 100 mV higher
+let supply_high = v(vdda)[0] + 0.1
+alter vanalog dc = $&supply_high
+alter vreference dc = $&supply_high
+dc vinput 0 2.2 1m
+let f = v(xfb)
+wrdata map_supply.txt x f vdda
 .endc
 .end

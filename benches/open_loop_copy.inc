@@ -1,13 +1,8 @@
 * open-loop copy on its own supply, phases held on, swept during the transient
 vcopy vdda_copy 0 {vdd}
 vcopy_reference copy_supply_ref 0 {vdd}
-icopy_reference copy_supply_ref copy_ref_source 1u
-rcopy_reference copy_supply_ref copy_ref_source 20meg
-rcopy_ref_series copy_ref_source copy_iref 1k
-rcopy_code0 copy_code0 0 1k
-rcopy_code1 copy_code1 0 1k
-rcopy_code2 copy_code2 0 1k
-rcopy_code3 vcore copy_code3 1k
+xcopy_reference copy_supply_ref copy_iref bench_reference
+xcopy_code vcore 0 copy_code0 copy_code1 copy_code2 copy_code3 default_code
 rcopy_on vdda_copy copy_on 1k
 rcopy_off copy_off 0 1k
 * staircase of 5 mV steps every 125 ns from 3 us, each step rising in 5 ns

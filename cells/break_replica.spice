@@ -14,7 +14,7 @@ XMd top top stack vss sg13_hv_nmos w=4.06u l=0.45u $ level-shift diode of the ma
 * M2's copy is diode-connected, so its gate sits where the map's input would be at the break
 XM2 vbrk vbrk stack stack sg13_hv_pmos w=4.94u l=0.4u $ M2 of the map over 8
 XMstack_bleed stack vbn vss vss sg13_hv_nmos w=0.74u l=2u $ the map's diode bleed over 8
-XMbleed hold_bleed vbn vss vss sg13_hv_nmos w=0.5u l=2u $ 0.5 uA keeps the follower copy just conducting
+XMbleed hold_bleed vbn vss vss sg13_hv_nmos w=0.3u l=2.5u $ about 0.12 uA puts vbrk at the map peak at tt
 XMbleed_switch vbrk en hold_bleed vss sg13_hv_nmos w=0.5u l=0.45u $ opens the bleed between windows, so vbrk holds on its capacitor instead of draining
 XChold vbrk vss cap_cmim w=11.5u l=11.5u $ 0.2 pF takes the comparator's kickback
 

@@ -8,7 +8,11 @@ XM2 inb in vss vss sg13_hv_nmos w=0.5u l=0.45u $ full 1.08 V gate drive, small i
 XM3 left in vss vss sg13_hv_nmos w=2u l=0.45u $ must beat XM5 with a 1.08 V gate at ss, -40 C, 3.6 V
 XM4 right inb vss vss sg13_hv_nmos w=2u l=0.45u $ mirror of XM3
 XM5 left right vdda vdda sg13_hv_pmos w=0.3u l=1u $ weak so that the pull-downs win, short enough that the rising node is quick and crowbar stays low
-XM6 right left vdda vdda sg13_hv_pmos w=0.3u l=1u $ mirror of XM5
+XM6 right left vdda vdda sg13_hv_pmos w=0.3u l=1.2u $ longer than XM5, which with XMoff gives over 0.4 V of margin on the power-up state
+
+* off state without vcore
+* with vcore at 0 V both pull-downs are off and the pair would come up in either state. XMoff pulls right low once left rises, so vdda alone brings out low and every stage it drives stays off.
+XMoff right left vss vss sg13_hv_nmos w=0.3u l=0.45u $ short, so that it wins the race against XM6 as vdda ramps; off whenever out is high
 
 * output buffers
 * each output is buffered from the node of its own sense through a minimum inverter, so the slow rising node sees a small gate and the driver gets a sharp edge

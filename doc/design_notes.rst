@@ -42,3 +42,43 @@ Power at 50 kS/s
 ----------------
 
 With a 12 uA buffer sink and 22 uA in M3 the 50 kS/s loop drew 5.02 uW at tt, just over the limit (run: signoff sim signoff/megrim.toml loop_slow --corner tt). Almost all of it is spent in the 375 ns window, and the idle power between windows is under 1 nW. The map was sized again with the window current as a third goal beside the span and the Lyapunov exponent, which brought M3 to 16 uA and the sink to 4.6 uA. The same run then gave 4.38 uW.
+
+vfold turned off with TG1
+-------------------------
+
+fold_bias switched vfold's pull-up and enable straight from the bias enable, which falls on the same clock edge as phase 1. vfold left M3's gate 0.32 ns after TG1 opened at tt, and with bias_c 1 ns early C2 ended 25.5 mV low (bias_skew bench, hand run on the first cut's cell). The enable and the pull-up now take a delayed net through two slow inverters inside fold_bias, as the map's and the buffer's switches do. The lead is at least 2.9 ns with bias_c 1 ns early at every corner and supply and temperature end (bias_skew, vfold_lead_early_ns). What remains of the skew error comes from the buffer's switch, which starts to turn off as soon as its enable falls. Its share was measured by giving each block its own early enable in a throwaway bench: 1.07 to 1.91 mV from fold_buffer against 0.03 mV from fold_bias at ff, 3.6 V, -40 C. The skew rows stay open on this.
+
+Level shifter undefined without vcore
+-------------------------------------
+
+With vcore at 0 V both pull-downs of the cross-coupled shifter are off, and the first cut came up with both outputs high, drawing 20 to 70 uA per shifter and powering the map, the buffer and the bias (level_shifter bench with the unpowered shifter, tt). An NMOS from right to vss with its gate on left now pulls right low as soon as left rises, and XM6 is slightly longer than XM5, so vdda alone brings every shifter up with its output low. The NMOS is off whenever the output is high, so it does not load normal switching. A 0.45 um length was needed, because a 1 um device lost the race at ss and ff, -40 C.
+
+Skew bench would not converge
+-----------------------------
+
+The bias_skew bench holds three powered copies of the loop core. ngspice's DC sweep failed gmin and source stepping at many points, and the transient operating point failed at ff, -40 C, 3.6 V. The copies' supplies now rise from 0 V in the first 20 ns, so the analysis starts from unpowered copies.
+
+Slicer measured against another mismatch draw
+---------------------------------------------
+
+The slicer bench took the DC break from a second, held-on copy of the bias and the replica. In a mismatch sample that copy draws its own mismatch, so the figure mixed two draws (-38 to +18 mV between the copy and the real vbrk over 30 samples). The DC break now comes from an operating point of the same replica with the bias held on, and the trip search runs in three passes of 25, 5 and 1 mV.
+
+Bench reference stalled the integrator
+--------------------------------------
+
+In 3 of 30 mismatch samples of the slicer, ngspice stopped with a time step too small on the source node of the 1 uA bench reference, which had no capacitance beside its 20 MOhm source. The bench reference now has 1 pF of pad and wire capacitance on that node.
+
+Current-rectifier map not taken
+-------------------------------
+
+One redesign of the map replaced the shared load by a current rectifier: M1's current above the break was mirrored out of the fold node, with a separate load for M1 and a PMOS output follower. It gave a sharp top (0 to 16 mV wide) and met the exponent and ones-fraction rows at every process, supply and temperature point that was run. It was not taken, because it leaves the specified technique, in which the follower and the common-source branch share one current-source load. It also failed slow_track (21.5 mV at tt, because its peak followed vfold's drift within the window), and its replica lost vbrk between windows.
+
+Large comparator input pair
+---------------------------
+
+An 8 by 4 um input pair gave a trip-point sigma of 1.3 mV over 24 mismatch samples, against 17.7 mV for the 0.5 by 0.45 um pair. Its channel charge kicked the 0.2 pF vbrk by 70 to 110 mV at the strobe, which moved the trip point by about -80 mV. A tail pull-up and one clocked NMOS dummy per input cancelled the kick to -2.4 to +7.6 mV, but ngspice stopped with a time step too small on the comparator's internal clock in 6 of 30 samples, and the kick on the 1.5 pF hold reached 0.54 mV at ff_hot. That comparator was not taken, and comparator_mismatch stays open.
+
+Map retune
+----------
+
+The first cut's map was retuned within its own topology towards a falling slope near -3 and a rising slope near 0.8, screened on the map bench at tt, ss_cold, ff_hot and their supply and temperature ends. No candidate beat the first cut without losing the fold span or adding exponent misses. The peak height falls 120 to 145 mV from -40 to 85 C, because it is Vsg(M2) plus Vgs(Md) minus Vgs(M4), two falling thresholds against one, so a height that suits the cold ends leaves the hot ends with a large share of rounded top. Sharper tops of 80 to 120 mV still fell into stable period-2 and period-3 windows at the cold ends. The closest attempt (Ry 112 um, M4 1.2 um long, bleed 8 um, Md 130 um, M2 100 um, Rs 14 um) reached a = 0.80 and b = 3.0 at -40 C but cut fold_span to 367 mV at ff, 85 C, 3.0 V. The replica's hold bleed was reduced to about 0.12 uA, which centres vbrk on the peak at tt.

@@ -84,3 +84,59 @@ The iteration timing changed after the reviews (megrim-fold overview, section Bl
      - blocks slow_power
      - Ry returns to the map's switched vdda rail. The measured power is still over the limit, so the row is listed in signoff/pending.
      - loop_slow (power_uw)
+
+
+Review of the first cut
+-----------------------
+
+A third review read the first cut as built and ran short benches at single corners and supply points. Its findings C1 to C8 are below. Where a fix is not yet in the design, the row says so and signoff/pending keeps the item open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The DC map iterated with noise gives ones fractions of 0.65 to 0.69, because with rising slope a and falling slope -b every x below the break maps above it when a(b - 1) < 1.
+     - blocks model_ones
+     - Not fixed yet. Three retunes within the specified technique and one current-rectifier map were tried (design notes, Map retune and Current-rectifier map not taken). The first cut's map stays, with ones fractions of 0.60 to 0.70, and the rows are open.
+     - map bench (lyapunov, ones_fraction against vbrk, ones_fraction_peak); rows map_ones and map_ones_ends; make map_grid (doc/map_grid.rst)
+   * - C2
+     - At -40 C with vdda at 3.3 or 3.6 V the map has a stable period-3 cycle, because the peak is 670 to 730 mV high and the orbit returns onto the rounded top.
+     - blocks fast_period and model_lyapunov at legal operating points
+     - Not fixed yet. The period-3 cycle at -40 C and 3.6 V is still there in every process (map bench at the ends, doc/map_grid.rst), and map_lyapunov_ends is open.
+     - rows map_lyapunov and map_lyapunov_ends at the supply and temperature ends of every corner; make map_grid; make crossings
+   * - C3
+     - bias_c and phi1_c fall on one edge and vfold turned off 0.3 ns after TG1 opened, so C2 moved 27 to 30 mV per ns of skew.
+     - blocks fast_track and slow_track after routing
+     - fold_bias turns vfold's enable and pull-up off through two slow inverters, at least 2.9 ns after TG1 opens with bias_c 1 ns early. The buffer's switch still moves C2 by up to 1.9 mV with bias_c 1 ns early, so the skew rows stay open.
+     - bias_skew bench (rows vfold_lead, vfold_lead_ends, skew_c2, skew_c2_ends); loop benches print vfold_lead_min_ns
+   * - C4
+     - vbrk minus the map's peak is -40 mV at tt, -87 mV at ss_cold and -9 mV at ff_hot, because the replica's devices are not unit copies of the map's.
+     - margin on the ones fraction
+     - Partly. A smaller hold bleed in the replica puts vbrk 3.3 mV above the peak at tt, but -37 to +31 mV over the corners and their ends, because the hold current does not follow the temperature as the map's cut-off current does. The replica is not yet built from unit copies of the map's devices.
+     - map bench (vbrk_minus_peak_mv); map_ones against vbrk
+   * - C5
+     - Between windows the replica's follower well is pulled to 0 V and forward-biases a junction on vbrk, which falls to 0.48 V within 20 us.
+     - margin; a wrong statement in the notes
+     - Not fixed yet. The slicer_slow bench shows vbrk at 0.485 V at the end of the idle at tt and a trip point 1.3 mV lower than at 1 MS/s. The note on the replica's bleed switch was corrected.
+     - slicer and slicer_slow benches (vbrk_idle_end_slow_v, trip_minus_vbrk_slow_mv)
+   * - C6
+     - With vdda up before vcore the cross-coupled level shifters come up in either state.
+     - may block start-up
+     - A pull-down from right to vss with its gate on left sets every shifter's output low with vcore at 0 V. Both supply orders escape in 3 or 4 iterations.
+     - level_shifter bench (ls_unpowered_na, row shifter_unpowered); startup_vdda_first and startup_vcore_first (rows of the same names, idle_vdda_only, idle_running_vdda_first, idle_running_vcore_first)
+   * - C7
+     - f moves by about 0.3 V per volt of vdda, because Ry returns to the switched vdda rail.
+     - margin; supply ripple reaches the bit
+     - Not fixed yet. f(c) still moves 0.27 to 0.33 V per volt.
+     - map bench (peak_per_vdda)
+   * - C8
+     - 1 MS/s power is 84.7 uW at tt, most of it the map's window current.
+     - the 30 uW stretch row stays unmet
+     - None now.
+     - power_uw of loop_fast and loop_slow

@@ -5,6 +5,8 @@ import warnings
 
 import numpy as np
 
+from megrim import dynamics
+
 STEEP_SLOPE = -2.0
 SLOPE_GUARD = 0.050
 PERIOD_TOLERANCE = 0.005
@@ -13,6 +15,12 @@ LONGEST_PERIOD = 20
 NO_PERIOD = 60
 DEFAULT_ITERATIONS = 60
 FEWEST_PLATEAUS = 50
+FLAT_SLOPE = 0.5
+FOLD_REACH = 0.45
+CHORD = 0.010
+MAP_ITERATIONS = 1_000_000
+MAP_SEED = 1
+HOLD_CAPACITANCES = (1.5e-12, 0.25e-12)
 
 
 class MeasureError(Exception):
@@ -201,12 +209,36 @@ def smallest_between(x, values, low, high):
     return float(np.min(values[inside]))
 
 
+def flat_top_width(x, f, top):
+    """Width of x around the peak over which |df/dx| stays under 0.5, in V."""
+    flat = np.abs(np.diff(f) / np.diff(x)) < FLAT_SLOPE
+    left = right = min(top, len(flat) - 1)
+    if not flat[left]:
+        return 0.0
+    while left > 0 and flat[left - 1]:
+        left -= 1
+    while right < len(flat) - 1 and flat[right + 1]:
+        right += 1
+    return float(x[right + 1] - x[left])
+
+
+def shallowest_fall(x, f, start, end):
+    """Largest slope over 10 mV chords from start to end, the shallowest part of the falling branch."""
+    chords = np.arange(start, end - CHORD + 1e-12, CHORD / 2)
+    if len(chords) == 0:
+        raise MeasureError(f"no 10 mV chord fits between {start:.6g} and {end:.6g} V")
+    return max(mean_slope(x, f, low, low + CHORD) for low in chords)
+
+
 def map_figures(x, f, y, margin):
     require_increasing(x, "x")
     top = int(np.argmax(f))
     peak_x, peak_f = float(x[top]), float(f[top])
     orbit_low = interpolate(x, f, peak_f)
     floor = float(np.min(f))
+    below = x < peak_x
+    if not np.any(below):
+        raise MeasureError(f"the peak lies at the start of the sweep, {peak_x:.6g} V")
     return {
         "fold_span_mv": 1e3 * fold_span(x, f),
         "peak_x_v": peak_x,
@@ -219,16 +251,57 @@ def map_figures(x, f, y, margin):
         "m3_margin_min_mv": 1e3 * smallest_between(x, margin, orbit_low, peak_f),
         "rise_slope": mean_slope(x, f, orbit_low, peak_x - SLOPE_GUARD),
         "fall_slope_orbit": mean_slope(x, f, peak_x + SLOPE_GUARD, peak_f),
+        "fall_slope_worst": shallowest_fall(x, f, peak_x + SLOPE_GUARD, peak_x + FOLD_REACH),
+        "rise_margin_min_mv": 1e3 * float(np.min(f[below] - x[below])),
+        "top_width_mv": 1e3 * flat_top_width(x, f, top),
     }
 
 
-def measure_map(directory):
+def chaos_figures(x, f, threshold, noise_rms, iterations=MAP_ITERATIONS, seed=MAP_SEED):
+    """The DC map iterated with seeded hold noise, against the slicer threshold and against the peak."""
+    swept = dynamics.SweptMap(x, f)
+    peak_x = float(x[int(np.argmax(f))])
+    orbit = swept.orbit(peak_x - 0.1, iterations, noise_rms, seed)
+    noiseless = swept.orbit(peak_x - 0.1, 4 * dynamics.PERIOD_WINDOW + dynamics.DISCARDED)
+    return {
+        "lyapunov": dynamics.lyapunov(swept, orbit),
+        "ones_fraction": dynamics.ones_fraction(orbit, threshold),
+        "ones_fraction_peak": dynamics.ones_fraction(orbit, peak_x),
+        "noiseless_period": dynamics.shortest_period(noiseless),
+        "noise_estimate_uv": 1e6 * noise_rms,
+    }
+
+
+def constant_column(values, name, tolerance=1e-4):
+    if np.ptp(values) > tolerance:
+        raise MeasureError(f"{name} moves by {np.ptp(values):.3g} V along the sweep, where it should hold")
+    return float(np.mean(values))
+
+
+def measure_map(directory, temperature):
     path = os.path.join(directory, "map.txt")
-    table = read_table(path, ["v-sweep", "x", "f", "y", "m3_vsd", "m3_vsd_sat"])
+    supply_path = os.path.join(directory, "map_supply.txt")
+    table = read_table(path, ["v-sweep", "x", "f", "y", "m3_vsd", "m3_vsd_sat", "vbrk", "vdda"])
+    supply = read_table(supply_path, ["v-sweep", "x", "f", "vdda"])
     try:
-        return map_figures(table["x"], table["f"], table["y"], table["m3_vsd"] - table["m3_vsd_sat"])
-    except MeasureError as error:
+        figures = map_figures(table["x"], table["f"], table["y"], table["m3_vsd"] - table["m3_vsd_sat"])
+        vbrk = constant_column(table["vbrk"], "vbrk")
+        noise = dynamics.hold_noise_rms(temperature, HOLD_CAPACITANCES)
+        figures.update(chaos_figures(table["x"], table["f"], vbrk, noise))
+    except (MeasureError, dynamics.DynamicsError) as error:
         raise MeasureError(f"{path}: {error}") from None
+    try:
+        require_increasing(supply["x"], "x")
+        step = constant_column(supply["vdda"], "vdda") - constant_column(table["vdda"], "vdda")
+        if not step > 0:
+            raise MeasureError(f"vdda is not raised against {path}")
+        high_peak = float(np.max(supply["f"]))
+    except MeasureError as error:
+        raise MeasureError(f"{supply_path}: {error}") from None
+    figures["vbrk_v"] = vbrk
+    figures["vbrk_minus_peak_mv"] = 1e3 * (vbrk - figures["peak_x_v"])
+    figures["peak_per_vdda"] = (high_peak - figures["peak_f_v"]) / step
+    return figures
 
 
 # loop figures
@@ -291,6 +364,8 @@ def loop_figures(table, sweep_x, sweep_f, vdd, vcore, iterations):
     # switch order
     tg1_leads = lead_times(starts, crossings(time, table["p1sw"], gate, "falling"))
     tg2_leads = lead_times(p2_falls, crossings(time, table["p2sw"], gate, "falling"))
+    m3_off = crossings(time, table["m3_drive"], np.max(table["m3_drive"]) / 2, "falling")
+    vfold_leads = lead_times(starts, m3_off)
 
     figures = {
         "track_mv": 1e3 * float(np.max(np.abs(errors))),
@@ -301,6 +376,7 @@ def loop_figures(table, sweep_x, sweep_f, vdd, vcore, iterations):
         "c2_float_max_mv": 1e3 * float(np.max(np.abs(c2_float))),
         "tg1_lead_min_ns": 1e9 * float(np.min(tg1_leads)),
         "tg2_lead_min_ns": 1e9 * float(np.min(tg2_leads)),
+        "vfold_lead_min_ns": 1e9 * float(np.min(vfold_leads)),
     }
     rows = {
         "x_n": samples,
@@ -311,6 +387,7 @@ def loop_figures(table, sweep_x, sweep_f, vdd, vcore, iterations):
         "c2_float_mv": 1e3 * c2_float,
         "tg1_lead_ns": 1e9 * tg1_leads,
         "tg2_lead_ns": 1e9 * tg2_leads,
+        "vfold_lead_ns": 1e9 * vfold_leads,
     }
     return figures, rows
 
@@ -349,7 +426,7 @@ def measure_loop(directory, iterations, start=0.0):
     except MeasureError as error:
         raise MeasureError(f"{sweep_path}: {error}") from None
     table = read_table(
-        path, ["time", "x", "c2", "p1", "p1sw", "p2", "p2sw", "bit", "bit_valid"])
+        path, ["time", "x", "c2", "p1", "p1sw", "p2", "p2sw", "m3_drive", "bit", "bit_valid"])
     try:
         table = since(table, start)
         figures, rows = loop_figures(
@@ -449,13 +526,17 @@ def main(argv=None):
             command.add_argument("--start", type=float, default=0.0)
         if bench == "staircase":
             command.add_argument("--step", type=float, required=True)
+        if bench == "map":
+            command.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
 
     try:
         arguments = parser.parse_args(argv)
         if not arguments.directory:
             raise MeasureError("no directory given and SIGNOFF_DIR is not set")
         if arguments.bench == "map":
-            figures = measure_map(arguments.directory)
+            if arguments.temp is None:
+                raise MeasureError("no --temp given and SIGNOFF_TEMP is not set")
+            figures = measure_map(arguments.directory, arguments.temp)
         elif arguments.bench == "startup":
             figures = measure_startup(arguments.directory, arguments.start)
         elif arguments.bench == "staircase":

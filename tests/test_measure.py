@@ -10,8 +10,9 @@ from megrim import measure
 from megrim.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-MAP_COLUMNS = ["v-sweep", "x", "f", "y", "m3_vsd", "m3_vsd_sat"]
-LOOP_COLUMNS = ["time", "x", "c2", "p1", "p1sw", "p2", "p2sw", "bit", "bit_valid"]
+MAP_COLUMNS = ["v-sweep", "x", "f", "y", "m3_vsd", "m3_vsd_sat", "vbrk", "vdda"]
+SUPPLY_COLUMNS = ["v-sweep", "x", "f", "vdda"]
+LOOP_COLUMNS = ["time", "x", "c2", "p1", "p1sw", "p2", "p2sw", "m3_drive", "bit", "bit_valid"]
 VDD = 3.3
 VCORE = 1.2
 
@@ -40,11 +41,14 @@ def sweep_grid():
     return np.round(np.arange(0, 2001) * 1e-3, 6)
 
 
-def write_map(directory, f=None, margin=None):
+def write_map(directory, f=None, margin=None, vbrk=1.0, peak_shift=0.004):
     x = sweep_grid()
     f = np.maximum(tent(x), 0.2) if f is None else f
     margin = np.full_like(x, 0.5) if margin is None else margin
-    write_table(directory / "map.txt", MAP_COLUMNS, [x, x, f, f + 1.0, margin + 0.2, np.full_like(x, 0.2)])
+    write_table(directory / "map.txt", MAP_COLUMNS,
+                [x, x, f, f + 1.0, margin + 0.2, np.full_like(x, 0.2), np.full_like(x, vbrk), np.full_like(x, VDD)])
+    write_table(directory / "map_supply.txt", SUPPLY_COLUMNS,
+                [x, x, f + peak_shift, np.full_like(x, VDD + 0.1)])
 
 
 def piecewise(x, points):
@@ -364,14 +368,23 @@ def figures_of(stdout):
 
 
 def test_map_command(tmp_path):
-    write_map(tmp_path)
-    result = run("map", str(tmp_path))
+    write_map(tmp_path, vbrk=0.98)
+    result = run("map", str(tmp_path), "--temp", "27")
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     figures = figures_of(result.stdout)
     assert list(figures) == [
         "fold_span_mv", "peak_x_v", "peak_f_v", "peak_height_mv", "orbit_low_v", "floor_v",
-        "orbit_margin_mv", "peak_y_v", "m3_margin_min_mv", "rise_slope", "fall_slope_orbit"]
+        "orbit_margin_mv", "peak_y_v", "m3_margin_min_mv", "rise_slope", "fall_slope_orbit",
+        "fall_slope_worst", "rise_margin_min_mv", "top_width_mv", "lyapunov", "ones_fraction",
+        "ones_fraction_peak", "noiseless_period", "noise_estimate_uv", "vbrk_v", "vbrk_minus_peak_mv",
+        "peak_per_vdda"]
+    assert figures["vbrk_minus_peak_mv"] == pytest.approx(-20, abs=1e-3)
+    assert figures["peak_per_vdda"] == pytest.approx(0.04, abs=1e-6)
+    assert figures["noiseless_period"] == 0
+    assert figures["ones_fraction"] > figures["ones_fraction_peak"]
+    # the tent reaches its 0.2 V floor 367 mV beyond the peak, short of 450 mV
+    assert figures["fall_slope_worst"] == pytest.approx(0.0, abs=1e-3)
     assert figures["fold_span_mv"] == pytest.approx(366.7, abs=1.0)
     assert figures["peak_height_mv"] == pytest.approx(300, abs=1e-3)
     assert figures["orbit_margin_mv"] == pytest.approx(200, abs=1e-3)
@@ -382,12 +395,13 @@ def test_map_command(tmp_path):
 def test_map_command_takes_signoff_dir(tmp_path, capsys, monkeypatch):
     write_map(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert measure.main(["map"]) == 0
     assert figures_of(capsys.readouterr().out)["peak_x_v"] == pytest.approx(1.0)
 
 
 def test_map_command_errors(tmp_path):
-    result = run("map", str(tmp_path))
+    result = run("map", str(tmp_path), "--temp", "27")
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr == f"error: {tmp_path / 'map.txt'}: missing file\n"
@@ -409,15 +423,17 @@ def test_bad_arguments_give_one_line(arguments, capsys):
 def test_map_peak_outside_sweep_fails(tmp_path, capsys):
     x = sweep_grid()
     write_map(tmp_path, f=piecewise(x, [(0, 0.5), (1.5, 2.4), (2, 0.9)]))
-    assert measure.main(["map", str(tmp_path)]) != 0
+    assert measure.main(["map", str(tmp_path), "--temp", "27"]) != 0
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "map.txt: x = 2.4 V lies outside the sweep" in captured.err
 
 
-def write_loop(directory, samples, bits, c1_drift, c2_drift, tg1_leads, tg2_leads, count=None, glitch=False):
+def write_loop(directory, samples, bits, c1_drift, c2_drift, tg1_leads, tg2_leads, vfold_leads=None, count=None,
+               glitch=False):
     """A 1 MS/s record of len(samples) - 1 iterations with known figures, times in ns."""
     count = len(samples) - 1 if count is None else count
+    vfold_leads = np.full(count, 4.5) if vfold_leads is None else vfold_leads
     signals = {name: [(0.0, 0.0)] for name in LOOP_COLUMNS[1:]}
     signals["x"] = [(0.0, samples[0]), (575.5, samples[0])]
     if glitch:
@@ -438,6 +454,8 @@ def write_loop(directory, samples, bits, c1_drift, c2_drift, tg1_leads, tg2_lead
         add("p2", (start + 500, 0), (start + 501, VDD), (start + 625, VDD), (start + 626, 0))
         switch_off = start + 625 + tg2_leads[n]
         add("p2sw", (start + 500, 0), (start + 501, VDD), (switch_off, VDD), (switch_off + 1, 0))
+        bias_off = start + 375 + vfold_leads[n]
+        add("m3_drive", (start + 100, 0), (start + 101, 1.1), (bias_off, 1.1), (bias_off + 1, 0))
         held = samples[n + 1] - c1_drift[n]
         add("x", (start + 380, samples[n]), (start + 390, 0.0),
             (start + 501, 0.0), (start + 600, held), (start + 625.5, held), (start + 1375.5, samples[n + 1]))
@@ -472,7 +490,10 @@ def loop_case(count=60, worst_last=False):
     c2_drift[worst] = 0.0013
     tg1_leads[worst] = 2.2
     tg2_leads[worst] = -0.5
-    return samples, bits, c1_drift, c2_drift, tg1_leads, tg2_leads
+    vfold_leads = np.full(count, 4.5)
+    vfold_leads[count // 2] = 2.6
+    vfold_leads[count // 2 + 1] = 3.1
+    return samples, bits, c1_drift, c2_drift, tg1_leads, tg2_leads, vfold_leads
 
 
 @pytest.mark.parametrize("worst_last", [False, True])
@@ -485,7 +506,7 @@ def test_loop_command(tmp_path, worst_last):
     figures = figures_of(result.stdout)
     assert list(figures) == [
         "track_mv", "min_period", "ones", "zeros", "c1_float_max_mv", "c2_float_max_mv",
-        "tg1_lead_min_ns", "tg2_lead_min_ns"]
+        "tg1_lead_min_ns", "tg2_lead_min_ns", "vfold_lead_min_ns"]
     assert figures["track_mv"] == pytest.approx(6, abs=1e-3)
     assert figures["min_period"] == 60
     assert figures["ones"] == sum(bits[:60])
@@ -495,10 +516,11 @@ def test_loop_command(tmp_path, worst_last):
     assert figures["c2_float_max_mv"] == pytest.approx(1.3, abs=1e-3)
     assert figures["tg1_lead_min_ns"] == pytest.approx(2.2, abs=1e-3)
     assert figures["tg2_lead_min_ns"] == pytest.approx(-0.5, abs=1e-3)
+    assert figures["vfold_lead_min_ns"] == pytest.approx(2.6, abs=1e-3)
 
     lines = (tmp_path / "iterations.txt").read_text().splitlines()
     assert lines[0].split() == ["n", "x_n", "f_of_x_n_prev", "error_mv", "bit", "c1_float_mv", "c2_float_mv",
-                                "tg1_lead_ns", "tg2_lead_ns"]
+                                "tg1_lead_ns", "tg2_lead_ns", "vfold_lead_ns"]
     assert lines[1].split()[5] == "nan"
     assert max(abs(float(line.split()[5])) for line in lines[2:]) == pytest.approx(2.1, abs=1e-3)
     assert max(abs(float(line.split()[6])) for line in lines[1:]) == pytest.approx(1.3, abs=1e-3)
@@ -668,3 +690,56 @@ def test_startup_command_ignores_a_glitch_before_start(tmp_path):
     assert figures_of(run("startup", str(tmp_path)).stdout)["escape_iterations"] == 3
     started = run("startup", str(tmp_path), "--start", "500e-9")
     assert figures_of(started.stdout) == {"escape_iterations": 2, "first_one_bit": 2}
+
+
+# map shape and dynamics
+
+@pytest.mark.parametrize("slopes", [(-3.0, -1.5), (-1.5, -3.0)])
+def test_shallowest_fall_in_both_orders(slopes):
+    x = sweep_grid()
+    f = piecewise(x, [(0, 2.0), (1.0, 2.0), (1.2, 2.0 + 0.2 * slopes[0]), (1.4, 2.0 + 0.2 * sum(slopes))])
+    assert measure.shallowest_fall(x, f, 1.0, 1.4) == pytest.approx(-1.5, abs=1e-6)
+
+
+def test_flat_top_width():
+    x = sweep_grid()
+    rounded = piecewise(x, [(0, 0.3), (0.99, 1.09), (1.0, 1.093), (1.02, 1.095), (1.03, 1.092), (1.5, -0.3)])
+    assert measure.flat_top_width(x, rounded, int(np.argmax(rounded))) == pytest.approx(0.040, abs=1e-6)
+    sharp = np.maximum(tent(x), 0.2)
+    assert measure.flat_top_width(x, sharp, int(np.argmax(sharp))) == 0.0
+
+
+def test_map_of_rising_supply(tmp_path):
+    write_map(tmp_path, peak_shift=-0.01)
+    assert measure.measure_map(tmp_path, 27)["peak_per_vdda"] == pytest.approx(-0.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, text", [
+    ("map.txt", None),
+    ("map_supply.txt", None),
+    ("map.txt", "truncated"),
+    ("map_supply.txt", "garbled"),
+])
+def test_broken_map_files_fail(tmp_path, name, text):
+    write_map(tmp_path)
+    path = tmp_path / name
+    if text is None:
+        path.unlink()
+    elif text == "truncated":
+        path.write_text(path.read_text()[:-40])
+    else:
+        lines = path.read_text().splitlines()
+        lines[500] = lines[500].replace("e-01", "e-0l", 1)
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=name):
+        measure.measure_map(tmp_path, 27)
+
+
+def test_map_with_moving_vbrk_fails(tmp_path):
+    write_map(tmp_path)
+    table = (tmp_path / "map.txt").read_text().splitlines()
+    table[10] = table[10][:-15] + " 3.30000000e+00"
+    table[10] = " ".join(table[10].split()[:-2] + ["1.20000000e+00", "3.30000000e+00"])
+    (tmp_path / "map.txt").write_text("\n".join(table) + "\n")
+    with pytest.raises(MeasureError, match="vbrk moves"):
+        measure.measure_map(tmp_path, 27)
