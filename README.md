@@ -103,7 +103,9 @@ make loop          # the 1 MS/s loop at typical: prints the figures, then x(n), 
 .ci/run            # installs the Python packages, builds everything from source and runs make test
 ```
 
-`make test` runs the measurement code's unit tests (pytest) and then `signoff run` on every configuration in signoff/, and prints signoff/pending, the list of what is not met or not built yet. `make BENCH CORNER=ss_cold` runs one bench at one corner (map, loop_fast, loop_slow, startup, level_shifter, strongarm, slicer, fold_settling, buffer_step).
+`make test` runs the measurement code's unit tests (pytest) and then `signoff run` on every configuration in signoff/, and prints signoff/pending, the list of what is not met or not built yet. `make BENCH CORNER=ss_cold` runs one bench at one corner (map, loop_fast, loop_slow, startup, startup_vdda_first, startup_vcore_first, level_shifter, strongarm, slicer, slicer_slow, fold_settling, buffer_step, bias_skew).
+
+Two longer runs stay off CI, and each writes its table into doc/ with every miss: `make map_grid` sweeps the map over the processes tt, ss, ff, sf and fs, vdda 3.0, 3.3 and 3.6 V and -40, 27 and 85 C (doc/map_grid.rst), and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (doc/crossings.rst). Their configurations are in sweeps/, outside signoff/, so that CI does not run them.
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with the kit's OSDI models, Icarus Verilog and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -118,5 +120,6 @@ The CI run on commit 86ed658 took 1090 s on this machine with 8 cores, of which 
 | rtl/ | the sequencer and its co-simulation wrapper |
 | megrim/ | the measurement code that the loop and map benches run after ngspice |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
+| sweeps/ | configurations of the off-CI grid and crossings runs |
 | tests/ | unit tests of the measurement code, and the planted faults |
 | doc/ | design review table and design notes |
