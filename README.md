@@ -55,23 +55,30 @@ The bit is registered at the end of cycle 3 and bit_valid is high in cycle 4.
 
 ## Results
 
-All figures come from the schematic: every block is simulated as transistors from its SPICE netlist, with estimated wire loads, and nothing is drawn or extracted yet. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on commit 86ed658 (`signoff run signoff/megrim.toml`).
+All figures come from the schematic: every block is simulated as transistors from its SPICE netlist, with estimated wire loads, and nothing is drawn or extracted yet. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on commit d268a12 (`signoff run signoff/megrim.toml`), which ended SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | map_fold_span: span of df/dx <= -2 (map) | at least 400 mV | 529 mV | 561 mV | 454 mV |
 | chaos_typical, fast_period: shortest period in 60 iterations at 1 MS/s (loop_fast) | at least 17 | 60 (none found) | 60 | 60 |
-| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 38 and 22 | 40 and 20 | 43 and 17 |
-| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 2.18 mV | 3.02 mV | 1.83 mV |
-| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 2.06 mV | 2.90 mV | 2.51 mV |
-| startup: iterations to the first x(n) above the break (startup) | at most 8 | 2 | 2 | 2 |
-| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in every sample, ones 36 to 42, zeros 18 to 24 | | |
-| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.38 uW | | |
-| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 84.7 uW, unmet | | |
-| model_lyapunov, model_lyapunov_mismatch, model_ones, predict_rms, model_min_entropy | | not built yet | | |
-| seq_bench, seq_reset, flow_setup, flow_hold, flow_route | | not built yet | | |
+| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 40 and 20 | 41 and 19 | 36 and 24 |
+| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 2.09 mV | 2.27 mV | 2.84 mV |
+| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 2.20 mV | 2.29 mV | 2.29 mV |
+| startup: iterations to the first x(n) above the break (startup) | at most 8 | 3 | 3 | 3 |
+| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in every sample, ones 33 to 42, zeros 18 to 27 | | |
+| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.08 uW | | |
+| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 84.9 uW, unmet | | |
+| map_lyapunov: DC map exponent, kT/C noise estimate (map) | at least 0.2 | 0.371 | 0.371 | 0.334 |
+| map_lyapunov_ends: the same at vdda 3.0 and 3.6 V with -40 and 85 C | at least 0.2 | -1.09 to 0.374 over the 12 ends, unmet (period 3 at -40 C, 3.6 V) | | |
+| map_ones, map_ones_ends: DC map ones fraction against vbrk (map) | 0.45 to 0.55 | 0.645, unmet | 0.677, unmet | 0.674, unmet |
+| vfold_lead, vfold_lead_ends: TG1 opening to vfold's turn-off, bias_c 1 ns early (bias_skew) | at least 2 ns | 4.50 ns | 4.21 ns | 4.84 ns; 2.67 ns at the worst end |
+| skew_c2, skew_c2_ends: C2 error with bias_c 1 ns early or late (bias_skew) | at most 1 mV | 1.03 mV, unmet | 0.69 mV | 1.26 mV, unmet; 1.96 mV at the worst end |
+| startup_vdda_first, startup_vcore_first: escape with the supplies 10 us apart | at most 8 | 3 and 3 | 3 and 3 | 3 and 3 |
+| idle currents: vdda only, and between windows after start-up | at most 10 and 150 nA | 0.15 to 2.2 nA and 2.1 to 4.0 nA over the corners | | |
+| slicer_offset_mismatch: trip point minus vbrk, 30 samples at tt (slicer) | 3 sigma at most 10 mV | not measured in this run (5 of 30 samples stopped), 53.8 mV in a hand run, unmet | | |
+| model, predict, seq_bench, seq_reset, flow_setup, flow_hold, flow_route | | not built yet | | |
 
-The map bench also prints the shape of the composite map.
+The map bench also prints the shape of the composite map. The table below is from the CI run on commit 86ed658, and the map is unchanged since.
 
 | Map figure (map bench, CI run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -109,7 +116,7 @@ Two longer runs stay off CI, and each writes its table into doc/ with every miss
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with the kit's OSDI models, Icarus Verilog and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The CI run on commit 86ed658 took 1090 s on this machine with 8 cores, of which the specification rows took 1084 s; the 13 runs of loop_fast (three corners and ten mismatch samples) are most of it.
+The CI run on commit d268a12 took 1301 s on this machine with 8 cores, most of it the 13 runs of loop_fast (three corners and ten mismatch samples) and the 30 slicer samples.
 
 ## Layout of the repository
 
