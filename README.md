@@ -88,7 +88,7 @@ The map bench also prints the shape of the composite map. The table below is fro
 | smallest Vsd margin of M3 over the orbit | 303 mV | -33 mV | 662 mV |
 | mean slope, rising and falling over the orbit | 0.72, -2.42 | 0.79, -2.35 | 0.60, -2.31 |
 
-Block benches, run one at a time with `signoff sim signoff/megrim.toml BENCH --corner tt` (or ss_cold where the row says so) on the same cells:
+Block benches, run one at a time with `signoff sim signoff/megrim.toml BENCH --corner tt` (or ss_cold where the row says so) on the first cut's cells at commit 86ed658. The level shifter, fold_bias, the break replica and the slicer bench have changed since, so these figures are not current for them:
 
 | Bench | Figure | tt |
 |---|---|---|
