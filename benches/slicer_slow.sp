@@ -4,174 +4,10 @@ slicer testbench at 50 kS/s, kickback onto the break replica after 19.6 us idle
 * one iteration of the sequencer at 50 kS/s: bias in cycles 1 to 3, strobe in cycle 2,
 * then 156 idle cycles, so the replica and its 0.2 pF hold sit idle for 19.6 us
 .param period=20u
+.csparam iteration=20u
+* 200 ns at most between points in idle, so the droop of vbrk is followed
+.csparam max_step=200n
 
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include cells/level_shifter.spice
-.include cells/fold_bias.spice
-.include cells/break_replica.spice
-.include cells/strongarm.spice
-.include cells/bit_out.spice
-
-.include benches/bench_sources.inc
-
-
-* supplies
-vanalog vdda 0 {vdd}
-vcoresupply vcore 0 {vcore}
-
-* 1 uA reference from its own supply
-vreference supply_ref 0 {vdd}
-xreference supply_ref iref bench_reference
-
-* default fold code 8
-xcode vcore 0 code0 code1 code2 code3 default_code
-
-* bias in cycles 1 to 3 and strobe in cycle 2 of every iteration
-* vhold adds vcore to bias_c only for the operating point that reads the DC break
-vbias bias_pulse 0 pulse(0 {vcore} 125n 1n 1n 374n {period})
-vhold bias_c bias_pulse 0
-vstrobe strobe_c 0 pulse(0 {vcore} 250n 1n 1n 124n {period})
-xbias_path vcore vdda 0 bias_c en enb control_path
-xstrobe_path vcore vdda 0 strobe_c strobe strobeb control_path
-
-* gates of the map and buffer on en and enb
-xload_en en 0 cparasitic c=5f
-xload_enb enb 0 cparasitic c=5f
-
-* switched bias and replica
-xbias vdda 0 iref code0 code1 code2 code3 en vfold vbn fold_bias
-xreplica vdda 0 vfold vbn en enb vbrk break_replica
-xwire_vbrk vbrk 0 cparasitic c=5f
-
-* held x
-* The staircase holds its start level for the first two iterations, while vbrk
-* comes up from the operating point with the bias off, then rises one step in
-* cycle 6 of every iteration. The control block sets the start and the step from
-* the DC break of this same replica, so a mismatch sample compares the trip point
-* with its own break. The 200 kOhm feed (0.3 us on 1.5 pF) lets x settle long before
-* each strobe and is far too slow to take the kick off x within a decision.
-vstair_start stair_start 0 0.9
-vstair_step stair_step 0 0.02
-bstair stair 0 v=v(stair_start) + v(stair_step) * max(0, floor(max(0, time - 750n) / {period}) + min(1, (max(0, time - 750n) / {period} - floor(max(0, time - 750n) / {period})) * {period} / 5n) - 2)
-xfeed stair x 0 rhigh w=0.5u l=74u
-xhold x 0 cap_cmim w=31.5u l=31.5u
-xwire_x x 0 cparasitic c=10f
-
-* comparator, read by bit_out into a standard cell
-xslicer vdda 0 vbrk x strobe q strongarm
-xwire_q q 0 cparasitic c=3f
-xbit vcore 0 q bit_c bit_out
-xsink sink bit_c vcore 0 sg13g2_buf_1
-
-.control
-set num_threads=1
-save v(strobe) v(q) v(x) v(vbrk) v(vdda) v(vcore)
-
-* vectors made before the first analysis live in the const plot, which every later plot sees
-let vc = 0
-let vbrk_dc = 0
-let pass = 1
-let start = 0
-let step = 0.02
-let strobes = 11
-let stop = 0
-let found = 0
-let count = 1
-let last_q = -1
-let x_last = 0
-let trip_edge = 0
-let trip_x = 0
-
-* DC break of this replica: bias held on for an operating point
-op
-let vc = v(vcore)
-alter vhold dc = $&vc
-op
-let vbrk_dc = v(vbrk)
-alter vhold dc = 0
-
-* three passes over a staircase: 25 mV steps from 150 mV under the DC break,
-* then 5 mV steps from 15 mV under the first trip, then 1 mV steps from 3.5 mV
-* under the second. The first two strobes of each pass only bring vbrk to its
-* periodic state and are not read.
-let start = vbrk_dc - 0.15
-let step = 0.025
-let strobes = 11
-while pass <= 3
-  alter vstair_start dc = $&start
-  alter vstair_step dc = $&step
-  let stop = strobes * 20u
-  * 200 ns at most between points in idle, so the droop of vbrk is followed
-  tran 2n $&stop 0 200n
-  let strobe_rel = v(strobe) / v(vdda)
-  let q_rel = v(q) / v(vdda)
-
-  * first strobe whose decision differs from the one before
-  let found = 0
-  let count = 3
-  let last_q = -1
-  while count <= strobes
-    meas tran edge when strobe_rel=0.5 rise=$&count
-    let sample = edge - 1n
-    let read = edge + 110n
-    meas tran x_now find v(x) at=$&sample
-    meas tran q_now find q_rel at=$&read
-    if found = 0
-      if last_q > -1
-        if abs(q_now - last_q) > 0.5
-          let trip_edge = edge
-          let trip_x = (x_now + x_last) / 2
-          let found = 1
-        end
-      end
-    end
-    let last_q = q_now
-    let x_last = x_now
-    let count = count + 1
-  end
-  if found = 0
-    echo "error: the decision never changed over the staircase of pass $&pass"
-    quit
-  end
-  if pass = 1
-    let start = trip_x - 0.015
-    let step = 0.005
-    let strobes = 9
-  end
-  if pass = 2
-    let start = trip_x - 0.0035
-    let step = 0.001
-    let strobes = 10
-  end
-  let pass = pass + 1
-end
-
-* vbrk is read 1 ns ahead of the strobe edge, because its kick starts within the edge
-let before = trip_edge - 1n
-let after = trip_edge + 30n
-meas tran vbrk_strobe find v(vbrk) at=$&before
-let idle_end = trip_edge - 126n
-meas tran vbrk_idle_end find v(vbrk) at=$&idle_end
-meas tran vbrk_low min v(vbrk) from=$&before to=$&after
-let decision = -1
-meas tran decision when q_rel=0.5 cross=1 from=$&trip_edge
-let trip_mv = (trip_x - vbrk_dc) * 1000
-let trip_strobe_mv = (trip_x - vbrk_strobe) * 1000
-let short_mv = (vbrk_strobe - vbrk_dc) * 1000
-let kick_mv = (vbrk_low - vbrk_strobe) * 1000
-let decision_ns = (decision - trip_edge) * 1e9
-echo "trip_minus_vbrk_slow_mv = $&trip_mv"
-echo "trip_minus_vbrk_strobe_slow_mv = $&trip_strobe_mv"
-echo "vbrk_dc_slow_v = $&vbrk_dc"
-echo "vbrk_at_strobe_slow_v = $&vbrk_strobe"
-echo "vbrk_idle_end_slow_v = $&vbrk_idle_end"
-echo "vbrk_short_slow_mv = $&short_mv"
-echo "vbrk_kick_slow_mv = $&kick_mv"
-if decision > trip_edge
-  echo "decision_slow_ns = $&decision_ns"
-else
-  echo "error: q did not settle after the strobe at the trip"
-end
-.endc
+.include benches/slicer_body.inc
 
 .end
