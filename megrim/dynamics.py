@@ -47,9 +47,6 @@ class SweptMap:
         index = np.floor((np.asarray(values) - self.low) / self.step).astype(int)
         return np.clip(index, 0, len(self.slopes) - 1)
 
-    def __call__(self, values):
-        return np.interp(values, self.x, self.f)
-
     def slope(self, values):
         return self.slopes[self.pieces(values)]
 
@@ -70,21 +67,23 @@ class SweptMap:
         return np.array(points)
 
 
-def lyapunov(swept, orbit, discarded=DISCARDED):
-    """Mean of ln |f'| along the orbit after the discarded iterations, nats per iteration."""
+def settled(orbit, discarded):
     kept = np.asarray(orbit)[discarded:]
     if len(kept) == 0:
         raise DynamicsError(f"an orbit of {len(orbit)} iterations leaves none after {discarded} discarded")
+    return kept
+
+
+def lyapunov(swept, orbit, discarded=DISCARDED):
+    """Mean of ln |f'| along the orbit after the discarded iterations, nats per iteration."""
+    kept = settled(orbit, discarded)
     with np.errstate(divide="ignore"):
         logs = np.log(np.abs(swept.slope(kept)))
     return float(np.mean(logs))
 
 
 def ones_fraction(orbit, threshold, discarded=DISCARDED):
-    kept = np.asarray(orbit)[discarded:]
-    if len(kept) == 0:
-        raise DynamicsError(f"an orbit of {len(orbit)} iterations leaves none after {discarded} discarded")
-    return float(np.mean(kept > threshold))
+    return float(np.mean(settled(orbit, discarded) > threshold))
 
 
 def shortest_period(sequence, window=PERIOD_WINDOW, longest=LONGEST_PERIOD, tolerance=PERIOD_TOLERANCE):
