@@ -4,7 +4,8 @@ slicer testbench at 1 MS/s, kickback onto the break replica
 * one iteration of the sequencer at 1 MS/s
 .param period=1u
 .csparam iteration=1u
-.csparam max_step=50n
+* a 50 ns step let ngspice stall on the strobe edge in some mismatch samples
+.csparam max_step=5n
 
 .include benches/slicer_body.inc
 

@@ -1,21 +1,43 @@
 .subckt strongarm vdda vss inp inn clk q
 
+* clock buffer
+* every clocked gate of the cell switches on clki, and the kick dummies sit between clki
+* and its copy clkd, so the dummies lose their channels on the same edge as the pair
+* gains its own, and the strobe net sees one small inverter. Source and drain of a dummy
+* on one net stalled ngspice's integrator on that net at ff_hot.
+XMb1p clkb clk vdda vdda sg13_hv_pmos w=1u l=0.4u $ small load on the strobe net
+XMb1n clkb clk vss vss sg13_hv_nmos w=0.5u l=0.45u $ small load on the strobe net
+XMb2p clki clkb vdda vdda sg13_hv_pmos w=2u l=0.4u $ drives the tail, the resets and the dummies' sources
+XMb2n clki clkb vss vss sg13_hv_nmos w=1u l=0.45u $ pulls clki down for the reset edge
+XMb3p clkd clkb vdda vdda sg13_hv_pmos w=2u l=0.4u $ drives the dummies' drains, a copy of XMb2p
+XMb3n clkd clkb vss vss sg13_hv_nmos w=1u l=0.45u $ copy of XMb2n
+
 * input pair and tail
-XM1 drainp inp tail vss sg13_hv_nmos w=0.5u l=0.45u $ near minimum, gate capacitance floating on the 1.5 pF hold stays under 1.2 fF
-XM2 drainn inn tail vss sg13_hv_nmos w=0.5u l=0.45u $ matches XM1
-XM3 tail clk vss vss sg13_hv_nmos w=2u l=0.45u $ fast tail pull-down for a quick decision at ss_cold
+XM1 drainp inp tail vss sg13_hv_nmos w=8u l=4u $ 32 um2 for a threshold mismatch near 2 mV sigma, pair and latch together (kit: 7 mV um per device)
+XM2 drainn inn tail vss sg13_hv_nmos w=8u l=4u $ matches XM1
+XM3 tail clki vss vss sg13_hv_nmos w=2u l=0.45u $ fast tail pull-down for a quick decision at ss_cold
+XMtr tail clki vdda vdda sg13_hv_pmos w=1u l=0.4u $ lifts the tail to vdda in reset, so the pair's channel charge returns at once and x keeps no residue
+
+* kick cancellation
+* Each input pair device draws about 30 fC of channel charge from its gate as the tail
+* falls, which on vbrk's 0.2 pF is a 70 to 110 mV dip and as much trip offset. A dummy
+* with source and drain on the buffered clock has its channel in reset and loses it on the strobe edge,
+* giving the charge back. Same type and length as the pair, so it tracks the threshold;
+* the width is about 0.6 of the pair's, for the pair's saturated channel plus its overlap.
+XMk1 clki inp clkd vss sg13_hv_nmos w=4.8u l=4u $ cancels XM1's channel charge on inp
+XMk2 clki inn clkd vss sg13_hv_nmos w=4.8u l=4u $ matches XMk1 on inn
 
 * regenerative pair
-XM4 outp outn drainp vss sg13_hv_nmos w=1u l=0.45u $ latch gain, small enough to keep the kick on the inputs low
-XM5 outn outp drainn vss sg13_hv_nmos w=1u l=0.45u $ matches XM4
-XM6 outp outn vdda vdda sg13_hv_pmos w=1u l=0.4u $ restores the losing side to vdda
-XM7 outn outp vdda vdda sg13_hv_pmos w=1u l=0.4u $ matches XM6
+XM4 outp outn drainp vss sg13_hv_nmos w=3u l=2u $ 6 um2, its threshold mismatch reaches the input divided by the pair's gain
+XM5 outn outp drainn vss sg13_hv_nmos w=3u l=2u $ matches XM4
+XM6 outp outn vdda vdda sg13_hv_pmos w=2u l=1u $ restores the losing side to vdda, 2 um2 for mismatch
+XM7 outn outp vdda vdda sg13_hv_pmos w=2u l=1u $ matches XM6
 
-* reset with clk low
-XM8 outp clk vdda vdda sg13_hv_pmos w=0.6u l=0.4u $ precharges outp within a few ns
-XM9 outn clk vdda vdda sg13_hv_pmos w=0.6u l=0.4u $ matches XM8
-XM10 drainp clk vdda vdda sg13_hv_pmos w=0.3u l=0.4u $ minimum, clears the memory of the last decision on drainp
-XM11 drainn clk vdda vdda sg13_hv_pmos w=0.3u l=0.4u $ matches XM10
+* reset with clki low
+XM8 outp clki vdda vdda sg13_hv_pmos w=0.6u l=0.4u $ precharges outp within a few ns
+XM9 outn clki vdda vdda sg13_hv_pmos w=0.6u l=0.4u $ matches XM8
+XM10 drainp clki vdda vdda sg13_hv_pmos w=0.3u l=0.4u $ minimum, clears the memory of the last decision on drainp
+XM11 drainn clki vdda vdda sg13_hv_pmos w=0.3u l=0.4u $ matches XM10
 
 * output inverters
 * the latch is buffered so that both outputs see the same load whatever the held bit, because a direct nand latch loaded them unequally and gave the comparator hysteresis
@@ -43,4 +65,6 @@ XC5 outn vss cparasitic c=1f $ short local wire
 XC6 setp vss cparasitic c=1f $ short local wire
 XC7 setn vss cparasitic c=1f $ short local wire
 XC8 qb vss cparasitic c=1f $ short local wire
+XC9 clki vss cparasitic c=2f $ local wire to the dummies and the tail
+XC10 clkd vss cparasitic c=2f $ local wire to the dummies
 .ends

@@ -46,7 +46,7 @@ With a 12 uA buffer sink and 22 uA in M3 the 50 kS/s loop drew 5.02 uW at tt, ju
 vfold turned off with TG1
 -------------------------
 
-fold_bias switched vfold's pull-up and enable straight from the bias enable, which falls on the same clock edge as phase 1. vfold left M3's gate 0.32 ns after TG1 opened at tt, and with bias_c 1 ns early C2 ended 25.5 mV low (bias_skew bench, hand run on the first cut's cell). The enable and the pull-up now take a delayed net through two slow inverters inside fold_bias, as the map's and the buffer's switches do. The lead is at least 2.9 ns with bias_c 1 ns early at every corner and supply and temperature end (bias_skew, vfold_lead_early_ns). What remains of the skew error comes from the buffer's switch, which starts to turn off as soon as its enable falls. Its share was measured by giving each block its own early enable in a throwaway bench: 1.07 to 1.91 mV from fold_buffer against 0.03 mV from fold_bias at ff, 3.6 V, -40 C. The skew rows stay open on this.
+fold_bias switched vfold's pull-up and enable straight from the bias enable, which falls on the same clock edge as phase 1. vfold left M3's gate 0.32 ns after TG1 opened at tt, and with bias_c 1 ns early C2 ended 25.5 mV low (bias_skew bench, hand run on the first cut's cell). The enable and the pull-up now take a delayed net through two slow inverters inside fold_bias, as the map's and the buffer's switches do. The lead is at least 2.7 ns with bias_c 1 ns early at every corner and supply and temperature end (bias_skew, vfold_lead_early_ns). What remained of the skew error came from the buffer's switch. Its share was measured by giving each block its own early enable in a throwaway bench: 1.07 to 1.91 mV from fold_buffer against 0.03 mV from fold_bias at ff, 3.6 V, -40 C. The next note gives the buffer's fix.
 
 Level shifter undefined without vcore
 -------------------------------------
@@ -76,7 +76,17 @@ One redesign of the map replaced the shared load by a current rectifier: M1's cu
 Large comparator input pair
 ---------------------------
 
-An 8 by 4 um input pair gave a trip-point sigma of 1.3 mV over 24 mismatch samples, against 17.7 mV for the 0.5 by 0.45 um pair. Its channel charge kicked the 0.2 pF vbrk by 70 to 110 mV at the strobe, which moved the trip point by about -80 mV. A tail pull-up and one clocked NMOS dummy per input cancelled the kick to -2.4 to +7.6 mV, but ngspice stopped with a time step too small on the comparator's internal clock in 6 of 30 samples, and the kick on the 1.5 pF hold reached 0.54 mV at ff_hot. That comparator was not taken, and comparator_mismatch stays open.
+The first cut's 0.5 by 0.45 um input pair gave a trip-point 3 sigma of 53.8 mV over 30 mismatch samples at tt. The comparator now has an 8 by 4 um pair, which gives a sigma of 1.8 mV over 30 samples at tt (slicer bench, hand run), so 5.4 mV at 3 sigma. Its channel charge alone kicked the 0.2 pF vbrk by 70 to 110 mV at the strobe. A tail pull-up and one clocked NMOS dummy per input, switched from a buffered copy of the strobe, give most of that charge back, and the trip point lies 1.9 mV (tt), -1.3 mV (ss_cold) and 7.8 mV (ff_hot) from vbrk as it stands at the strobe (slicer bench, hand run). With the deck's 50 ns step limit ngspice stopped with a time step too small at the strobe edge in 6 of 30 samples. The slicer deck now limits the step to 5 ns, and all 30 samples run. The kick on the 1.5 pF hold is 0.25 mV at tt and 0.54 mV at ff_hot (strongarm bench, hand run), which is over the plan's 0.5 mV at ff_hot and stays listed. A loop_fast run now takes about 13 minutes, against 6.5 with the small pair.
+
+Buffer switch moved C2 under skew
+---------------------------------
+
+With bias_c 1 ns ahead of phi1_c, C2 ended up to 1.9 mV away from the on-time copy (bias_skew), because the buffer's switch gate began to droop as soon as en fell. The second delay inverter was a strong pull-up against a weak pull-down, so the gate followed the slow ramp before it. The delay is now a weak pull-up charging 37 fF, followed by a balanced inverter, so the gate stays flat until the ramp crosses the inverter's threshold, about 20 ns after en at tt. A first try with about 5 ns of delay put the turn-off at the instant the bench reads C2 after TG1 opens, and gave 3.3 mV at tt and 6.4 mV at 85 C. With 20 ns the skew error is at most 0.075 mV at tt, ss_cold, ff_hot and their supply and temperature ends (bias_skew, hand run).
+
+Replica junction on vbrk
+------------------------
+
+M2's copy in the replica was diode-connected onto vbrk, and its drain junction lies in the copy's well, which idle pulls to 0 V. vbrk fell to 0.485 V within the 50 kS/s idle. The copy's drain now reaches vbrk through an NMOS switch on en, so between windows that junction hangs on an inner node, and only the switch's junction to the substrate, which stays reverse-biased, touches vbrk. vbrk now ends the 50 kS/s idle at 1.044 V (tt), 0.909 V (ss_cold) and 1.161 V (ff_hot), 29 to 36 mV below its DC value (slicer_slow, hand run).
 
 Map retune
 ----------

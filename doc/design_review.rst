@@ -113,7 +113,7 @@ A third review read the first cut as built and ran short benches at single corne
    * - C3
      - bias_c and phi1_c fall on one edge and vfold turned off 0.3 ns after TG1 opened, so C2 moved 27 to 30 mV per ns of skew.
      - blocks fast_track and slow_track after routing
-     - fold_bias turns vfold's enable and pull-up off through two slow inverters, at least 2.9 ns after TG1 opens with bias_c 1 ns early. The buffer's switch still moves C2 by up to 1.9 mV with bias_c 1 ns early, so the skew rows stay open.
+     - fold_bias turns vfold's enable and pull-up off through two slow inverters, at least 2.7 ns after TG1 opens with bias_c 1 ns early. The buffer's switch gate follows en through a slow ramp and a balanced inverter, and stays flat until about 20 ns after en at tt, so C2 moves at most 0.075 mV with bias_c 1 ns early or late (design notes, Buffer switch moved C2 under skew).
      - bias_skew bench (rows vfold_lead, vfold_lead_ends, skew_c2, skew_c2_ends); loop benches print vfold_lead_min_ns
    * - C4
      - vbrk minus the map's peak is -40 mV at tt, -87 mV at ss_cold and -9 mV at ff_hot, because the replica's devices are not unit copies of the map's.
@@ -123,7 +123,7 @@ A third review read the first cut as built and ran short benches at single corne
    * - C5
      - Between windows the replica's follower well is pulled to 0 V and forward-biases a junction on vbrk, which falls to 0.48 V within 20 us.
      - margin; a wrong statement in the notes
-     - Not fixed yet. The slicer_slow bench shows vbrk at 0.485 V at the end of the idle at tt and a trip point 1.3 mV lower than at 1 MS/s. The note on the replica's bleed switch was corrected.
+     - M2's copy reaches vbrk through an NMOS switch on en, so its drain junction leaves vbrk between windows. vbrk ends the 50 kS/s idle 29 to 36 mV below its DC value at tt, ss_cold and ff_hot (design notes, Replica junction on vbrk). The note on the replica's bleed switch was corrected.
      - slicer and slicer_slow benches (vbrk_idle_end_slow_v, trip_minus_vbrk_slow_mv)
    * - C6
      - With vdda up before vcore the cross-coupled level shifters come up in either state.
