@@ -92,3 +92,5 @@ Map retune
 ----------
 
 The first cut's map was retuned within its own topology towards a falling slope near -3 and a rising slope near 0.8, screened on the map bench at tt, ss_cold, ff_hot and their supply and temperature ends. No candidate beat the first cut without losing the fold span or adding exponent misses. The peak height falls 120 to 145 mV from -40 to 85 C, because it is Vsg(M2) plus Vgs(Md) minus Vgs(M4), two falling thresholds against one, so a height that suits the cold ends leaves the hot ends with a large share of rounded top. Sharper tops of 80 to 120 mV still fell into stable period-2 and period-3 windows at the cold ends. The closest attempt (Ry 112 um, M4 1.2 um long, bleed 8 um, Md 130 um, M2 100 um, Rs 14 um) reached a = 0.80 and b = 3.0 at -40 C but cut fold_span to 367 mV at ff, 85 C, 3.0 V. The replica's hold bleed was reduced to about 0.12 uA, which centres vbrk on the peak at tt.
+
+A second round tried three changes of structure inside the technique, screened on the map bench at tt and its supply and temperature ends, and some of them at ss_cold and ff_hot (hand runs). With Ry returned to vss and M3 carrying the whole window current, f(c) moved only 0.05 to 0.1 V per volt of vdda. y sits near 2 V at the peak, so Ry alone then draws about 50 uA there on top of the fold current, which leaves no room under the 5 uW row at 50 kS/s, and M3's output resistance at that current, beside Ry, cut the falling slope to -1.8 to -2.0. A PMOS diode with its well on y in place of Md lowered the peak height to about 0.42 V at tt, but it lost Md's body-effect gain, and the rising slope over the orbit fell to 0.45 to 0.6. In the third change M1's source resistor and M2's drain return to vss through one shared resistor, so M1 turns on only near the break, because the two branches together carry nearly constant current there. With the NMOS Md this gave rising slopes of 0.78 to 0.84 and tops 95 to 160 mV wide. The peak height still fell from about 0.44 V at -40 C to 0.26 V at 85 C while the rounded top widened with temperature, so at 85 C the top took half the orbit and the falling slope over the orbit dropped to -2.4, and a period-3 window remained at 27 C (lyapunov -0.42 with a = 0.79 and b = 2.78). Random searches over about 230 sizings of these maps, scored at tt, ss_cold, ff_hot and their ends, found none that met the exponent and ones-fraction rows at all 15 points. For one sizing to hold from -40 to 85 C, the peak height would have to grow with temperature as the rounded top does.

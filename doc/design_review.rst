@@ -103,7 +103,7 @@ A third review read the first cut as built and ran short benches at single corne
    * - C1
      - The DC map iterated with noise gives ones fractions of 0.65 to 0.69, because with rising slope a and falling slope -b every x below the break maps above it when a(b - 1) < 1.
      - blocks model_ones
-     - Not fixed yet. Three retunes within the specified technique and one current-rectifier map were tried (design notes, Map retune and Current-rectifier map not taken). The first cut's map stays, with ones fractions of 0.60 to 0.70, and the rows are open.
+     - Not fixed yet. Three retunes within the specified technique, a second round of three structural changes within it, and one current-rectifier map were tried (design notes, Map retune and Current-rectifier map not taken). The first cut's map stays, with ones fractions of 0.60 to 0.70, and the rows are open.
      - map bench (lyapunov, ones_fraction against vbrk, ones_fraction_peak); rows map_ones and map_ones_ends; make map_grid (doc/map_grid.rst)
    * - C2
      - At -40 C with vdda at 3.3 or 3.6 V the map has a stable period-3 cycle, because the peak is 670 to 730 mV high and the orbit returns onto the rounded top.
@@ -133,7 +133,7 @@ A third review read the first cut as built and ran short benches at single corne
    * - C7
      - f moves by about 0.3 V per volt of vdda, because Ry returns to the switched vdda rail.
      - margin; supply ripple reaches the bit
-     - Not fixed yet. f(c) still moves 0.27 to 0.33 V per volt.
+     - Not fixed yet. f(c) still moves 0.27 to 0.33 V per volt. Ry returned to vss cut it to 0.05 to 0.1 V per volt, but needs about 50 uA more window current than the 50 kS/s power row leaves (design notes, Map retune).
      - map bench (peak_per_vdda)
    * - C8
      - 1 MS/s power is 84.7 uW at tt, most of it the map's window current.
