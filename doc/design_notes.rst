@@ -88,6 +88,11 @@ Replica junction on vbrk
 
 M2's copy in the replica was diode-connected onto vbrk, and its drain junction lies in the copy's well, which idle pulls to 0 V. vbrk fell to 0.485 V within the 50 kS/s idle. The copy's drain now reaches vbrk through an NMOS switch on en, so between windows that junction hangs on an inner node, and only the switch's junction to the substrate, which stays reverse-biased, touches vbrk. vbrk now ends the 50 kS/s idle at 1.044 V (tt), 0.909 V (ss_cold) and 1.161 V (ff_hot), 29 to 36 mV below its DC value (slicer_slow, hand run).
 
+Replica from unit devices
+-------------------------
+
+The replica's copies were scaled by eight from single-finger devices of the map, and its M3 was longer than the map's, so vbrk lay -37 to +31 mV from the map's peak over the corners and their ends. Every transistor of the fold branch in map_cell now has six fingers, and the replica holds one finger of each, with six of the map's resistor segments in series for Ry and for Rs. The fingers moved the map's periodic windows slightly: the exponent is now below 0.2 at six of the 15 corner and end points against five before (map bench, hand run). With the hold bleed set to about 0.67 uA, vbrk lies 3.3 mV above the peak at tt and -18 to +24 mV from it over the 15 points. The rest of the spread comes from the hold current, which does not follow the temperature as the map's cut-off current does. The larger replica current raises the window power: loop_fast draws 95.6 uW at tt against 89.4 uW before, and loop_slow 4.58 uW against 4.31 uW, and every loop row stays met at tt, ss_cold and ff_hot (hand runs).
+
 Map retune
 ----------
 

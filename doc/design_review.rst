@@ -118,7 +118,7 @@ A third review read the first cut as built and ran short benches at single corne
    * - C4
      - vbrk minus the map's peak is -40 mV at tt, -87 mV at ss_cold and -9 mV at ff_hot, because the replica's devices are not unit copies of the map's.
      - margin on the ones fraction
-     - Partly. A smaller hold bleed in the replica puts vbrk 3.3 mV above the peak at tt, but -37 to +31 mV over the corners and their ends, because the hold current does not follow the temperature as the map's cut-off current does. The replica is not yet built from unit copies of the map's devices.
+     - Partly. The replica now holds one finger of each of the map's six-finger transistors and six of the map's segments of each resistor in series. With a 0.67 uA hold bleed vbrk lies 3.3 mV above the peak at tt, but -18 to +24 mV from it over tt, ss_cold, ff_hot and their supply and temperature ends, because the hold current does not follow the temperature as the map's cut-off current does (design notes, Replica from unit devices).
      - map bench (vbrk_minus_peak_mv); map_ones against vbrk
    * - C5
      - Between windows the replica's follower well is pulled to 0 V and forward-biases a junction on vbrk, which falls to 0.48 V within 20 us.
