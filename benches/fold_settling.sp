@@ -19,6 +19,8 @@ vcoresupply vcore 0 {vcore}
 * 1 uA reference from its own supply
 vreference supply_ref 0 {vdd}
 xreference supply_ref iref bench_reference
+* the reference node is high-impedance, and at sf and fs the operating point can run away on it without a start value
+.nodeset v(iref)=0.7
 
 * default fold code 8
 xcode vcore 0 code0 code1 code2 code3 default_code

@@ -68,6 +68,11 @@ Bench reference stalled the integrator
 
 In 3 of 30 mismatch samples of the slicer, ngspice stopped with a time step too small on the source node of the 1 uA bench reference, which had no capacitance beside its 20 MOhm source. The bench reference now has 1 pF of pad and wire capacitance on that node.
 
+Operating point lost at sf and fs
+---------------------------------
+
+In ``make crossings``, buffer_step at sf and fold_settling at fs stopped before the transient, with NaN on the source node of the bench reference after gmin and source stepping failed. Both benches now give that node a start value of 0.7 V (``.nodeset``), and buffer_step also takes 60 gmin and 60 source steps. Both then ran at sf, fs and tt (hand runs). A single setting in the sign-off configuration did not serve both: the extra steps mended buffer_step but made fold_settling's DC sweep fail at fs.
+
 Current-rectifier map not taken
 -------------------------------
 
