@@ -73,6 +73,11 @@ Operating point lost at sf and fs
 
 In ``make crossings``, buffer_step at sf and fold_settling at fs stopped before the transient, with NaN on the source node of the bench reference after gmin and source stepping failed. Both benches now give that node a start value of 0.7 V (``.nodeset``), and buffer_step also takes 60 gmin and 60 source steps. Both then ran at sf, fs and tt (hand runs). A single setting in the sign-off configuration did not serve both: the extra steps mended buffer_step but made fold_settling's DC sweep fail at fs.
 
+Level shifter charge
+--------------------
+
+The plan gives each level shifter edge 0.15 pC from vdda. The shifter takes 0.153 pC per rising and 0.157 pC per falling edge at tt, and 0.193 and 0.195 pC at ss with 3.6 V, 1.08 V and -40 C (ss_cold_high in ``make crossings``). Most of it is the 30 fF that each output drives, 0.099 pC at 3.3 V and 0.108 pC at 3.6 V. Three changes were tried on the level_shifter bench at tt, ss_cold_high and sf (hand runs). Output PMOS of 0.45 um in place of 0.6 um saved about 1%, and lengthening XM5 to 1.2 um cut the crowbar of the rising edge but added as much to the falling one. Both together reached 0.150 and 0.159 pC at tt. None of them meets the budget at every edge, so the cell is unchanged and the budget stays open.
+
 Current-rectifier map not taken
 -------------------------------
 
