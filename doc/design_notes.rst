@@ -78,6 +78,11 @@ Level shifter charge
 
 The plan gives each level shifter edge 0.15 pC from vdda. The shifter takes 0.153 pC per rising and 0.157 pC per falling edge at tt, and 0.193 and 0.195 pC at ss with 3.6 V, 1.08 V and -40 C (ss_cold_high in ``make crossings``). Most of it is the 30 fF that each output drives, 0.099 pC at 3.3 V and 0.108 pC at 3.6 V. Three changes were tried on the level_shifter bench at tt, ss_cold_high and sf (hand runs). Output PMOS of 0.45 um in place of 0.6 um saved about 1%, and lengthening XM5 to 1.2 um cut the crowbar of the rising edge but added as much to the falling one. Both together reached 0.150 and 0.159 pC at tt. None of them meets the budget at every edge, so the cell is unchanged and the budget stays open.
 
+Comparator kick residue
+-----------------------
+
+The kick dummies of the comparator give back the input pair's channel charge on both inputs, on vbrk's 0.2 pF hold and on C1. With dummies 4.8 um wide the net kick on C1 is 0.25 mV at tt and 0.54 mV at ff_hot, against the plan's 0.5 mV, and the trip offset is -0.5 to -2.4 mV. Widths of 4.0, 4.4, 5.0, 5.2 and 5.6 um were run on the strongarm bench at tt, ss_cold and ff_hot (hand runs). The kick at ff_hot fell with width (0.69, 0.61, 0.50, 0.46 and 0.39 mV for 4.0, 4.4, 5.0, 5.2 and 5.6 um), but the trip offset moved by about 18 mV per um of width (-12.5 to -16.7 mV at 4.0 um, +8.4 to +13.8 mV at 5.6 um), because vbrk's hold is 7.5 times smaller than C1. At 5.0 um the kick was 0.501 mV at ff_hot with offsets of -0.6 to +2.2 mV. The 4.8 um dummies were kept, because the trip offset counts directly against the ones fraction, while 0.04 mV of kick on x is well inside the loop's tracking error.
+
 Current-rectifier map not taken
 -------------------------------
 
