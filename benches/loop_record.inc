@@ -3,18 +3,18 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdda vcore xdut.x xdut.xcore.hold xdut.p1 xdut.p2 xdut.xcore.xmap.gate xdut.xcore.xbuffer.gate xdut.vfold bit bit_valid power copy_x_source copy_x copy_xfb
+save vdda vcore xdut.x xdut.xcore.hold xdut.p1 xdut.p2 xdut.xcore.xmap.gate xdut.xslicer.clki xdut.vfold bit bit_valid power copy_x_source copy_x copy_xfb
 tran 20n $&record_stop
 let x = v(xdut.x)
 let c2 = v(xdut.xcore.hold)
 let p1 = v(xdut.p1)
 let p1sw = v(vdda) - v(xdut.xcore.xmap.gate)
 let p2 = v(xdut.p2)
-let p2sw = v(xdut.xcore.xbuffer.gate)
+let strobe = v(xdut.xslicer.clki)
 let m3_drive = v(vdda) - v(xdut.vfold)
 let copy_source = v(copy_x_source)
 let copy_f = v(copy_xfb)
-wrdata loop.txt x c2 p1 p1sw p2 p2sw m3_drive bit bit_valid copy_source copy_x copy_f
+wrdata loop.txt x c2 p1 p1sw p2 strobe m3_drive bit bit_valid copy_source copy_x copy_f
 meas tran vdd_level find v(vdda) at=$&level_time
 meas tran vcore_level find v(vcore) at=$&level_time
 echo "vdd = $&vdd_level" > levels.txt

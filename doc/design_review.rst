@@ -3,7 +3,7 @@ Design review
 
 Two reviews of the plan of megrim-fold worked cases by hand from the requirements and the plan before design work began. Neither simulated a circuit. The table below keeps every finding that held for the plan, with the fix that the design carries now and the bench or run that covers it. Findings R1 to R9 come from the first review, S1 to S5 from the second. Severity says what the case would have cost: *blocks* names the rows it would have failed, *margin* a budget it would have eaten.
 
-The iteration timing changed after the reviews (megrim-fold overview, section Block diagram). The map and the buffer now stay powered from phase 2 through phase 1, phase 2 precedes phase 1 in each window, and the clear moves to the start of the window. That change has not had a review of its own yet, which signoff/pending records.
+The iteration timing changed after the reviews (megrim-fold overview, section Block diagram). The map and the buffer now stay powered from phase 2 through phase 1, phase 2 precedes phase 1 in each window, and the clear moves to the start of the window. A separate review of the timing as built, which had no part in the design, is the last table below.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +27,8 @@ The iteration timing changed after the reviews (megrim-fold overview, section Bl
    * - R3
      - A transmission gate and the power switch of its stage share a gate net, so the collapsing stage moves the held node before the gate opens.
      - blocks fast_track at ss_cold and ff_hot
-     - Each power switch has its own gate net through two slow inverters inside its cell, so it turns off after TG1 opens. TG2 opens while the buffer stays on, so no switch follows it within the window.
-     - loop benches print tg1_lead_min_ns and tg2_lead_min_ns
+     - Each power switch has its own gate net through two slow inverters inside its cell, so it turns off after TG1 opens. TG2 opens while the buffer stays on, so no switch follows it within the window, but the comparator's strobe rises on the same clock edge (T1 below).
+     - loop benches print tg1_lead_min_ns, and tg2_lead_min_ns from TG2's turn-off to the comparator's clock rising
    * - R4
      - The headroom rule was written on f, but M3 sits on y, which is higher by Vgs of M4 with body effect.
      - margin, or blocks rows at ss_cold
@@ -140,3 +140,49 @@ A third review read the first cut as built and ran short benches at single corne
      - the 30 uW stretch row stays unmet
      - None now.
      - power_uw of loop_fast and loop_slow
+
+
+Review of the iteration timing
+------------------------------
+
+A fourth review, run separately from the design work, read the sequencer, the cells with their turn-off delays, the loop, skew and slicer benches and the measurement code, and ran bias_skew at ss_cold and its ends, loop_fast at ff_hot, a self-checking Icarus testbench of megrim_seq and two scratch decks with skewed copies on the schematic. It found the phase order, the non-overlap, the boundary handling of en and rate and the C2 hold under 1 and 2 ns of bias skew sound (C2 within 0.38 mV of a copy whose bias turns off 60 ns late). It did not run the extracted core, mismatch samples, loop_slow, sf or fs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - phi2_c falls and strobe_c rises on one clock edge, and the comparator's tail falls only 0.17 to 0.66 ns after p2 crosses half the supply. With strobe_c 1 ns early, C1 ends 0.27 to 0.84 mV low against a copy strobed 20 ns late.
+     - margin
+     - Not fixed yet. A turn-on delay of a few ns in the comparator's clock buffer would order the edges. signoff/pending keeps the item.
+     - tg2_lead_min_ns of the loop benches; no skew bench on strobe_c yet
+   * - T2
+     - tg2_lead_min_ns paired each fall of p2 with the buffer switch's turn-off at the end of phase 1, about 268 ns later, so it measured nothing.
+     - none for rows, misleading
+     - The figure now runs from p2's turn-off to the comparator's internal clock rising.
+     - loop benches; measurement unit tests
+   * - T3
+     - vfold_lead and tg1_lead are read at half drive, while y and the map's rail start to move 1.5 to 2.5 ns earlier. From TG1's turn-off to y moving 1 mV the lead is 0.4 to 3.2 ns with bias 1 ns early.
+     - margin, small
+     - Not fixed yet. The effect on C2 stays under 0.4 mV (see above). signoff/pending keeps the item.
+     - bias_skew (c2_skew_error_mv)
+   * - T4
+     - c2_skew_error_mv of 0.02 mV at ss_cold was read by the sign-off as a figure that lacks its unit's prefix, so skew_c2 was not judged there.
+     - blocks skew_c2
+     - The bias_skew bench lists the figure as printed in mV, as do the benches whose idle currents are printed in nA.
+     - skew_c2 in CI
+   * - T5
+     - In the break replica the rail switch and the hold switches turn off together on en and enb. vbrk falls 46 to 55 mV within about 30 ns of the bias edge and comes back to 2.2 to 2.3 mV below its level by the strobe.
+     - margin
+     - Not fixed yet. The replica's rail switch could take a delayed gate as in map_cell. signoff/pending keeps the item.
+     - slicer and slicer_slow (vbrk_short_mv, trip_minus_vbrk_mv)
+   * - T6
+     - An integrator may trip on the following: no busy output while an iteration runs on after en falls, en and rate taken without a synchroniser, bit_valid asserted from the first iteration, whose x comes from an empty C2, and a one-cycle en pulse running a whole iteration.
+     - none for rows
+     - These go into the datasheet as rules of use (en and rate synchronous to clk, clk kept for one iteration after en falls, the first bits after power-up discarded).
+     - datasheet, in a later part

@@ -363,7 +363,8 @@ def loop_figures(table, sweep_x, sweep_f, vdd, vcore, iterations):
 
     # switch order
     tg1_leads = lead_times(starts, crossings(time, table["p1sw"], gate, "falling"))
-    tg2_leads = lead_times(p2_falls, crossings(time, table["p2sw"], gate, "falling"))
+    # the comparator's tail kicks C1 as its clock rises, which TG2 must have opened before
+    tg2_leads = lead_times(p2_falls, crossings(time, table["strobe"], gate, "rising"))
     m3_off = crossings(time, table["m3_drive"], np.max(table["m3_drive"]) / 2, "falling")
     vfold_leads = lead_times(starts, m3_off)
 
@@ -426,7 +427,7 @@ def measure_loop(directory, iterations, start=0.0):
     except MeasureError as error:
         raise MeasureError(f"{sweep_path}: {error}") from None
     table = read_table(
-        path, ["time", "x", "c2", "p1", "p1sw", "p2", "p2sw", "m3_drive", "bit", "bit_valid"])
+        path, ["time", "x", "c2", "p1", "p1sw", "p2", "strobe", "m3_drive", "bit", "bit_valid"])
     try:
         table = since(table, start)
         figures, rows = loop_figures(

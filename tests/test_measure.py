@@ -12,7 +12,7 @@ from megrim.measure import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 MAP_COLUMNS = ["v-sweep", "x", "f", "y", "m3_vsd", "m3_vsd_sat", "vbrk", "vdda"]
 SUPPLY_COLUMNS = ["v-sweep", "x", "f", "vdda"]
-LOOP_COLUMNS = ["time", "x", "c2", "p1", "p1sw", "p2", "p2sw", "m3_drive", "bit", "bit_valid"]
+LOOP_COLUMNS = ["time", "x", "c2", "p1", "p1sw", "p2", "strobe", "m3_drive", "bit", "bit_valid"]
 VDD = 3.3
 VCORE = 1.2
 
@@ -452,8 +452,8 @@ def write_loop(directory, samples, bits, c1_drift, c2_drift, tg1_leads, tg2_lead
         add("bit", (start + 377, bits[n - 1] * VCORE if n else 0.0), (start + 378, level))
         add("bit_valid", (start + 378, 0), (start + 379, VCORE), (start + 500, VCORE), (start + 501, 0))
         add("p2", (start + 500, 0), (start + 501, VDD), (start + 625, VDD), (start + 626, 0))
-        switch_off = start + 625 + tg2_leads[n]
-        add("p2sw", (start + 500, 0), (start + 501, VDD), (switch_off, VDD), (switch_off + 1, 0))
+        strobe_on = start + 625 + tg2_leads[n]
+        add("strobe", (strobe_on, 0), (strobe_on + 1, VDD), (start + 750, VDD), (start + 751, 0))
         bias_off = start + 375 + vfold_leads[n]
         add("m3_drive", (start + 100, 0), (start + 101, 1.1), (bias_off, 1.1), (bias_off + 1, 0))
         held = samples[n + 1] - c1_drift[n]
