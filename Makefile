@@ -1,13 +1,14 @@
 IVERILOG ?= iverilog
+KLAYOUT ?= klayout
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := map loop_fast loop_slow startup startup_vdda_first startup_vcore_first level_shifter strongarm slicer slicer_slow fold_settling buffer_step bias_skew
 CORNER ?= tt
 
-.PHONY: all cosim test loop $(BENCHES) map_grid crossings clean
+.PHONY: all cosim gds layout_png test loop $(BENCHES) map_grid crossings layout_rules clean
 
-all: cosim
+all: cosim gds
 
 # the wrapper is compiled first so that its timescale also covers megrim_seq
 build/cosim/megrim_seq_cosim.vvp: rtl/megrim_seq_cosim.sv rtl/megrim_seq.sv
@@ -16,9 +17,21 @@ build/cosim/megrim_seq_cosim.vvp: rtl/megrim_seq_cosim.sv rtl/megrim_seq.sv
 
 cosim: build/cosim/megrim_seq_cosim.vvp
 
+# the drawn loop core from the kit's PCells
+build/gds/fold_core.gds: layout/fold_core.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -b -r $< -rd output=$@
+
+gds: build/gds/fold_core.gds
+
+# off CI: the picture of the drawn core in doc/
+layout_png: build/gds/fold_core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -b -r layout/plot.py -rd source=$< -rd output=doc/fold_core_layout.png
+
 # unit tests, then every sign-off configuration whole
-test: cosim
+test: cosim gds
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m megrim.layout_rules build/gds/fold_core.gds --cell fold_core
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -63,6 +76,10 @@ crossings: cosim
 		--table level_shifter:ls_rise_delay_ns,ls_fall_delay_ns,ls_charge_rise_pc,ls_charge_fall_pc,ls_idle_na \
 		--bound lyapunov:0.2: --bound ones_fraction:0.45:0.55 --bound fold_span_mv:400: \
 		--bound c2_skew_error_mv:-1:1 > doc/crossings.rst.new && mv doc/crossings.rst.new doc/crossings.rst
+
+# the project's own LU.b and wide-metal spacing figures on the drawn loop core
+layout_rules: build/gds/fold_core.gds
+	$(PYTHON) -m megrim.layout_rules build/gds/fold_core.gds --cell fold_core
 
 clean:
 	rm -rf build

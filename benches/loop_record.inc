@@ -1,14 +1,15 @@
 * record of the loop decks, run to record_stop with the supplies read at level_time
+* fold_core is simulated from its extraction, where the map's switch gate is the flat net xmap_gate
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdda vcore xdut.x xdut.xcore.hold xdut.p1 xdut.p2 xdut.xcore.xmap.gate xdut.xslicer.clki xdut.vfold bit bit_valid power copy_x_source copy_x copy_xfb
+save vdda vcore xdut.x xdut.xcore.hold xdut.p1 xdut.p2 xdut.xcore.xmap_gate xdut.xslicer.clki xdut.vfold bit bit_valid power copy_x_source copy_x copy_xfb
 tran 20n $&record_stop
 let x = v(xdut.x)
 let c2 = v(xdut.xcore.hold)
 let p1 = v(xdut.p1)
-let p1sw = v(vdda) - v(xdut.xcore.xmap.gate)
+let p1sw = v(vdda) - v(xdut.xcore.xmap_gate)
 let p2 = v(xdut.p2)
 let strobe = v(xdut.xslicer.clki)
 let m3_drive = v(vdda) - v(xdut.vfold)

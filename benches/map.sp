@@ -42,16 +42,23 @@ xdut vdda 0 x xfb vfold vbn en enb p1 p1b clr p2 p2b fold_core
 xreplica vdda 0 vfold vbn en enb vbrk break_replica
 xwire_vbrk vbrk 0 cparasitic c=5f
 
+* M3 saturation probe
+* a copy of M3 on copies of its terminal voltages, because an extracted core renumbers its devices
+eprobe_drain probe_drain 0 xdut.y 0 1
+eprobe_gate probe_gate 0 vfold 0 1
+eprobe_source probe_source 0 xdut.xmap.rail 0 1
+xprobe_m3 probe_drain probe_gate probe_source probe_source sg13_hv_pmos w=1.98u l=1u ng=6
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save x xfb xdut.y xdut.xmap.rail vbrk vdda @n.xdut.xmap.xm3.nsg13_hv_pmos[vdss]
+save x xfb xdut.y xdut.xmap.rail vbrk vdda @n.xprobe_m3.nsg13_hv_pmos[vdss]
 dc vinput 0 2.2 1m
 let f = v(xfb)
 let y = v(xdut.y)
 let m3_vsd = v(xdut.xmap.rail) - v(xdut.y)
-let m3_vsd_sat = @n.xdut.xmap.xm3.nsg13_hv_pmos[vdss]
+let m3_vsd_sat = @n.xprobe_m3.nsg13_hv_pmos[vdss]
 wrdata map.txt x f y m3_vsd m3_vsd_sat vbrk vdda
 
 * the same sweep with vdda and the reference supply 100 mV higher

@@ -5,19 +5,49 @@ XMswitch rail enb vdda vdda sg13_hv_pmos w=3.3u l=0.4u $ a sixth of the map's sw
 
 * fold branch at one sixth, one finger of each of the map's six, resistors as six of the map's segments in series
 XM3 top vfold rail rail sg13_hv_pmos w=0.33u l=1u $ one finger of M3
-XRy1 rail ry1 vss rppd w=0.5u l=80u $ Ry of the map
-XRy2 ry1 ry2 vss rppd w=0.5u l=80u $ Ry of the map
-XRy3 ry2 ry3 vss rppd w=0.5u l=80u $ Ry of the map
-XRy4 ry3 ry4 vss rppd w=0.5u l=80u $ Ry of the map
-XRy5 ry4 ry5 vss rppd w=0.5u l=80u $ Ry of the map
-XRy6 ry5 top vss rppd w=0.5u l=80u $ Ry of the map
+XRy1 rail ry1 vss rppd w=0.5u l=13.33u $ six times Ry of the map in unit segments
+XRy2 ry1 ry2 vss rppd w=0.5u l=13.33u
+XRy3 ry2 ry3 vss rppd w=0.5u l=13.33u
+XRy4 ry3 ry4 vss rppd w=0.5u l=13.33u
+XRy5 ry4 ry5 vss rppd w=0.5u l=13.33u
+XRy6 ry5 ry6 vss rppd w=0.5u l=13.33u
+XRy7 ry6 ry7 vss rppd w=0.5u l=13.33u
+XRy8 ry7 ry8 vss rppd w=0.5u l=13.33u
+XRy9 ry8 ry9 vss rppd w=0.5u l=13.33u
+XRy10 ry9 ry10 vss rppd w=0.5u l=13.33u
+XRy11 ry10 ry11 vss rppd w=0.5u l=13.33u
+XRy12 ry11 ry12 vss rppd w=0.5u l=13.33u
+XRy13 ry12 ry13 vss rppd w=0.5u l=13.33u
+XRy14 ry13 ry14 vss rppd w=0.5u l=13.33u
+XRy15 ry14 ry15 vss rppd w=0.5u l=13.33u
+XRy16 ry15 ry16 vss rppd w=0.5u l=13.33u
+XRy17 ry16 ry17 vss rppd w=0.5u l=13.33u
+XRy18 ry17 ry18 vss rppd w=0.5u l=13.33u
+XRy19 ry18 ry19 vss rppd w=0.5u l=13.33u
+XRy20 ry19 ry20 vss rppd w=0.5u l=13.33u
+XRy21 ry20 ry21 vss rppd w=0.5u l=13.33u
+XRy22 ry21 ry22 vss rppd w=0.5u l=13.33u
+XRy23 ry22 ry23 vss rppd w=0.5u l=13.33u
+XRy24 ry23 ry24 vss rppd w=0.5u l=13.33u
+XRy25 ry24 ry25 vss rppd w=0.5u l=13.33u
+XRy26 ry25 ry26 vss rppd w=0.5u l=13.33u
+XRy27 ry26 ry27 vss rppd w=0.5u l=13.33u
+XRy28 ry27 ry28 vss rppd w=0.5u l=13.33u
+XRy29 ry28 ry29 vss rppd w=0.5u l=13.33u
+XRy30 ry29 ry30 vss rppd w=0.5u l=13.33u
+XRy31 ry30 ry31 vss rppd w=0.5u l=13.33u
+XRy32 ry31 ry32 vss rppd w=0.5u l=13.33u
+XRy33 ry32 ry33 vss rppd w=0.5u l=13.33u
+XRy34 ry33 ry34 vss rppd w=0.5u l=13.33u
+XRy35 ry34 ry35 vss rppd w=0.5u l=13.33u
+XRy36 ry35 top vss rppd w=0.5u l=13.33u
 XM1 top vbrk source vss sg13_hv_nmos w=0.837u l=1u $ one finger of M1
-XRs1 source rs1 vss rppd w=0.5u l=13u $ Rs of the map
-XRs2 rs1 rs2 vss rppd w=0.5u l=13u $ Rs of the map
-XRs3 rs2 rs3 vss rppd w=0.5u l=13u $ Rs of the map
-XRs4 rs3 rs4 vss rppd w=0.5u l=13u $ Rs of the map
-XRs5 rs4 rs5 vss rppd w=0.5u l=13u $ Rs of the map
-XRs6 rs5 vss vss rppd w=0.5u l=13u $ Rs of the map
+XRs1 source rs1 vss rppd w=0.5u l=13.33u $ six times Rs of the map in unit segments
+XRs2 rs1 rs2 vss rppd w=0.5u l=13.33u
+XRs3 rs2 rs3 vss rppd w=0.5u l=13.33u
+XRs4 rs3 rs4 vss rppd w=0.5u l=13.33u
+XRs5 rs4 rs5 vss rppd w=0.5u l=13.33u
+XRs6 rs5 vss vss rppd w=0.5u l=13.33u
 XMd top top stack vss sg13_hv_nmos w=5.408u l=0.45u $ one finger of Md
 
 * follower replica

@@ -12,8 +12,4 @@ XMswitch out gate sink vss sg13_hv_nmos w=4u l=0.45u $ in the drain so that its 
 * follower
 XM4 vdda in out vss sg13_hv_nmos w=20.49u l=0.45u $ wide for a small level shift, in weak inversion at 4.6 uA, so C1 settles with about 10 ns
 XM5 sink vbn vss vss sg13_hv_nmos w=4.55u l=2u $ 4.6 uA, sized with the map for its level shift and for the 50 kS/s power
-
-* wire loads
-XCout out vss cparasitic c=3f
-XCsink sink vss cparasitic c=2f
 .ends

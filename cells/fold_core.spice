@@ -8,12 +8,12 @@ Xbuffer vdda vss hold out vbn en fold_buffer
 
 * second hold and clear
 Xtg2 out xfb p2 p2b vdda vss tgate
-XC1 xfb vss cap_cmim w=31.5u l=31.5u $ 1.5 pF, kT/C near 53 uV and kickback under 1 mV
+* six units of C2 in parallel, 1.5 pF, kT/C near 53 uV and kickback under 1 mV
+XC1_1 xfb vss cap_cmim w=12.5u l=12.5u
+XC1_2 xfb vss cap_cmim w=12.5u l=12.5u
+XC1_3 xfb vss cap_cmim w=12.5u l=12.5u
+XC1_4 xfb vss cap_cmim w=12.5u l=12.5u
+XC1_5 xfb vss cap_cmim w=12.5u l=12.5u
+XC1_6 xfb vss cap_cmim w=12.5u l=12.5u
 XMclear xfb clr vss vss sg13_hv_nmos w=1u l=0.45u $ empties 1.5 pF to a few uV within a cycle
-
-* wire loads
-XCy y vss cparasitic c=5f
-XChold hold vss cparasitic c=4f
-XCout out vss cparasitic c=4f
-XCxfb xfb vss cparasitic c=6f
 .ends

@@ -83,6 +83,26 @@ Comparator kick residue
 
 The kick dummies of the comparator give back the input pair's channel charge on both inputs, on vbrk's 0.2 pF hold and on C1. With dummies 4.8 um wide the net kick on C1 is 0.25 mV at tt and 0.54 mV at ff_hot, against the plan's 0.5 mV, and the trip offset is -0.5 to -2.4 mV. Widths of 4.0, 4.4, 5.0, 5.2 and 5.6 um were run on the strongarm bench at tt, ss_cold and ff_hot (hand runs). The kick at ff_hot fell with width (0.69, 0.61, 0.50, 0.46 and 0.39 mV for 4.0, 4.4, 5.0, 5.2 and 5.6 um), but the trip offset moved by about 18 mV per um of width (-12.5 to -16.7 mV at 4.0 um, +8.4 to +13.8 mV at 5.6 um), because vbrk's hold is 7.5 times smaller than C1. At 5.0 um the kick was 0.501 mV at ff_hot with offsets of -0.6 to +2.2 mV. The 4.8 um dummies were kept, because the trip offset counts directly against the ones fraction, while 0.04 mV of kick on x is well inside the loop's tracking error.
 
+Drawn loop core
+---------------
+
+fold_core is drawn by layout/fold_core.py from the kit's PCells: one row of transistors, a 24-track Metal3 channel above it reached by straight Metal2 stubs, and the passives above the channel. Ry and Rs are one array of nine rppd segments of 0.5 by 13.33 um (a dummy, Ry1 to Ry3, Rs, Ry4 to Ry6, a dummy), and C2 and the six units of C1 are seven cap_cmim units of 12.5 by 12.5 um in one row on a shared Metal5 plate. The schematic was changed with the drawing: Ry became six unit segments and Rs one (Rs 2.5% longer than before), C1 six units of C2, and the wire-load estimates of map_cell, fold_buffer and fold_core were removed, because extraction now supplies them. The following failures were met and mended while drawing it.
+
+* DRC NW.e1: an ntap inside ThickGateOx needs 0.62 um of NWell around it, and the wells were drawn 0.6 um past the taps. Every well now extends 0.8 um beyond its ntap.
+* DRC M3.d: the Metal3 tracks of vfold and clr, each with one stub, were a single via pad of 0.087 um2 against 0.144 um2. Every track is now at least 1 um long.
+* DRC LU.a: the P+ of the buffer's 8 um delay PMOS lay 23 um from the only ntap of its well. The buffer's delay inverters now have their own well and tap.
+* DRC M2.b and V2.b: C2's connection landed 0.16 um from TG1's on the same hold track, because the script's stub check skipped pairs on one net. The check now covers them, and C2's array moved by 0.5 um.
+* Hold wiring: the first floorplan placed the passives at the end of the row, which gave 39.7 fF of wiring on hold, 32.5 fF on y and 6.3 fF from y to hold, and settling errors of 9.6, 6.7 and 10.0 mV on fold_settling. The passives now sit above the channel beside their users, with driven tracks (vdda, vbn) between y and hold and between out and xfb. Hold carries 19.3 fF, y 19.8 fF and y to hold 1.9 fF, and the settling errors at tt are 6.7, 1.25 and 6.8 mV (extracted, hand run), against 4.3, 2.4 and 4.4 mV on the schematic with its estimated loads.
+* The map bench read M3's saturation voltage from the device by name, which extraction renumbers. It now reads it from a copy of M3 whose terminals follow M3's own through ideal buffers, and the margin agrees within 0.4 mV (318.1 mV on the schematic, 317.7 mV extracted, tt).
+* The loop decks probe the map's switch gate inside megrim_fold, where the sign-off does not rename the paths of the extracted core, so they name the flat net (xcore.xmap_gate).
+
+The extracted map at tt gives fold_span_mv 510, lyapunov 0.386, ones_fraction 0.647 and peak_height_mv 606, against 510, 0.391, 0.651 and 598 on the schematic (``signoff sim signoff/fold_core.toml map``, hand run).
+
+Circuit fault moved to fold_bias
+--------------------------------
+
+The planted circuit fault was a decimal slip in Rs of map_cell. Once fold_core is simulated from its extraction, the map's schematic no longer reaches the loop rows and LVS does not compare resistor bodies, so that patch could no longer be caught. The circuit fault is now a decimal slip in the largest branch of fold_bias, which is still simulated from its schematic, and the drawn core has a fault of its own in the layout script.
+
 Current-rectifier map not taken
 -------------------------------
 
