@@ -3,7 +3,7 @@ Crossings
 
 Each block's shortest bench at the crossings of the specification's ranges: ss at -40 C with vdda 3.6 V and vcore 1.08 V (ss_cold_high), ff at 85 C with vdda 3.0 V and vcore 1.08 V (ff_hot_low), ss transistors with bcs passives and ff transistors with wcs passives, and the skewed processes sf and fs at 3.3 V and 27 C. The map rows are also run at the supply and temperature ends of each crossing.
 
-The figures below are from the schematic, made by ``make crossings`` on commit f0a206d with uncommitted changes. This file is written by megrim/tables.py from that run's logs.
+The figures below are from the schematic, made by ``make crossings`` on commit f379d50. This file is written by megrim/tables.py from that run's logs.
 
 Bench map
 ---------
@@ -23,303 +23,303 @@ Bench map
      - Misses
    * - ff_hot_low
      - 419
-     - 0.1668
+     - 0.1661
      - 0.5867
-     - 476.3
-     - 0.5829
-     - -2.173
-     - 264.8
-     - 17.92
+     - 481.8
+     - 0.587
+     - -2.174
+     - 264.6
+     - 15.94
      - lyapunov, ones_fraction
    * - ff_hot_low, -40 C, 3.0 V
-     - 484
-     - -0.3962
+     - 485
+     - -0.2537
      - 0.6667
-     - 593.7
-     - 0.7656
-     - -2.509
-     - 265.9
-     - 0.9443
+     - 602.4
+     - 0.7671
+     - -2.488
+     - 265.7
+     - -0.1587
      - lyapunov, ones_fraction
    * - ff_hot_low, -40 C, 3.6 V
      - 490
-     - -1.102
+     - -1.284
      - 0.3333
-     - 610.6
-     - 0.7509
-     - -2.585
+     - 619.3
+     - 0.7523
+     - -2.561
      - 697.9
-     - 5.389
+     - 4.18
      - lyapunov, ones_fraction
    * - ff_hot_low, 85 C, 3.0 V
      - 419
-     - 0.1668
+     - 0.1661
      - 0.5867
-     - 476.3
-     - 0.5829
-     - -2.173
-     - 264.8
-     - 17.92
+     - 481.8
+     - 0.587
+     - -2.174
+     - 264.6
+     - 15.94
      - lyapunov, ones_fraction
    * - ff_hot_low, 85 C, 3.6 V
      - 435
-     - 0.273
-     - 0.6427
-     - 495.4
-     - 0.586
-     - -2.296
-     - 676.8
-     - 23.95
+     - 0.2891
+     - 0.6572
+     - 501.1
+     - 0.5898
+     - -2.294
+     - 676.7
+     - 21.98
      - ones_fraction
    * - ff_wcs
      - 429
-     - -0.06407
+     - -0.1338
      - 0.6
-     - 480
-     - 0.6098
-     - -2.408
-     - 690.6
-     - 10.19
+     - 486.2
+     - 0.6124
+     - -2.397
+     - 688.7
+     - 8.613
      - lyapunov, ones_fraction
    * - ff_wcs, -40 C, 3.0 V
-     - 474
-     - -0.6586
-     - 0.3333
-     - 583.4
-     - 0.7775
-     - -2.572
-     - 265.5
-     - -9.669
+     - 475
+     - -0.8825
+     - 0.6667
+     - 592
+     - 0.7781
+     - -2.544
+     - 264.2
+     - -10.9
      - lyapunov, ones_fraction
    * - ff_wcs, -40 C, 3.6 V
-     - 480
-     - -0.4707
+     - 482
+     - -0.5643
      - 0.3333
-     - 599.6
-     - 0.7645
-     - -2.647
-     - 703
-     - -5.509
+     - 607.8
+     - 0.7646
+     - -2.617
+     - 701.4
+     - -7.457
      - lyapunov, ones_fraction
    * - ff_wcs, 85 C, 3.0 V
      - 416
-     - 0.3347
-     - 0.6953
-     - 462.7
-     - 0.6085
-     - -2.285
-     - 271.7
-     - 5.396
+     - 0.3346
+     - 0.6962
+     - 468.3
+     - 0.6108
+     - -2.278
+     - 270.2
+     - 3.432
      - ones_fraction
    * - ff_wcs, 85 C, 3.6 V
      - 429
-     - -0.06407
+     - -0.1338
      - 0.6
-     - 480
-     - 0.6098
-     - -2.408
-     - 690.6
-     - 10.19
+     - 486.2
+     - 0.6124
+     - -2.397
+     - 688.7
+     - 8.613
      - lyapunov, ones_fraction
    * - fs
-     - 502
-     - 0.372
-     - 0.6468
-     - 634.7
-     - 0.7276
-     - -2.397
-     - 335.9
-     - 4.499
+     - 503
+     - 0.3571
+     - 0.6324
+     - 641.8
+     - 0.7285
+     - -2.381
+     - 335.1
+     - 2.932
      - ones_fraction
    * - fs, -40 C, 3.0 V
-     - 516
-     - 0.3435
-     - 0.6497
-     - 685.7
-     - 0.7826
-     - -2.367
-     - 136.1
-     - -6.581
+     - 517
+     - 0.3781
+     - 0.6613
+     - 693.7
+     - 0.7828
+     - -2.344
+     - 135.4
+     - -8.305
      - ones_fraction
    * - fs, -40 C, 3.6 V
-     - 525
-     - -0.5246
+     - 526
+     - -0.2348
      - 0.6667
-     - 703.3
-     - 0.7701
-     - -2.45
-     - 565.8
-     - -1.044
+     - 711.6
+     - 0.7702
+     - -2.423
+     - 565
+     - -2.676
      - lyapunov, ones_fraction
    * - fs, 85 C, 3.0 V
      - 458
-     - 0.3332
-     - 0.6824
-     - 564
-     - 0.6526
-     - -2.208
-     - 141.3
-     - 8.966
+     - 0.3324
+     - 0.6904
+     - 568.9
+     - 0.6537
+     - -2.205
+     - 140.6
+     - 6.409
      - ones_fraction
    * - fs, 85 C, 3.6 V
-     - 474
-     - 0.2603
-     - 0.6754
-     - 584
-     - 0.6465
-     - -2.327
-     - 550.8
-     - 16.2
-     - ones_fraction
+     - 475
+     - 0.1186
+     - 0.6559
+     - 589.2
+     - 0.6478
+     - -2.319
+     - 549.8
+     - 13.86
+     - lyapunov, ones_fraction
    * - sf
-     - 515
-     - 0.3074
-     - 0.6235
-     - 563.7
-     - 0.7096
-     - -2.428
-     - 302.3
-     - 2.205
+     - 516
+     - 0.3119
+     - 0.6246
+     - 570.5
+     - 0.7121
+     - -2.421
+     - 301.5
+     - 0.6093
      - ones_fraction
    * - sf, -40 C, 3.0 V
-     - 521
-     - -0.9652
+     - 522
+     - -1.786
      - 0.6667
-     - 614.3
-     - 0.7831
-     - -2.52
-     - 103.4
-     - -8.912
+     - 622.1
+     - 0.7841
+     - -2.504
+     - 102.7
+     - -10.65
      - lyapunov, ones_fraction
    * - sf, -40 C, 3.6 V
-     - 538
-     - -0.3132
+     - 539
+     - -0.3618
      - 0.3333
-     - 631.7
-     - 0.773
-     - -2.636
-     - 529.5
-     - -3.15
+     - 639.8
+     - 0.7742
+     - -2.617
+     - 528.7
+     - -4.808
      - lyapunov, ones_fraction
    * - sf, 85 C, 3.0 V
-     - 464
-     - 0.1841
-     - 0.6184
-     - 492.8
-     - 0.6047
-     - -2.151
-     - 111
-     - 5.901
+     - 465
+     - 0.1995
+     - 0.6244
+     - 498.5
+     - 0.6079
+     - -2.148
+     - 110.2
+     - 4.308
      - lyapunov, ones_fraction
    * - sf, 85 C, 3.6 V
-     - 487
-     - 0.3359
-     - 0.6849
-     - 513
-     - 0.6086
-     - -2.298
-     - 516.4
-     - 13.67
+     - 488
+     - 0.3309
+     - 0.687
+     - 517.9
+     - 0.6112
+     - -2.296
+     - 515.5
+     - 11.28
      - ones_fraction
    * - ss_bcs
      - 557
-     - 0.2964
-     - 0.6437
-     - 715
-     - 0.7857
-     - -2.334
-     - -15.42
-     - -7.94
+     - 0.3791
+     - 0.6428
+     - 723.2
+     - 0.7869
+     - -2.318
+     - -15.53
+     - -9.122
      - ones_fraction
    * - ss_bcs, -40 C, 3.0 V
      - 557
-     - 0.2964
-     - 0.6437
-     - 715
-     - 0.7857
-     - -2.334
-     - -15.42
-     - -7.94
+     - 0.3791
+     - 0.6428
+     - 723.2
+     - 0.7869
+     - -2.318
+     - -15.53
+     - -9.122
      - ones_fraction
    * - ss_bcs, -40 C, 3.6 V
      - 584
-     - -0.7924
+     - -0.5914
      - 0.6667
-     - 736
-     - 0.7785
-     - -2.458
-     - 396.2
-     - 1.806
+     - 744.3
+     - 0.7795
+     - -2.438
+     - 396.3
+     - 0.5031
      - lyapunov, ones_fraction
    * - ss_bcs, 85 C, 3.0 V
-     - 483
-     - 0.2204
-     - 0.6306
-     - 592.5
-     - 0.6415
-     - -2.064
-     - -7.749
-     - 7.684
+     - 484
+     - 0.2176
+     - 0.6321
+     - 597.4
+     - 0.6441
+     - -2.065
+     - -7.803
+     - 5.536
      - ones_fraction
    * - ss_bcs, 85 C, 3.6 V
-     - 532
-     - 0.332
-     - 0.6615
-     - 615.5
-     - 0.6452
-     - -2.231
+     - 531
+     - 0.3339
+     - 0.6653
+     - 620.6
+     - 0.6479
+     - -2.229
      - 382.7
-     - 18.25
+     - 16.11
      - ones_fraction
    * - ss_cold_high
-     - 568
-     - -0.804
-     - 0.3333
-     - 724.9
-     - 0.7898
-     - -2.5
-     - 406.1
-     - -9.748
+     - 570
+     - -1.002
+     - 0.6667
+     - 733.2
+     - 0.7902
+     - -2.476
+     - 404.9
+     - -11.11
      - lyapunov, ones_fraction
    * - ss_cold_high, -40 C, 3.0 V
-     - 542
-     - 0.298
-     - 0.6536
-     - 705.9
-     - 0.7968
-     - -2.375
-     - -11.59
-     - -18.06
+     - 544
+     - 0.3074
+     - 0.6511
+     - 714.7
+     - 0.7976
+     - -2.354
+     - -12.39
+     - -18.75
      - ones_fraction
    * - ss_cold_high, -40 C, 3.6 V
-     - 568
-     - -0.804
-     - 0.3333
-     - 724.9
-     - 0.7898
-     - -2.5
-     - 406.1
-     - -9.748
+     - 570
+     - -1.002
+     - 0.6667
+     - 733.2
+     - 0.7902
+     - -2.476
+     - 404.9
+     - -11.11
      - lyapunov, ones_fraction
    * - ss_cold_high, 85 C, 3.0 V
      - 493
-     - 0.333
-     - 0.6889
-     - 580.3
-     - 0.669
-     - -2.17
-     - 2.209
-     - -4.355
+     - 0.3346
+     - 0.7001
+     - 586
+     - 0.6702
+     - -2.162
+     - 1.246
+     - -5.83
      - ones_fraction
    * - ss_cold_high, 85 C, 3.6 V
-     - 524
-     - 0.3449
-     - 0.6657
-     - 601.9
-     - 0.6717
-     - -2.335
-     - 400.3
-     - 5.612
+     - 525
+     - 0.3466
+     - 0.6615
+     - 607.2
+     - 0.6726
+     - -2.326
+     - 398.9
+     - 3.564
      - ones_fraction
 
 Bench buffer_step
@@ -334,35 +334,35 @@ Bench buffer_step
      - buffer_error3_mv
      - Misses
    * - ff_hot_low
-     - 1.132
-     - 0.886
-     - 2.414
+     - 1.134
+     - 0.893
+     - 2.427
      - none
    * - ff_wcs
-     - 1.243
-     - 0.315
-     - 0.296
+     - 1.247
+     - 0.323
+     - 0.307
      - none
    * - fs
-     - 1.343
-     - 0.622
-     - 0.793
+     - 1.353
+     - 0.643
+     - 0.814
      - none
    * - sf
+     - 1.217
+     - 0.613
+     - 1.242
+     - none
+   * - ss_bcs
      - no value
      - no value
      - no value
      - buffer_error1_mv has no value, buffer_error2_mv has no value, buffer_error3_mv has no value
-   * - ss_bcs
-     - 1.146
-     - 0.784
-     - 1.44
-     - none
    * - ss_cold_high
-     - 1.409
-     - 0.646
-     - 0.372
-     - none
+     - no value
+     - no value
+     - no value
+     - buffer_error1_mv has no value, buffer_error2_mv has no value, buffer_error3_mv has no value
 
 Bench fold_settling
 -------------------
@@ -376,34 +376,34 @@ Bench fold_settling
      - settle_error3_mv
      - Misses
    * - ff_hot_low
-     - 4.026
-     - 2.593
-     - 4.033
+     - 5.827
+     - 1.937
+     - 5.761
      - none
    * - ff_wcs
-     - 5.286
-     - 4.406
-     - 5.489
+     - 7.464
+     - 4.034
+     - 7.572
      - none
    * - fs
-     - no value
-     - no value
-     - no value
-     - settle_error1_mv has no value, settle_error2_mv has no value, settle_error3_mv has no value
+     - 6.677
+     - 1.325
+     - 6.826
+     - none
    * - sf
-     - 4.266
-     - 2.352
-     - 4.328
+     - 6.663
+     - 1.196
+     - 6.744
      - none
    * - ss_bcs
-     - 2.687
-     - 0.86
-     - 2.872
+     - 4.601
+     - -0.621
+     - 4.936
      - none
    * - ss_cold_high
-     - 3.825
-     - 2.023
-     - 3.924
+     - 6.45
+     - 0.618
+     - 6.607
      - none
 
 Bench bias_skew
@@ -417,124 +417,124 @@ Bench bias_skew
      - vfold_lead_ns
      - Misses
    * - ff_hot_low
-     - 0.023
-     - 7.133
+     - 0.615
+     - 7.21
      - none
    * - ff_hot_low, -40 C, 3.0 V
-     - 0.014
-     - 4.467
-     - none
+     - 2.525
+     - 4.528
+     - c2_skew_error_mv
    * - ff_hot_low, -40 C, 3.6 V
-     - 0.076
-     - 3.715
-     - none
+     - 3.351
+     - 3.77
+     - c2_skew_error_mv
    * - ff_hot_low, 85 C, 3.0 V
-     - 0.023
-     - 7.133
+     - 0.615
+     - 7.21
      - none
    * - ff_hot_low, 85 C, 3.6 V
-     - 0.039
-     - 5.914
+     - 0.917
+     - 5.979
      - none
    * - ff_wcs
-     - 0.031
-     - 6.09
+     - 0.632
+     - 6.157
      - none
    * - ff_wcs, -40 C, 3.0 V
-     - 0.007
-     - 4.616
-     - none
+     - 2.137
+     - 4.678
+     - c2_skew_error_mv
    * - ff_wcs, -40 C, 3.6 V
-     - 0.016
-     - 3.831
-     - none
+     - 2.739
+     - 3.886
+     - c2_skew_error_mv
    * - ff_wcs, 85 C, 3.0 V
-     - 0.019
-     - 7.354
+     - 0.57
+     - 7.434
      - none
    * - ff_wcs, 85 C, 3.6 V
-     - 0.031
-     - 6.09
+     - 0.632
+     - 6.157
      - none
    * - fs
-     - 0.034
-     - 5.669
-     - none
+     - 1.227
+     - 5.739
+     - c2_skew_error_mv
    * - fs, -40 C, 3.0 V
-     - 0.013
-     - 4.91
-     - none
+     - 1.908
+     - 4.981
+     - c2_skew_error_mv
    * - fs, -40 C, 3.6 V
-     - 0.01
-     - 4.018
-     - none
+     - 2.3
+     - 4.081
+     - c2_skew_error_mv
    * - fs, 85 C, 3.0 V
-     - 0.026
-     - 7.741
+     - 0.603
+     - 7.825
      - none
    * - fs, 85 C, 3.6 V
-     - 0.043
-     - 6.349
+     - 0.677
+     - 6.418
      - none
    * - sf
-     - 0.017
-     - 5.489
-     - none
+     - 1.406
+     - 5.569
+     - c2_skew_error_mv
    * - sf, -40 C, 3.0 V
-     - 0.012
-     - 4.741
-     - none
+     - 1.899
+     - 4.815
+     - c2_skew_error_mv
    * - sf, -40 C, 3.6 V
-     - 0.036
-     - 3.908
-     - none
+     - 2.453
+     - 3.976
+     - c2_skew_error_mv
    * - sf, 85 C, 3.0 V
-     - 0.022
-     - 7.484
+     - 0.648
+     - 7.577
      - none
    * - sf, 85 C, 3.6 V
-     - 0.025
-     - 6.17
+     - 0.651
+     - 6.25
      - none
    * - ss_bcs
-     - 0.018
-     - 5.077
-     - none
+     - 1.513
+     - 5.167
+     - c2_skew_error_mv
    * - ss_bcs, -40 C, 3.0 V
-     - 0.018
-     - 5.077
-     - none
+     - 1.513
+     - 5.167
+     - c2_skew_error_mv
    * - ss_bcs, -40 C, 3.6 V
-     - 0.02
-     - 4.13
-     - none
+     - 1.94
+     - 4.208
+     - c2_skew_error_mv
    * - ss_bcs, 85 C, 3.0 V
-     - 0.033
-     - 7.906
+     - 0.7
+     - 8.021
      - none
    * - ss_bcs, 85 C, 3.6 V
-     - 0.032
-     - 6.465
+     - 0.679
+     - 6.551
      - none
    * - ss_cold_high
-     - 0.01
-     - 4.277
-     - none
+     - 1.587
+     - 4.351
+     - c2_skew_error_mv
    * - ss_cold_high, -40 C, 3.0 V
-     - 0.02
-     - 5.269
-     - none
+     - 1.264
+     - 5.358
+     - c2_skew_error_mv
    * - ss_cold_high, -40 C, 3.6 V
-     - 0.01
-     - 4.277
-     - none
+     - 1.587
+     - 4.351
+     - c2_skew_error_mv
    * - ss_cold_high, 85 C, 3.0 V
-     - 0.026
-     - 8.187
+     - 0.625
+     - 8.304
      - none
    * - ss_cold_high, 85 C, 3.6 V
-     - 0.034
-     - 6.686
+     - 0.63
+     - 6.769
      - none
 
 Bench slicer
@@ -550,40 +550,40 @@ Bench slicer
      - decision_ns
      - Misses
    * - ff_hot_low
-     - 2.845
+     - 2.85
      - 1.028
      - 1.027
-     - 7.078
+     - 6.832
      - none
    * - ff_wcs
-     - 4.26
+     - 4.259
+     - 1.173
      - 1.171
-     - 1.169
-     - 5.689
+     - 5.506
      - none
    * - fs
-     - 1.088
+     - 0.09794
      - 1.044
      - 1.043
-     - 6.747
+     - 7.869
      - none
    * - sf
-     - 0.06241
+     - 0.05867
+     - 1.085
      - 1.084
-     - 1.083
-     - 7.536
+     - 7.237
      - none
    * - ss_bcs
      - -2.751
-     - 0.9331
-     - 0.9325
-     - 14.36
+     - 0.9329
+     - 0.9322
+     - 14.11
      - none
    * - ss_cold_high
-     - -2.133
+     - -2.13
+     - 1.085
      - 1.084
-     - 1.083
-     - 9.807
+     - 8.558
      - none
 
 Bench strongarm

@@ -125,7 +125,8 @@ def main(argv=None):
         lines = [arguments.title, "=" * len(arguments.title), ""]
         if arguments.text:
             lines += [arguments.text, ""]
-        lines += [f"The figures below are from the schematic, made by ``{arguments.command}`` on "
+        lines += [f"The figures below are from transistors, with the loop core extracted from its drawing and every other "
+                  f"block from its schematic, made by ``{arguments.command}`` on "
                   f"{source_state()}. This file is written by megrim/tables.py from that run's logs.", ""]
         total = 0
         for table in arguments.table:
