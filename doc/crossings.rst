@@ -3,7 +3,7 @@ Crossings
 
 Each block's shortest bench at the crossings of the specification's ranges: ss at -40 C with vdda 3.6 V and vcore 1.08 V (ss_cold_high), ff at 85 C with vdda 3.0 V and vcore 1.08 V (ff_hot_low), ss transistors with bcs passives and ff transistors with wcs passives, and the skewed processes sf and fs at 3.3 V and 27 C. The map rows are also run at the supply and temperature ends of each crossing.
 
-The figures below are from the schematic, made by ``make crossings`` on commit f379d50. This file is written by megrim/tables.py from that run's logs.
+The figures below are from transistors, with the loop core extracted from its drawing and every other block from its schematic, made by ``make crossings`` on commit f379d50 (the text of this file was written again on 57ebf49, whose circuits and benches are the same). This file is written by megrim/tables.py from that run's logs.
 
 Bench map
 ---------

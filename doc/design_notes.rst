@@ -98,6 +98,11 @@ fold_core is drawn by layout/fold_core.py from the kit's PCells: one row of tran
 
 The extracted map at tt gives fold_span_mv 510, lyapunov 0.386, ones_fraction 0.647 and peak_height_mv 606, against 510, 0.391, 0.651 and 598 on the schematic (``signoff sim signoff/fold_core.toml map``, hand run).
 
+Tracking lost on the extracted core
+-----------------------------------
+
+The first drawing of fold_core passes DRC, LVS and the map row, but the loop no longer tracks its map. On the extracted core loop_fast gives track_mv 11.35 mV at tt and loop_slow 9.4, 13.4 and 9.9 mV at tt, ss_cold and ff_hot, against 2.3 mV or less on the schematic (hand runs). C1 floats by up to 5.8 mV and C2 by up to 19.7 mV, against 1.5 and 7.4 mV. The extraction shows the couplings behind it: x to M2's source (stack) 4.5 fF, which moves C1 when the map turns off while x is read, xfb to out 2.9 fF and to p2 and p2b 2.0 and 2.2 fF, and hold to y 1.9 fF, which carries y's collapse after TG1 opens onto C2. With bias_c 1 ns early C2 also moves by 1.36 mV at tt (skew_c2). Moving vss beside the hold track, which cut hold's coupling to vbn from 1.6 to 0.1 fF, made that 2.04 mV, so it was not kept. The next drawing needs x, xfb and hold shielded from the nets that switch while they float, and their shared runs with stack, out and y shortened.
+
 Circuit fault moved to fold_bias
 --------------------------------
 
