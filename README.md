@@ -55,49 +55,53 @@ The bit is registered at the end of cycle 3 and bit_valid is high in cycle 4.
 
 ## Results
 
-All figures come from the schematic: every block is simulated as transistors from its SPICE netlist, with estimated wire loads, and nothing is drawn or extracted yet. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on commit d268a12 (`signoff run signoff/megrim.toml`), which ended SIGNOFF OPEN.
+The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on commit 3662fa2, which ended SIGNOFF PASS for fold_core.toml and SIGNOFF OPEN for megrim.toml.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| map_fold_span: span of df/dx <= -2 (map) | at least 400 mV | 529 mV | 561 mV | 454 mV |
+| map_fold_span, core_fold_span: span of df/dx <= -2 (map, extracted core) | at least 400 mV | 510 mV | 544 mV | 435 mV |
 | chaos_typical, fast_period: shortest period in 60 iterations at 1 MS/s (loop_fast) | at least 17 | 60 (none found) | 60 | 60 |
-| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 40 and 20 | 41 and 19 | 36 and 24 |
-| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 2.09 mV | 2.27 mV | 2.84 mV |
-| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 2.20 mV | 2.29 mV | 2.29 mV |
-| startup: iterations to the first x(n) above the break (startup) | at most 8 | 3 | 3 | 3 |
-| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in every sample, ones 33 to 42, zeros 18 to 27 | | |
-| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.08 uW | | |
-| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 84.9 uW, unmet | | |
-| map_lyapunov: DC map exponent, kT/C noise estimate (map) | at least 0.2 | 0.371 | 0.371 | 0.334 |
-| map_lyapunov_ends: the same at vdda 3.0 and 3.6 V with -40 and 85 C | at least 0.2 | -1.09 to 0.374 over the 12 ends, unmet (period 3 at -40 C, 3.6 V) | | |
-| map_ones, map_ones_ends: DC map ones fraction against vbrk (map) | 0.45 to 0.55 | 0.645, unmet | 0.677, unmet | 0.674, unmet |
-| vfold_lead, vfold_lead_ends: TG1 opening to vfold's turn-off, bias_c 1 ns early (bias_skew) | at least 2 ns | 4.50 ns | 4.21 ns | 4.84 ns; 2.67 ns at the worst end |
-| skew_c2, skew_c2_ends: C2 error with bias_c 1 ns early or late (bias_skew) | at most 1 mV | 1.03 mV, unmet | 0.69 mV | 1.26 mV, unmet; 1.96 mV at the worst end |
-| startup_vdda_first, startup_vcore_first: escape with the supplies 10 us apart | at most 8 | 3 and 3 | 3 and 3 | 3 and 3 |
-| idle currents: vdda only, and between windows after start-up | at most 10 and 150 nA | 0.15 to 2.2 nA and 2.1 to 4.0 nA over the corners | | |
-| slicer_offset_mismatch: trip point minus vbrk, 30 samples at tt (slicer) | 3 sigma at most 10 mV | not measured in this run (5 of 30 samples stopped), 53.8 mV in a hand run, unmet | | |
+| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 36 and 24 | 41 and 19 | 36 and 24 |
+| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 11.35 mV, unmet | 13.35 mV, unmet | 9.92 mV |
+| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 9.43 mV | 13.42 mV, unmet | 9.86 mV |
+| startup: iterations to the first x(n) above the break (startup) | at most 8 | 3 | 2 | 3 |
+| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in every sample, ones 34 to 38, zeros 22 to 26 | | |
+| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.67 uW | | |
+| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 96.7 uW, unmet | | |
+| map_lyapunov: DC map exponent, kT/C noise estimate (map) | at least 0.2 | 0.386 | 0.307 | 0.291 |
+| map_lyapunov_ends: the same at vdda 3.0 and 3.6 V with -40 and 85 C | at least 0.2 | -1.33 to 0.35 over the 12 ends, six unmet (period 3 at -40 C) | | |
+| map_ones, map_ones_ends: DC map ones fraction against vbrk (map) | 0.45 to 0.55 | 0.647, unmet | 0.651, unmet | 0.661, unmet; 0.33 to 0.70 at the ends |
+| vfold_lead, vfold_lead_ends: TG1 opening to vfold's turn-off, bias_c 1 ns early (bias_skew) | at least 2 ns | 4.64 ns | 4.36 ns | 4.97 ns; 2.77 ns at the worst end |
+| skew_c2, skew_c2_ends: C2 error with bias_c 1 ns early or late (bias_skew) | at most 1 mV | 1.36 mV, unmet | 1.26 mV, unmet | 0.94 mV; 3.35 mV at the worst end, unmet |
+| startup_vdda_first, startup_vcore_first: escape with the supplies 10 us apart | at most 8 | 3 and 3 | 2 and 2 | 3 and 3 |
+| idle currents: vdda only, and between windows after start-up | at most 10 and 150 nA | 0.18 to 2.2 nA and 2.0 to 4.0 nA over the corners | | |
+| shifter_unpowered: vdda current of a level shifter without vcore | at most 10 nA | 0.036 nA | 0.012 nA | 0.19 nA |
+| slicer_offset_mismatch: trip point minus vbrk, 30 samples at tt (slicer) | 3 sigma at most 10 mV | 6.29 mV (-5.06 to +6.29 mV about the mean) | | |
 | model, predict, seq_bench, seq_reset, flow_setup, flow_hold, flow_route | | not built yet | | |
 
-The map bench also prints the shape of the composite map. The table below is from the CI run on commit 86ed658, and the map is unchanged since.
+The tracking and skew rows were met on the schematic (track_mv 2.25 to 2.79 mV, C2 skew error 0.03 mV or less) and are lost on the first drawing of the core, through wiring couplings onto the floating holds (design notes, Tracking lost on the extracted core). The drawn core itself passes DRC with no error and matches LVS (41 devices, 13 ports), with 242 fF of extracted wiring on 9621 um2 (doc/fold_core_layout.png).
 
-| Map figure (map bench, CI run) | tt | ss_cold | ff_hot |
+The map bench also prints the shape of the composite map, from the same CI run on the extracted core.
+
+| Map figure (map bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| peak c, f(c) | 1.073, 1.683 V | 0.969, 1.678 V | 1.166, 1.676 V |
-| lowest orbit point f(f(c)), floor | 0.317, 0.078 V | 0.108, 0.002 V | 0.603, 0.214 V |
-| y at the peak | 2.56 V | 2.66 V | 2.43 V |
-| smallest Vsd margin of M3 over the orbit | 303 mV | -33 mV | 662 mV |
-| mean slope, rising and falling over the orbit | 0.72, -2.42 | 0.79, -2.35 | 0.60, -2.31 |
+| peak c, f(c) | 1.063, 1.669 V | 0.948, 1.663 V | 1.165, 1.666 V |
+| lowest orbit point f(f(c)), floor | 0.309, 0.095 V | 0.078, 0.005 V | 0.619, 0.239 V |
+| y at the peak | 2.53 V | 2.64 V | 2.41 V |
+| smallest Vsd margin of M3 over the orbit | 318 mV | -12 mV | 671 mV |
+| mean slope, rising and falling over the orbit | 0.72, -2.42 | 0.80, -2.35 | 0.59, -2.30 |
+| vbrk minus the peak | 1.7 mV | -18.7 mV | 21.4 mV |
+| change of f(c) per volt of vdda | 0.27 V/V | 0.31 V/V | 0.27 V/V |
 
-Block benches, run one at a time with `signoff sim signoff/megrim.toml BENCH --corner tt` (or ss_cold where the row says so) on the first cut's cells at commit 86ed658. The level shifter, fold_bias, the break replica and the slicer bench have changed since, so these figures are not current for them:
+Block benches, run one at a time with `signoff sim signoff/megrim.toml BENCH --corner tt` (hand runs). The level shifter and the comparator were run on commit de678b2, and neither cell has changed since. `make crossings` records the same benches at the crossings of the operating range in doc/crossings.rst.
 
 | Bench | Figure | tt |
 |---|---|---|
-| slicer | trip point minus DC vbrk; vbrk at the strobe against DC | -5.9 mV; 1.029 against 1.033 V |
-| fold_settling | y on C2 at the end of phase 1 minus DC y, where df/dx is -2.0, -2.6 and -2.3 | 3.5, 0.4 and 3.4 mV |
-| buffer_step | x on C1 at the end of phase 2 minus the buffer's DC output, for C2 at 1.2, 2.0 and 2.7 V | 1.1, 0.2 and 0.3 mV |
-| level_shifter | delay rising and falling; vdda charge per rising and falling edge, 30 fF on each output | 1.00 and 0.88 ns; 0.149 and 0.155 pC |
-| level_shifter at ss_cold (vcore 1.08 V) | the same | 1.25 and 1.46 ns; 0.145 and 0.154 pC |
-| strongarm, with a resistive stand-in for the replica | trip offset; decision time; net kick on a floating 1.5 pF input | -1.1 mV; 2.3 ns; -0.003 mV |
+| slicer | trip point minus DC vbrk; vbrk at the strobe against DC (commit f379d50, extracted core) | 0.07 mV; 1.064 against 1.065 V |
+| fold_settling | y on C2 at the end of phase 1 minus DC y, where df/dx is -2.0, -2.6 and -2.3 (commit f379d50, extracted core) | 6.6, 1.3 and 6.8 mV |
+| buffer_step | x on C1 at the end of phase 2 minus the buffer's DC output, for C2 at 1.2, 2.0 and 2.7 V (commit f379d50, schematic) | 1.3, 0.6 and 1.0 mV |
+| level_shifter | delay rising and falling; vdda charge per rising and falling edge, 30 fF on each output | 1.11 and 0.88 ns; 0.153 and 0.157 pC |
+| strongarm | trip offset; decision time; net kick on a floating 1.5 pF input | -0.46 mV; 7.9 ns; 0.25 mV |
 
 In the mismatch samples track_mv compares the loop with an open-loop copy that has its own mismatch draw, so it is not a tracking figure there, and no row uses it.
 
@@ -116,7 +120,7 @@ Two longer runs stay off CI, and each writes its table into doc/ with every miss
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout with the kit's PCell library and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The CI run on commit d268a12 took 1301 s on this machine with 8 cores, most of it the 13 runs of loop_fast (three corners and ten mismatch samples) and the 30 slicer samples.
+The CI run on commit 3662fa2 took 2216 s on this machine with 8 cores, most of it the 13 runs of loop_fast on the extracted core (about 12 minutes each), the three runs of loop_slow and the 30 slicer samples.
 
 ## Layout of the repository
 
