@@ -89,7 +89,7 @@ The iteration timing changed after the reviews (megrim-fold overview, section Bl
 Review of the first cut
 -----------------------
 
-A third review read the first cut as built and ran short benches at single corners and supply points. Its findings C1 to C8 are below. Where a fix is not yet in the design, the row says so and signoff/pending keeps the item open.
+A third review read the first cut as built and ran short benches at single corners and supply points. Its findings C1 to C8 are below. Where a fix is not yet in the design, the row says so and signoff/pending keeps the item open. Since commit f379d50 the benches named in the last column simulate the drawn loop core from its extraction and every other block from its schematic, and the CI run on commit 3662fa2 gives their figures (README, Results). On the extracted core C3's skew row and the tracking rows are missed, which the design notes explain (Tracking lost on the extracted core).
 
 .. list-table::
    :header-rows: 1
