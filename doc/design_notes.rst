@@ -86,7 +86,7 @@ The kick dummies of the comparator give back the input pair's channel charge on 
 Drawn loop core
 ---------------
 
-fold_core is drawn by layout/fold_core.py from the kit's PCells: one row of transistors, a 24-track Metal3 channel above it reached by straight Metal2 stubs, and the passives above the channel. Ry and Rs are one array of nine rppd segments of 0.5 by 13.33 um (a dummy, Ry1 to Ry3, Rs, Ry4 to Ry6, a dummy), and C2 and the six units of C1 are seven cap_cmim units of 12.5 by 12.5 um in one row on a shared Metal5 plate. The schematic was changed with the drawing: Ry became six unit segments and Rs one (Rs 2.5% longer than before), C1 six units of C2, and the wire-load estimates of map_cell, fold_buffer and fold_core were removed, because extraction now supplies them. The following failures were met and mended while drawing it.
+fold_core is drawn by layout/fold_core.py from the kit's PCells: one row of transistors, a Metal3 channel of tracks above it (24 in the first drawing, 27 with the shields of the next note) reached by straight Metal2 stubs, and the passives above the channel. Ry and Rs are one array of nine rppd segments of 0.5 by 13.33 um (a dummy, Ry1 to Ry3, Rs, Ry4 to Ry6, a dummy), and C2 and the six units of C1 are seven cap_cmim units of 12.5 by 12.5 um in one row on a shared Metal5 plate. The schematic was changed with the drawing: Ry became six unit segments and Rs one (Rs 2.5% longer than before), C1 six units of C2, and the wire-load estimates of map_cell, fold_buffer and fold_core were removed, because extraction now supplies them. The following failures were met and mended while drawing it.
 
 * DRC NW.e1: an ntap inside ThickGateOx needs 0.62 um of NWell around it, and the wells were drawn 0.6 um past the taps. Every well now extends 0.8 um beyond its ntap.
 * DRC M3.d: the Metal3 tracks of vfold and clr, each with one stub, were a single via pad of 0.087 um2 against 0.144 um2. Every track is now at least 1 um long.
@@ -102,6 +102,26 @@ Tracking lost on the extracted core
 -----------------------------------
 
 The first drawing of fold_core passes DRC, LVS and the map row, but the loop no longer tracks its map. On the extracted core loop_fast gives track_mv 11.35 mV at tt and loop_slow 9.4, 13.4 and 9.9 mV at tt, ss_cold and ff_hot, against 2.3 mV or less on the schematic (hand runs). C1 floats by up to 5.8 mV and C2 by up to 19.7 mV, against 1.5 and 7.4 mV. The extraction shows the couplings behind it: x to M2's source (stack) 4.5 fF, which moves C1 when the map turns off while x is read, xfb to out 2.9 fF and to p2 and p2b 2.0 and 2.2 fF, and hold to y 1.9 fF, which carries y's collapse after TG1 opens onto C2. With bias_c 1 ns early C2 also moves by 1.36 mV at tt (skew_c2). Moving vss beside the hold track, which cut hold's coupling to vbn from 1.6 to 0.1 fF, made that 2.04 mV, so it was not kept. The next drawing needs x, xfb and hold shielded from the nets that switch while they float, and their shared runs with stack, out and y shortened.
+
+Shields on the held nets
+------------------------
+
+The second drawing of fold_core gives hold, out and x each a Metal3 shield track at vss beside it, as wide as the channel track and tied by Via2 to every vss stub that crosses it, and orders the channel so that no held net runs beside a net that switches while it floats. The passives are placed from the last track, the main devices of each transmission gate have 1.85 um between their source and drain contacts, and C2 stands 5 um off the first unit of C1. The extracted couplings changed as follows (fF, first drawing to second):
+
+======================  =====  ======
+pair                    first  second
+======================  =====  ======
+hold to y               1.88   0.57
+hold to vbn             1.63   0.04
+hold to xfb             0.75   0.26
+xfb to out              2.89   0.71
+x to enb                0.97   0.03
+x to stack              4.51   3.52
+======================  =====  ======
+
+Magic counts gate-over-well capacitance in these pairs as well, so the device share of x to stack is counted twice there. hold to p1 (1.38 fF) and hold to p1b (1.62 fF) remain. On this drawing loop_fast gives track_mv 6.46 mV at tt, with C1 floating by up to 3.93 mV and C2 by up to 17.94 mV (hand run, extracted core), against 11.35 mV on the first drawing. bias_skew gives skew_c2 0.326, 0.265 and 0.272 mV at tt, ss_cold and ff_hot (hand run), against 1.36, 1.26 and 0.94 mV.
+
+skew_c2_ends still misses at 3 of the 12 supply and temperature ends: 1.174 mV at tt, -40 C, 3.6 V, 1.172 mV at ff_hot, -40 C, 3.0 V and 1.918 mV at ff_hot, -40 C, 3.6 V (hand run), with vfold_lead_ends at least 2.78 ns. Two changes of fold_bias's delay were tried at those ends (hand runs, not kept): the first delay PMOS 8 um long raised the lead to at least 6.06 ns but left 1.726 mV at ff_hot, -40 C, 3.6 V, and the second delay NMOS 14 um long gave 1.938 mV, so vfold's timing is not the cause. The shift is the same in idle as at the window's end. A waveform study of the early and on-time copies showed hold parting by about 1.2 mV at the instant TG1 opens, in the early copy when en falls while TG1 is still on. The likely path is en, enb and the map's switch gate coupling into hold's stub and TG1's wiring, which the shields do not cover; it is open.
 
 Circuit fault moved to fold_bias
 --------------------------------

@@ -38,11 +38,15 @@ def shapes(cell, layer):
 # channel
 # one Metal3 track for each net between the transistors below and the passives above, reached by straight Metal2 stubs
 # stubs from above and below must not share an x, which stub() refuses
-# driven tracks separate y from hold and out from xfb, because a hold node must not couple to its input once its gate opens
-TRACKS = ["y", "vdda", "hold", "vbn", "out", "vfold", "xfb", "x", "en", "enb", "p1", "p1b", "p2", "p2b", "clr",
-          "map_gate", "map_late", "buffer_gate", "sink", "stack", "buffer_late", "rail", "source", "vss"]
+# the held nets (hold, and x with xfb) and out lie between quiet tracks, vdda or a shield at vss,
+# because a hold node must not couple to a net that moves while it floats
+TRACKS = ["y", "vdda", "hold", "shield_hold", "out", "shield_out", "xfb", "x", "shield_x",
+          "vbn", "vfold", "en", "enb", "p1", "p1b", "p2", "p2b", "clr", "map_gate", "map_late", "buffer_gate", "sink",
+          "stack", "buffer_late", "rail", "source", "vss"]
+SHIELDS = [name for name in TRACKS if name.startswith("shield")]
 CHANNEL_Y, PITCH = 8.6, 0.8
-PASSIVES_Y = 30.5
+LAST_TRACK = CHANNEL_Y + PITCH * (len(TRACKS) - 1)
+PASSIVES_Y, RESISTORS_Y, TAB_Y = LAST_TRACK + 3.5, LAST_TRACK + 1.6, LAST_TRACK + 1.2
 reach, stubs = {}, []
 
 
@@ -68,7 +72,7 @@ def stub(net, x, y, contact=True, pad=0.145):
 
 # transistors
 # sources strapped below the fingers, drains above, gates joined by a poly strap under the drain strap
-def mos(kind, x, w, l, ng, source, drain, gate):
+def mos(kind, x, w, l, ng, source, drain, gate, gap=0.45):
     cell = place(kind, x, 0, w=w, l=l, ng=str(ng))
     columns = [b.moved(x, 0) for b in shapes(cell, "Metal1")]
     gates = [b.moved(x, 0) for b in shapes(cell, "GatPoly")]
@@ -82,8 +86,8 @@ def mos(kind, x, w, l, ng, source, drain, gate):
 
     for column in columns[::2]:
         box("Metal1", column.left, -0.8, column.right, column.top)
-    box("Metal1", columns[0].left, -0.8, right + 0.6, -0.6)
-    stub(source, right + 0.45, -0.7)
+    box("Metal1", columns[0].left, -0.8, right + gap + 0.15, -0.6)
+    stub(source, right + gap, -0.7)
 
     drains = columns[1::2]
     for column in drains:
@@ -115,41 +119,41 @@ DEVICES = [
     (NMOS, 54.3, "0.3u", "2u", 1, "vss", "map_late", "enb"),
     (NMOS, 58.6, "0.6u", "0.45u", 1, "vss", "map_gate", "map_late"),
     (NMOS, 61.4, "32.448u", "0.45u", 6, "stack", "y", "y"),
-    (NMOS, 68.3, "5.022u", "1u", 6, "source", "y", "x"),
-    ("ptap1", 78.5, "vss"),
+    (NMOS, 69.8, "5.022u", "1u", 6, "source", "y", "x"),
+    ("ptap1", 80.0, "vss"),
     # M3 in its own well at rail
-    ("ntap1", 83.2, "rail"),
-    (PMOS, 85.8, "1.98u", "1u", 6, "rail", "y", "vfold"),
+    ("ntap1", 84.7, "rail"),
+    (PMOS, 87.3, "1.98u", "1u", 6, "rail", "y", "vfold"),
     # TG1 with its dummies
-    ("ptap1", 98.8, "vss"),
-    (NMOS, 101.4, "0.6u", "0.45u", 1, "hold", "y", "p1"),
-    (NMOS, 104.2, "0.5u", "0.45u", 1, "hold", "hold", "p1b"),
-    ("ntap1", 109.1, "vdda"),
-    (PMOS, 111.7, "1.2u", "0.4u", 1, "hold", "y", "p1b"),
-    (PMOS, 114.4, "0.8u", "0.4u", 1, "hold", "hold", "p1"),
+    ("ptap1", 100.3, "vss"),
+    (NMOS, 102.9, "0.6u", "0.45u", 1, "hold", "y", "p1", 1.85),
+    (NMOS, 107.1, "0.5u", "0.45u", 1, "hold", "hold", "p1b"),
+    ("ntap1", 112.0, "vdda"),
+    (PMOS, 114.6, "1.2u", "0.4u", 1, "hold", "y", "p1b", 1.85),
+    (PMOS, 118.7, "0.8u", "0.4u", 1, "hold", "hold", "p1"),
     # buffer
-    ("ptap1", 119.9, "vss"),
-    (NMOS, 122.5, "20.49u", "0.45u", 4, "out", "vdda", "hold"),
-    (NMOS, 127.8, "4u", "0.45u", 1, "sink", "out", "buffer_gate"),
-    (NMOS, 130.6, "4.55u", "2u", 1, "vss", "sink", "vbn"),
-    (NMOS, 134.9, "0.5u", "0.45u", 1, "vss", "buffer_gate", "buffer_late"),
-    (NMOS, 137.7, "0.3u", "0.45u", 1, "vss", "buffer_late", "en"),
-    ("ptap1", 140.5, "vss"),
-    ("ntap1", 145.2, "vdda"),
-    (PMOS, 147.8, "1u", "0.4u", 1, "vdda", "buffer_gate", "buffer_late"),
-    (PMOS, 150.5, "0.3u", "8u", 1, "vdda", "buffer_late", "en"),
+    ("ptap1", 124.2, "vss"),
+    (NMOS, 126.8, "20.49u", "0.45u", 4, "out", "vdda", "hold"),
+    (NMOS, 132.1, "4u", "0.45u", 1, "sink", "out", "buffer_gate"),
+    (NMOS, 134.9, "4.55u", "2u", 1, "vss", "sink", "vbn"),
+    (NMOS, 139.2, "0.5u", "0.45u", 1, "vss", "buffer_gate", "buffer_late"),
+    (NMOS, 142.0, "0.3u", "0.45u", 1, "vss", "buffer_late", "en"),
+    ("ptap1", 144.8, "vss"),
+    ("ntap1", 149.5, "vdda"),
+    (PMOS, 152.1, "1u", "0.4u", 1, "vdda", "buffer_gate", "buffer_late"),
+    (PMOS, 154.8, "0.3u", "8u", 1, "vdda", "buffer_late", "en"),
     # TG2 with its dummies, and the clear switch
-    ("ptap1", 163.6, "vss"),
-    (NMOS, 166.2, "0.6u", "0.45u", 1, "xfb", "out", "p2"),
-    (NMOS, 169.0, "0.5u", "0.45u", 1, "xfb", "xfb", "p2b"),
-    ("ntap1", 173.9, "vdda"),
-    (PMOS, 176.5, "1.2u", "0.4u", 1, "xfb", "out", "p2b"),
-    (PMOS, 179.2, "0.8u", "0.4u", 1, "xfb", "xfb", "p2"),
-    ("ptap1", 184.7, "vss"),
-    (NMOS, 187.3, "1u", "0.45u", 1, "vss", "xfb", "clr"),
-    ("ptap1", 190.1, "vss"),
+    ("ptap1", 167.9, "vss"),
+    (NMOS, 170.5, "0.6u", "0.45u", 1, "xfb", "out", "p2", 1.85),
+    (NMOS, 174.7, "0.5u", "0.45u", 1, "xfb", "xfb", "p2b"),
+    ("ntap1", 179.6, "vdda"),
+    (PMOS, 182.2, "1.2u", "0.4u", 1, "xfb", "out", "p2b", 1.85),
+    (PMOS, 186.3, "0.8u", "0.4u", 1, "xfb", "xfb", "p2"),
+    ("ptap1", 191.8, "vss"),
+    (NMOS, 194.4, "1u", "0.45u", 1, "vss", "xfb", "clr"),
+    ("ptap1", 197.2, "vss"),
 ]
-WELLS = [(0.0, 16.8), (20.1, 29.8), (82.4, 95.7), (108.3, 116.8), (144.4, 160.5), (173.1, 181.6)]
+WELLS = [(0.0, 16.8), (20.1, 29.8), (83.9, 97.2), (111.2, 121.1), (148.7, 164.8), (178.8, 188.7)]
 
 for kind, x, *device in DEVICES:
     if kind in (PMOS, NMOS):
@@ -158,15 +162,15 @@ for kind, x, *device in DEVICES:
         tap(kind, x, *device)
 for left, right in WELLS:
     box("NWell", left, -0.8, right, 7.5)
-box("ThickGateOx", -0.2, -1.4, 192.1, 8.0)
+box("ThickGateOx", -0.2, -1.4, 199.2, 8.0)
 
 # passives above the channel
 
 
 def capacitor_tab(net, x, top_plate):
-    box("TopMetal1", x - 0.82, top_plate, x + 0.82, 28.2)
-    place("via_stack", x, 28.2, b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
-    stub(net, x, 28.2, contact=False, pad=0.35)
+    box("TopMetal1", x - 0.82, top_plate, x + 0.82, TAB_Y)
+    place("via_stack", x, TAB_Y, b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+    stub(net, x, TAB_Y, contact=False, pad=0.35)
 
 
 def plate_tab(x, y):
@@ -175,7 +179,7 @@ def plate_tab(x, y):
 
 
 # buffer delay capacitor
-CLATE = 94.0
+CLATE = 95.5
 place("cmim", CLATE, PASSIVES_Y, w="5u", l="5u")
 capacitor_tab("buffer_late", CLATE + 2.5, PASSIVES_Y + 0.1)
 box("Metal5", CLATE + 5.0, PASSIVES_Y + 1.5, CLATE + 7.2, PASSIVES_Y + 3.5)
@@ -183,7 +187,7 @@ plate_tab(CLATE + 6.4, PASSIVES_Y + 2.5)
 
 # Ry and Rs
 # one array of unit segments, Rs among the Ry segments, a shorted dummy at each end
-RESISTORS, RESISTORS_Y = 68.0, 28.6
+RESISTORS = 68.0
 ORDER = ["dummy_left", "ry1", "ry2", "ry3", "rs", "ry4", "ry5", "ry6", "dummy_right"]
 heads = {}
 for index, name in enumerate(ORDER):
@@ -217,15 +221,18 @@ for name, outside in (("dummy_left", -0.9), ("dummy_right", 1.1)):
 
 # C2 and C1
 # seven units on one Metal5 plate at vss, C2 first, the six of C1 joined on TopMetal1
-CAPS = 110.5
-for index in range(7):
+# C2 stands further off than the C1 units are spaced, because its top plate floats while C1's moves
+CAPS, C2_SPACE = 110.5, 5.0
+C2 = CAPS - C2_SPACE
+place("cmim", C2, PASSIVES_Y, w="12.5u", l="12.5u")
+for index in range(1, 7):
     place("cmim", CAPS + 15.0 * index, PASSIVES_Y, w="12.5u", l="12.5u")
-box("Metal5", CAPS - 0.6, PASSIVES_Y - 0.6, CAPS + 90.0 + 13.1, PASSIVES_Y + 13.1)
+box("Metal5", C2 - 0.6, PASSIVES_Y - 0.6, CAPS + 90.0 + 13.1, PASSIVES_Y + 13.1)
 for index in range(1, 6):
     box("TopMetal1", CAPS + 15.0 * index + 12.4, PASSIVES_Y + 4.0, CAPS + 15.0 * index + 15.1, PASSIVES_Y + 8.5)
-capacitor_tab("hold", CAPS + 6.25, PASSIVES_Y + 0.1)
-capacitor_tab("xfb", CAPS + 60.0 + 6.25, PASSIVES_Y + 0.1)
-plate_tab(CAPS + 13.75, PASSIVES_Y + 6.25)
+capacitor_tab("hold", C2 + 6.25, PASSIVES_Y + 0.1)
+capacitor_tab("xfb", CAPS + 60.0 + 2.2, PASSIVES_Y + 0.1)
+plate_tab(CAPS + 14.2, PASSIVES_Y + 6.25)
 
 # tracks and port labels
 PORTS = ["vdda", "vss", "x", "xfb", "vfold", "vbn", "en", "enb", "p1", "p1b", "clr", "p2", "p2b"]
@@ -234,6 +241,17 @@ for net, xs in reach.items():
     box("Metal3", min(xs) - 0.145, y - 0.15, max(max(xs) + 0.145, min(xs) + 1.0), y + 0.15)
     if net in PORTS:
         top.shapes(layout.layer(*LAYERS["Metal3.label"])).insert(pya.DText(net, min(xs), y))
+
+# shields, each the width of the channel, tied to every vss stub that crosses it
+left, right = min(min(xs) for xs in reach.values()), max(max(xs) for xs in reach.values())
+for name in SHIELDS:
+    y = CHANNEL_Y + PITCH * TRACKS.index(name)
+    box("Metal3", left - 0.145, y - 0.15, right + 0.145, y + 0.15)
+    for net, low_x, high_x, low, high in stubs:
+        if net == "vss" and low < y < high:
+            x = (low_x + high_x) / 2
+            box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            box("Metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
 
 os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
 layout.write(output)
