@@ -5,8 +5,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := map loop_fast loop_slow startup startup_vdda_first startup_vcore_first level_shifter strongarm slicer slicer_slow fold_settling buffer_step bias_skew
 CORNER ?= tt
+JOBS ?= 2
 
-.PHONY: all cosim gds layout_png test loop $(BENCHES) map_grid crossings layout_rules clean
+.PHONY: all cosim gds layout_png test loop $(BENCHES) map_grid bifurcation crossings layout_rules datasheet clean
 
 all: cosim gds
 
@@ -46,6 +47,19 @@ loop: cosim
 # one bench at one corner, e.g. make slicer CORNER=ss_cold
 $(BENCHES): cosim
 	$(SIGNOFF) sim signoff/megrim.toml $@ --corner $(CORNER) --samples 0
+
+# off CI: the datasheet's curves from the results of a whole run of megrim.toml
+RESULTS ?= build/signoff/megrim/spec
+datasheet:
+	$(PYTHON) -m megrim.plots $(RESULTS) --out doc
+
+# off CI: the DC map at every fold code, at the three corners
+CODE_LIST := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+bifurcation: gds
+	-$(SIGNOFF) sim signoff/megrim.toml map --corner tt,ss_cold,ff_hot --at fold_code=$(CODE_LIST) --samples 0 -j $(JOBS) \
+		--out build/sweeps/bifurcation
+	$(PYTHON) -m megrim.bifurcation build/sweeps/bifurcation/spec/map --command "make bifurcation" \
+		--table doc/bifurcation.rst --plot doc/bifurcation.png
 
 # off CI: the DC map over every process, supply and temperature
 GRID_CORNERS := grid_tt,grid_ss,grid_ff,grid_sf,grid_fs

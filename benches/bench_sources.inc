@@ -7,12 +7,17 @@ rseries source iref 1k
 cpad source 0 1p
 .ends
 
-* default fold code 8 on core-level pins
+* fold code on core-level pins, 8 unless a run sets fold_code
+.param fold_code=8
 .subckt default_code vcore vss code0 code1 code2 code3
-rcode0 code0 vss 1k
-rcode1 code1 vss 1k
-rcode2 code2 vss 1k
-rcode3 vcore code3 1k
+bcode0 drive0 vss v = v(vcore, vss) * {fold_code - 2 * floor(fold_code / 2)}
+bcode1 drive1 vss v = v(vcore, vss) * {floor(fold_code / 2) - 2 * floor(fold_code / 4)}
+bcode2 drive2 vss v = v(vcore, vss) * {floor(fold_code / 4) - 2 * floor(fold_code / 8)}
+bcode3 drive3 vss v = v(vcore, vss) * {floor(fold_code / 8) - 2 * floor(fold_code / 16)}
+rcode0 drive0 code0 1k
+rcode1 drive1 code1 1k
+rcode2 drive2 code2 1k
+rcode3 drive3 code3 1k
 .ends
 
 * core-level control through a kit buffer and a level shifter
