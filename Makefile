@@ -7,7 +7,7 @@ BENCHES := map loop_fast loop_slow startup startup_vdda_first startup_vcore_firs
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all cosim gds layout_png test loop $(BENCHES) map_grid bifurcation crossings layout_rules datasheet clean
+.PHONY: all cosim gds layout_png test loop $(BENCHES) seq_tb map_grid bifurcation crossings layout_rules datasheet clean
 
 all: cosim gds
 
@@ -60,6 +60,10 @@ bifurcation: gds
 		--out build/sweeps/bifurcation
 	$(PYTHON) -m megrim.bifurcation build/sweeps/bifurcation/spec/map --command "make bifurcation" \
 		--table doc/bifurcation.rst --plot doc/bifurcation.png
+
+# the sequencer's self-checking bench and reset test in Icarus
+seq_tb:
+	$(PYTHON) -m megrim.seq_tb build/seq_tb
 
 # off CI: the DC map over every process, supply and temperature
 GRID_CORNERS := grid_tt,grid_ss,grid_ff,grid_sf,grid_fs

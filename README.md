@@ -114,7 +114,7 @@ make loop          # the 1 MS/s loop at typical: prints the figures, then x(n), 
 .ci/run            # installs the Python packages, builds everything from source and runs make test
 ```
 
-`make test` builds the drawn loop core (build/gds/fold_core.gds, from layout/fold_core.py with KLayout), runs the unit tests (pytest), prints the project's own LU.b and wide-metal spacing figures of the core (`make layout_rules`), and then runs `signoff run` on every configuration in signoff/: megrim.toml for the whole IP and fold_core.toml for the drawn core (DRC, LVS and the composite map on its extraction). It ends by printing signoff/pending, the list of what is not met or not built yet. `make layout_png` draws doc/fold_core_layout.png from the GDS. `make BENCH CORNER=ss_cold` runs one bench at one corner (map, loop_fast, loop_slow, startup, startup_vdda_first, startup_vcore_first, level_shifter, strongarm, slicer, slicer_slow, fold_settling, buffer_step, bias_skew).
+`make test` builds the drawn loop core (build/gds/fold_core.gds, from layout/fold_core.py with KLayout), runs the unit tests (pytest), prints the project's own LU.b and wide-metal spacing figures of the core (`make layout_rules`), and then runs `signoff run` on every configuration in signoff/: megrim.toml for the whole IP and fold_core.toml for the drawn core (DRC, LVS and the composite map on its extraction). It ends by printing signoff/pending, the list of what is not met or not built yet. `make layout_png` draws doc/fold_core_layout.png from the GDS. `make BENCH CORNER=ss_cold` runs one bench at one corner (map, loop_fast, loop_slow, startup, startup_vdda_first, startup_vcore_first, level_shifter, strongarm, slicer, slicer_slow, fold_settling, buffer_step, bias_skew). `make seq_tb` compiles and runs the sequencer's testbench in Icarus, which compares every output in every cycle with its own model of the phases and prints failures and unknown_outputs.
 
 Two longer runs stay off CI, and each writes its table into doc/ with every miss: `make map_grid` sweeps the map over the processes tt, ss, ff, sf and fs, vdda 3.0, 3.3 and 3.6 V and -40, 27 and 85 C (doc/map_grid.rst), and `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (doc/crossings.rst). Their configurations are in sweeps/, outside signoff/, so that CI does not run them.
 
@@ -130,7 +130,8 @@ The CI run on commit 3662fa2 took 2216 s on this machine with 8 cores, most of i
 | layout/ | the KLayout script that draws the loop core from the kit's PCells, and the script of its picture |
 | benches/ | ngspice decks, one per bench, and the includes that the loop decks share |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| megrim/ | the measurement code that the loop and map benches run after ngspice, the crossings and grid tables, and the layout rule figures |
+| tb/ | the sequencer's self-checking Icarus testbench and reset test |
+| megrim/ | the measurement code that the loop and map benches run after ngspice, the crossings and grid tables, the layout rule figures, and the runner of the sequencer's testbench |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
 | sweeps/ | configurations of the off-CI grid and crossings runs |
 | tests/ | unit tests of the measurement code, and the planted faults |
