@@ -7,7 +7,7 @@ BENCHES := map loop_fast loop_slow startup startup_vdda_first startup_vcore_firs
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all cosim gds layout_png test loop $(BENCHES) seq_tb map_grid bifurcation crossings layout_rules datasheet clean
+.PHONY: all cosim gds layout_png test loop $(BENCHES) seq_tb seq_flow map_grid bifurcation crossings layout_rules datasheet clean
 
 all: cosim gds
 
@@ -98,6 +98,10 @@ crossings: cosim
 # the project's own LU.b and wide-metal spacing figures on the drawn loop core
 layout_rules: build/gds/fold_core.gds
 	$(PYTHON) -m megrim.layout_rules build/gds/fold_core.gds --cell fold_core
+
+# the sequencer through the stock OpenROAD flow, in build/seq_flow
+seq_flow:
+	$(PYTHON) -m megrim.seq_flow
 
 clean:
 	rm -rf build
