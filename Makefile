@@ -7,7 +7,7 @@ BENCHES := map loop_fast loop_slow startup startup_vdda_first startup_vcore_firs
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all cosim gds layout_png test loop $(BENCHES) seq_tb seq_flow map_grid bifurcation crossings layout_rules datasheet clean
+.PHONY: all cosim gds layout_png test loop $(BENCHES) seq_tb seq_flow map_grid bifurcation crossings model_crossings layout_rules datasheet clean
 
 all: cosim gds
 
@@ -94,6 +94,16 @@ crossings: cosim
 		--table level_shifter:ls_rise_delay_ns,ls_fall_delay_ns,ls_charge_rise_pc,ls_charge_fall_pc,ls_idle_na \
 		--bound lyapunov:0.2: --bound ones_fraction:0.45:0.55 --bound fold_span_mv:400: \
 		--bound c2_skew_error_mv:-1:1 > doc/crossings.rst.new && mv doc/crossings.rst.new doc/crossings.rst
+
+# off CI: the model at the same crossings, its long records included
+model_crossings: gds
+	-$(SIGNOFF) sim sweeps/crossings.toml model --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/sweeps/model_crossings
+	$(PYTHON) -m megrim.tables build/sweeps/model_crossings/spec --title "Model at the crossings" \
+		--command "make model_crossings" \
+		--text "The model bench (10^6 iterations with hold noise, an estimate) at the crossings of make crossings. Misses name the figures outside the specification's model rows (exponent at least 0.2, ones fraction 0.45 to 0.55)." \
+		--table model:lyapunov,ones_fraction,min_entropy,nist_min_entropy,trip_minus_vbrk_mv,residue_min_mv,residue_max_mv,noiseless_period \
+		--bound lyapunov:0.2: --bound ones_fraction:0.45:0.55 > doc/model_crossings.rst.new && mv doc/model_crossings.rst.new doc/model_crossings.rst
 
 # the project's own LU.b and wide-metal spacing figures on the drawn loop core
 layout_rules: build/gds/fold_core.gds

@@ -10,10 +10,16 @@ cpad source 0 1p
 * fold code on core-level pins, 8 unless a run sets fold_code
 .param fold_code=8
 .subckt default_code vcore vss code0 code1 code2 code3
-bcode0 drive0 vss v = v(vcore, vss) * {fold_code - 2 * floor(fold_code / 2)}
-bcode1 drive1 vss v = v(vcore, vss) * {floor(fold_code / 2) - 2 * floor(fold_code / 4)}
-bcode2 drive2 vss v = v(vcore, vss) * {floor(fold_code / 4) - 2 * floor(fold_code / 8)}
-bcode3 drive3 vss v = v(vcore, vss) * {floor(fold_code / 8) - 2 * floor(fold_code / 16)}
+* the bits are subcircuit parameters, so that a run's later fold_code still reaches them;
+* written inline in the B-sources, the same expressions put 1.33, 0.67, 0.33 and 1 times vcore on the pins
+.param bit0={fold_code - 2 * floor(fold_code / 2)}
+.param bit1={floor(fold_code / 2) - 2 * floor(fold_code / 4)}
+.param bit2={floor(fold_code / 4) - 2 * floor(fold_code / 8)}
+.param bit3={floor(fold_code / 8) - 2 * floor(fold_code / 16)}
+bcode0 drive0 vss v = v(vcore, vss) * {bit0}
+bcode1 drive1 vss v = v(vcore, vss) * {bit1}
+bcode2 drive2 vss v = v(vcore, vss) * {bit2}
+bcode3 drive3 vss v = v(vcore, vss) * {bit3}
 rcode0 drive0 code0 1k
 rcode1 drive1 code1 1k
 rcode2 drive2 code2 1k

@@ -5,8 +5,17 @@
 * and its copy clkd, so the dummies lose their channels on the same edge as the pair
 * gains its own, and the strobe net sees one small inverter. Source and drain of a dummy
 * on one net stalled ngspice's integrator on that net at ff_hot.
-XMb1p clkb clk vdda vdda sg13_hv_pmos w=1u l=0.4u $ small load on the strobe net
-XMb1n clkb clk vss vss sg13_hv_nmos w=0.5u l=0.45u $ small load on the strobe net
+* The rising strobe edge is held back by a slow pull-down ahead of two sharp stages, so that
+* TG2 is open before the pair turns on: phi2_c falls and strobe_c rises on one clock edge.
+* The turn-on delay is 3.8 to 4.1 ns over tt, ss_cold and ff_hot (strongarm bench, sa_decision_ns
+* against the cell without it, hand runs); the falling edge, which resets the cell, is not delayed.
+XMd1p clka clk vdda vdda sg13_hv_pmos w=1u l=0.4u $ small load on the strobe net, quick reset edge
+XMd1n clka clk vss vss sg13_hv_nmos w=0.3u l=8u $ slow fall sets the turn-on delay
+XMd1c vss clka vss vss sg13_hv_nmos w=2u l=2u $ gate capacitance on clka, about 3 ns of turn-on delay with XMd1n
+XMd2p clkc clka vdda vdda sg13_hv_pmos w=1u l=0.4u $ restores a sharp edge
+XMd2n clkc clka vss vss sg13_hv_nmos w=0.5u l=0.45u $ restores a sharp edge
+XMb1p clkb clkc vdda vdda sg13_hv_pmos w=1u l=0.4u
+XMb1n clkb clkc vss vss sg13_hv_nmos w=0.5u l=0.45u
 XMb2p clki clkb vdda vdda sg13_hv_pmos w=2u l=0.4u $ drives the tail, the resets and the dummies' sources
 XMb2n clki clkb vss vss sg13_hv_nmos w=1u l=0.45u $ pulls clki down for the reset edge
 XMb3p clkd clkb vdda vdda sg13_hv_pmos w=2u l=0.4u $ drives the dummies' drains, a copy of XMb2p

@@ -159,3 +159,28 @@ Map retune
 The first cut's map was retuned within its own topology towards a falling slope near -3 and a rising slope near 0.8, screened on the map bench at tt, ss_cold, ff_hot and their supply and temperature ends. No candidate beat the first cut without losing the fold span or adding exponent misses. The peak height falls 120 to 145 mV from -40 to 85 C, because it is Vsg(M2) plus Vgs(Md) minus Vgs(M4), two falling thresholds against one, so a height that suits the cold ends leaves the hot ends with a large share of rounded top. Sharper tops of 80 to 120 mV still fell into stable period-2 and period-3 windows at the cold ends. The closest attempt (Ry 112 um, M4 1.2 um long, bleed 8 um, Md 130 um, M2 100 um, Rs 14 um) reached a = 0.80 and b = 3.0 at -40 C but cut fold_span to 367 mV at ff, 85 C, 3.0 V. The replica's hold bleed was reduced to about 0.12 uA, which centres vbrk on the peak at tt.
 
 A second round tried three changes of structure inside the technique, screened on the map bench at tt and its supply and temperature ends, and some of them at ss_cold and ff_hot (hand runs). With Ry returned to vss and M3 carrying the whole window current, f(c) moved only 0.05 to 0.1 V per volt of vdda. y sits near 2 V at the peak, so Ry alone then draws about 50 uA there on top of the fold current, which leaves no room under the 5 uW row at 50 kS/s, and M3's output resistance at that current, beside Ry, cut the falling slope to -1.8 to -2.0. A PMOS diode with its well on y in place of Md lowered the peak height to about 0.42 V at tt, but it lost Md's body-effect gain, and the rising slope over the orbit fell to 0.45 to 0.6. In the third change M1's source resistor and M2's drain return to vss through one shared resistor, so M1 turns on only near the break, because the two branches together carry nearly constant current there. With the NMOS Md this gave rising slopes of 0.78 to 0.84 and tops 95 to 160 mV wide. The peak height still fell from about 0.44 V at -40 C to 0.26 V at 85 C while the rounded top widened with temperature, so at 85 C the top took half the orbit and the falling slope over the orbit dropped to -2.4, and a period-3 window remained at 27 C (lyapunov -0.42 with a = 0.79 and b = 2.78). Random searches over about 230 sizings of these maps, scored at tt, ss_cold, ff_hot and their ends, found none that met the exponent and ones-fraction rows at all 15 points. For one sizing to hold from -40 to 85 C, the peak height would have to grow with temperature as the rounded top does.
+
+Comparator turned on with TG2
+-----------------------------
+
+phi2_c falls and strobe_c rises on one clock edge, and the comparator's tail turned on 0.17 to 0.66 ns after p2 crossed half the supply (timing review T1). With strobe_c 1 ns early C1 ended 0.27 to 0.84 mV low (scratch decks on the schematic). Three turn-on delays in the comparator's clock buffer were tried on the strongarm bench at tt, ss_cold and ff_hot (hand runs), against the cell without a delay (trip offset -0.46, -2.36 and -1.62 mV, decision 7.91, 9.49 and 7.88 ns):
+
+- the first inverter's NMOS made 0.3 um wide and 8 um long: 2.2 to 2.7 ns of delay, but the slow edge reached the dummies' and the tail's gates, and the trip offset moved to -6.24, -4.18 and -13.46 mV. Not kept.
+- a slow inverter of that NMOS, then a sharp inverter ahead of the old first stage: the offsets stayed (-0.47, -2.37 and -1.63 mV), but the delay was only 1.0 ns.
+- the same with a 2 by 2 um NMOS gate as load on the slow node: 3.8 to 4.1 ns of delay (decision 11.96, 13.32 and 11.94 ns), offsets -0.51, -2.39 and -1.68 mV, kick on C1 0.24, 0.11 and 0.52 mV. Kept.
+
+The reset edge passes the slow node through a 1 um PMOS and is not delayed. With it loop_fast at tt gives tg2_lead_min_ns 4.55 ns and track_mv 9.00 mV (hand run, extracted core), and the project rows strobe_lead_fast and strobe_lead_slow hold the lead at 2 ns or more.
+
+Fold code off its pins
+----------------------
+
+When the fold code became a deck parameter, each code pin was driven by a B-source whose factor was written inline as an expression of fold_code. ngspice evaluated those expressions wrongly inside the B-sources and put 1.6, 0.8, 0.4 and 1.2 V on code0 to code3 at code 8, so code0 sat above vcore and code1 half on. Every bench ran at that code from the commit that made the code a parameter (0576183) until this was found: loop_slow at tt drew 5.34 uW against 4.67 uW in the CI run on commit 3662fa2, with the cells and the extraction unchanged in between. The bits are now parameters of the code subcircuit, where the same expressions evaluate correctly and a run's own fold_code still reaches them, and tests/test_bench_sources.py checks the four pins at every code with ngspice. The bifurcation record was made again.
+
+The model
+---------
+
+megrim/model.py builds the map's model from the blocks of each corner or sample: the DC sweep of the loop core with both phases on, a cubic fit of the residue x(n + 1) - f(x(n)) from two short runs of the closed loop, the hold noise from .noise and the slicer's trip point from strobes on levels of x. The iteration deck drives the 3.3 V phases from ideal sources, because the five level shifters took about 60% of its run time; the predict bench runs megrim_fold with its own level shifters. Three findings of the first runs:
+
+- The trip point in the model's slicer deck lies +5 mV from vbrk at ff_hot (model bench, hand run), where the strongarm bench, which feeds vbrk from a stiff source, gives -1.6 mV. The model's deck hangs vbrk on the replica's 0.2 pF hold through a feed resistor, so the pair's kick on vbrk enters the decision, as it does on the replica.
+- On a map that has collapsed onto a fixed point all bits are equal, and ea_non_iid stops with "Symbol alphabet consists of 1 symbol" and exit code 255. The model reads that verdict as 0 bits of min-entropy and prints its other figures, so the row that the collapse fails is judged.
+- The first planted fault for the model row listed fold_bias's code pins from the top bit down, so that the default code 8 switched in the 0.5 uA branch in place of the 4 uA one. The model still gave lyapunov 0.399 at tt (hand run on a patched copy), because the map hardly depends on the code at tt (doc/bifurcation.rst), so the fault would not have been caught there. The fault kept (fold_bias_diode_length) makes the fold diode 10 um long, so M3 mirrors about ten times the branch current; the model then gives lyapunov -0.82 and a ones fraction of 1 at tt (hand run on a patched copy).

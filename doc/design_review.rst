@@ -37,8 +37,8 @@ The iteration timing changed after the reviews (megrim-fold overview, section Bl
    * - R5
      - The map-shape box allowed ones fractions of 0.41 to 0.60.
      - blocks model_ones
-     - The slope box was narrowed in the plan. The model that judges the ones fraction is not built yet.
-     - model bench, in a later part
+     - The slope box was narrowed in the plan. The map did not reach the box (C1 below), and the model carries the map's bias: ones fractions of 0.654 to 0.665 at the three corners (model bench, hand runs).
+     - model bench (ones_fraction, min_entropy, nist_min_entropy); row model_ones, open
    * - R6
      - Gate coupling onto the floating holds added up to about 10 mV.
      - blocks fast_track, slow_track
@@ -47,8 +47,8 @@ The iteration timing changed after the reviews (megrim-fold overview, section Bl
    * - R7
      - StrongARM kickback moves the 15 fF replica node by about 100 mV and the trip point by tens of mV.
      - margin
-     - 0.2 pF cap_cmim on vbrk. The model will take the measured trip point.
-     - slicer bench (trip_minus_vbrk_mv)
+     - 0.2 pF cap_cmim on vbrk. The model takes the trip point that it measures by strobing the slicer on levels of x around the replica's break.
+     - slicer bench (trip_minus_vbrk_mv); model bench (trip_minus_vbrk_mv)
    * - R8
      - The energy table left out the replica's window, level-shifter crowbar charge and the vfold pull-up.
      - margin; the 30 uW stretch row stays unmet
@@ -159,8 +159,8 @@ A fourth review, run separately from the design work, read the sequencer, the ce
    * - T1
      - phi2_c falls and strobe_c rises on one clock edge, and the comparator's tail falls only 0.17 to 0.66 ns after p2 crosses half the supply. With strobe_c 1 ns early, C1 ends 0.27 to 0.84 mV low against a copy strobed 20 ns late.
      - margin
-     - Not fixed yet. A turn-on delay of a few ns in the comparator's clock buffer would order the edges. signoff/pending keeps the item.
-     - tg2_lead_min_ns of the loop benches; no skew bench on strobe_c yet
+     - The comparator's clock buffer now delays its rising edge by 3.8 to 4.1 ns (a slow pull-down with a gate load ahead of two sharp stages); the reset edge is not delayed. loop_fast at tt gives tg2_lead_min_ns 4.55 ns (hand run).
+     - strobe_lead_fast and strobe_lead_slow (loop benches, at least 2 ns); no skew bench on strobe_c yet
    * - T2
      - tg2_lead_min_ns paired each fall of p2 with the buffer switch's turn-off at the end of phase 1, about 268 ns later, so it measured nothing.
      - none for rows, misleading

@@ -5,7 +5,7 @@ import subprocess
 import sys
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-LOGS = ("run.log", "post.log")
+LOGS = ("run.log", "post.log", "command.log")
 
 
 class TableError(Exception):
@@ -13,7 +13,7 @@ class TableError(Exception):
 
 
 def read_figures(folder):
-    """Every 'name = number' line that a run's deck and post script printed."""
+    """Every 'name = number' line that a run's deck and post script, or its command, printed."""
     figures = {}
     found = False
     for log in LOGS:
@@ -30,7 +30,7 @@ def read_figures(folder):
                     except ValueError:
                         pass
     if not found:
-        raise TableError(f"{folder}: no run.log or post.log")
+        raise TableError(f"{folder}: no run.log, post.log or command.log")
     return figures
 
 

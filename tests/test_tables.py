@@ -21,7 +21,7 @@ def test_figures_from_both_logs(tmp_path):
 
 def test_run_without_logs_fails(tmp_path):
     (tmp_path / "map" / "tt").mkdir(parents=True)
-    with pytest.raises(TableError, match="no run.log or post.log"):
+    with pytest.raises(TableError, match="no run.log, post.log or command.log"):
         tables.read_figures(tmp_path / "map" / "tt")
 
 
