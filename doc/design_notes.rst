@@ -174,13 +174,13 @@ The reset edge passes the slow node through a 1 um PMOS and is not delayed. With
 Fold code off its pins
 ----------------------
 
-When the fold code became a deck parameter, each code pin was driven by a B-source whose factor was written inline as an expression of fold_code. ngspice evaluated those expressions wrongly inside the B-sources and put 1.6, 0.8, 0.4 and 1.2 V on code0 to code3 at code 8, so code0 sat above vcore and code1 half on. Every bench ran at that code from the commit that made the code a parameter (0576183) until this was found: loop_slow at tt drew 5.34 uW against 4.67 uW in the CI run on commit 3662fa2, with the cells and the extraction unchanged in between. The bits are now parameters of the code subcircuit, where the same expressions evaluate correctly and a run's own fold_code still reaches them, and tests/test_bench_sources.py checks the four pins at every code with ngspice. The bifurcation record was made again.
+When the fold code became a deck parameter, each code pin was driven by a B-source whose factor was written inline as an expression of fold_code. ngspice evaluated those expressions wrongly inside the B-sources and put 1.6, 0.8, 0.4 and 1.2 V on code0 to code3 at code 8, so code0 sat above vcore and code1 half on. Every bench ran at that code from the commit that made the code a parameter (0576183) until this was found: loop_slow at tt drew 5.34 uW against 4.67 uW in the CI run on commit 3662fa2, with the cells and the extraction unchanged in between; with the fix it draws 4.76 uW at tt, 3.54 uW at ss_cold and 6.45 uW at ff_hot (loop_slow, hand run on commit ee95a80, which also adds the comparator's turn-on delay). The bits are now parameters of the code subcircuit, where the same expressions evaluate correctly and a run's own fold_code still reaches them, and tests/test_bench_sources.py checks the four pins at every code with ngspice. At the wrong code loop_fast had settled into a period-13 cycle at ss_cold and tracked its map to 11.6 mV at ff_hot (hand runs); with the fix loop_fast runs 60 iterations without a period at tt, ss_cold and ff_hot, with track_mv 6.44, 5.57 and 7.75 mV (loop_fast, hand run on commit ee95a80). The bifurcation record was made again (make bifurcation on commit ee95a80). At code 8 the map's exponent is 0.386, 0.306 and 0.290 at tt, ss_cold and ff_hot; at ff_hot it falls to 0.013 at code 3 and 0.172 at code 0.
 
 The model
 ---------
 
 megrim/model.py builds the map's model from the blocks of each corner or sample: the DC sweep of the loop core with both phases on, a cubic fit of the residue x(n + 1) - f(x(n)) from two short runs of the closed loop, the hold noise from .noise and the slicer's trip point from strobes on levels of x. The iteration deck drives the 3.3 V phases from ideal sources, because the five level shifters took about 60% of its run time; the predict bench runs megrim_fold with its own level shifters. Three findings of the first runs:
 
-- The trip point in the model's slicer deck lies +5 mV from vbrk at ff_hot (model bench, hand run), where the strongarm bench, which feeds vbrk from a stiff source, gives -1.6 mV. The model's deck hangs vbrk on the replica's 0.2 pF hold through a feed resistor, so the pair's kick on vbrk enters the decision, as it does on the replica.
+- The model's slicer deck hangs vbrk on the replica's 0.2 pF hold through a feed resistor, so the pair's kick on vbrk enters the decision as it does on the replica, where the strongarm bench feeds vbrk from a stiff source. The trip point lies -0.9, -2.3 and +0.9 mV from vbrk at tt, ss_cold and ff_hot, and -4.1 to +2.7 mV over 30 mismatch samples at tt (model bench, hand runs on commit ee95a80). Runs with the fold code off its pins had given +5 mV at ff_hot.
 - On a map that has collapsed onto a fixed point all bits are equal, and ea_non_iid stops with "Symbol alphabet consists of 1 symbol" and exit code 255. The model reads that verdict as 0 bits of min-entropy and prints its other figures, so the row that the collapse fails is judged.
-- The first planted fault for the model row listed fold_bias's code pins from the top bit down, so that the default code 8 switched in the 0.5 uA branch in place of the 4 uA one. The model still gave lyapunov 0.399 at tt (hand run on a patched copy), because the map hardly depends on the code at tt (doc/bifurcation.rst), so the fault would not have been caught there. The fault kept (fold_bias_diode_length) makes the fold diode 10 um long, so M3 mirrors about ten times the branch current; the model then gives lyapunov -0.82 and a ones fraction of 1 at tt (hand run on a patched copy).
+- A first planted fault for the model row listed fold_bias's code pins from the top bit down, so that the default code 8 switched in the 0.5 uA branch in place of the 4 uA one. On a patched copy the model gave lyapunov 0.189 at ss_cold and 0.188 at ff_hot, just under the row's 0.2, and at tt its iteration deck stopped with a time step too small on the bench reference's source node (model bench, hand run on the sources of commit ee95a80 with the patch). That fault would be caught, but by a margin of 0.01 at two corners and by a crash at the third, so it was not kept. The fault kept (fold_bias_diode_length) makes the fold diode 10 um long, so M3 mirrors about ten times the branch current; the model then gives lyapunov -0.76, a ones fraction of 1 and a min-entropy of 0 at tt (hand run on the same sources with that patch).

@@ -37,7 +37,7 @@ The iteration timing changed after the reviews (megrim-fold overview, section Bl
    * - R5
      - The map-shape box allowed ones fractions of 0.41 to 0.60.
      - blocks model_ones
-     - The slope box was narrowed in the plan. The map did not reach the box (C1 below), and the model carries the map's bias: ones fractions of 0.654 to 0.665 at the three corners (model bench, hand runs).
+     - The slope box was narrowed in the plan. The map did not reach the box (C1 below), and the model carries the map's bias: ones fractions of 0.638 to 0.658 at the three corners (model bench, hand runs on commit ee95a80).
      - model bench (ones_fraction, min_entropy, nist_min_entropy); row model_ones, open
    * - R6
      - Gate coupling onto the floating holds added up to about 10 mV.
