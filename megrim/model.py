@@ -50,6 +50,7 @@ FREE_ITERATIONS = 4
 RESIDUE_DEGREE = 3
 TRIP_PERIOD = 0.5e-6
 TRIP_PASSES = ((0.005, 0.025), (0.001, 0.003), (0.0002, 0.0006))
+TRIP_MOVES = 8
 
 CIRCUIT = "benches/model_circuit.inc"
 SLICER = "benches/model_slicer.inc"
@@ -336,6 +337,16 @@ def hold_noise(hold, noise_text, capacitance, temperature):
     return ktc, note
 
 
+def trip_outside(decisions):
+    """+1 when every decision is high (the trip lies above the levels), -1 when every one is low, else 0."""
+    decisions = np.asarray(decisions, dtype=bool)
+    if np.all(decisions):
+        return 1
+    if not np.any(decisions):
+        return -1
+    return 0
+
+
 def trip_point(levels, decisions):
     """Midpoint between the two forced levels at which the decision changes, the decision being high below the trip."""
     levels = np.asarray(levels, dtype=float)
@@ -455,7 +466,7 @@ def residues(plan, held, swept):
     return np.array(points), np.array(errors)
 
 
-def read_trip(path, count):
+def read_decisions(path, count):
     """x just ahead of each strobe and the decision after it."""
     table = read_table(path, ["time", "x", "strobe", "q", "vdda"])
     time = table["time"]
@@ -465,8 +476,17 @@ def read_trip(path, count):
             raise MeasureError(f"{len(strobes)} strobes, {count} expected")
         sliced = values_at(time, table["x"], strobes - EDGE)
         decisions = values_at(time, table["q"] / table["vdda"], strobes + READ_AFTER_STROBE) > 0.5
+        return sliced, decisions
+    except MeasureError as error:
+        raise ModelError(f"{path}: {error}") from None
+
+
+def read_trip(path, count):
+    """The trip point from the strobes of one pass."""
+    sliced, decisions = read_decisions(path, count)
+    try:
         return trip_point(sliced, decisions)
-    except (MeasureError, ModelError) as error:
+    except ModelError as error:
         raise ModelError(f"{path}: {error}") from None
 
 
@@ -511,9 +531,25 @@ def model_figures(directory, header, netlist, temperature, vcore):
         figures[f"{hold}_ktc_uv"] = 1e6 * dynamics.hold_noise_rms(temperature, [capacitance])
         figures[f"{hold}_noise_estimate_uv"] = 1e6 * noise[hold]
 
-    # trip point of the slicer against the DC break, in three passes, each finer than the last
+    # trip point of the slicer against the DC break, in three passes, each finer than the last;
+    # the first pass moves its window by its own span, at most TRIP_MOVES times, until it holds the trip
     trip = vbrk
-    for number_of_pass, (step, reach) in enumerate(TRIP_PASSES, start=1):
+    step, reach = TRIP_PASSES[0]
+    for move in range(TRIP_MOVES + 1):
+        name = "trip1" if move == 0 else f"trip1_move{move}"
+        levels = trip + np.arange(-reach, reach + step / 2, step)
+        simulate(directory, name, trip_deck(header, netlist, name, vbrk, levels, vcore))
+        path = os.path.join(directory, f"{name}.txt")
+        sliced, decisions = read_decisions(path, len(levels))
+        side = trip_outside(decisions)
+        if side == 0:
+            trip = read_trip(path, len(levels))
+            break
+        trip += side * (2 * reach + step)
+    else:
+        raise ModelError(f"the trip point lies more than {1e3 * (TRIP_MOVES + 1) * (2 * reach + step):.0f} mV "
+                         f"from vbrk ({vbrk:.4f} V)")
+    for number_of_pass, (step, reach) in enumerate(TRIP_PASSES[1:], start=2):
         name = f"trip{number_of_pass}"
         levels = trip + np.arange(-reach, reach + step / 2, step)
         simulate(directory, name, trip_deck(header, netlist, name, vbrk, levels, vcore))

@@ -165,6 +165,11 @@ def test_trip_fails_without_one_falling_change(decisions):
         model.trip_point([1.00, 1.01, 1.02, 1.03], decisions)
 
 
+@pytest.mark.parametrize("decisions, side", [([1, 1, 1], 1), ([0, 0, 0], -1), ([1, 0, 0], 0), ([0, 1, 0], 0)])
+def test_trip_outside_the_levels_names_its_side(decisions, side):
+    assert model.trip_outside(decisions) == side
+
+
 def test_trip_levels_must_increase():
     with pytest.raises(ModelError, match="increase"):
         model.trip_point([1.00, 1.02, 1.01], [1, 0, 0])

@@ -93,7 +93,7 @@ The map bench also prints the shape of the composite map, from the same CI run o
 | vbrk minus the peak | 1.7 mV | -18.7 mV | 21.4 mV |
 | change of f(c) per volt of vdda | 0.27 V/V | 0.31 V/V | 0.27 V/V |
 
-Block benches, run one at a time with `signoff sim signoff/megrim.toml BENCH --corner tt` (hand runs). The level shifter and the comparator were run on commit de678b2, and neither cell has changed since. `make crossings` records the same benches at the crossings of the operating range in doc/crossings.rst.
+Block benches, run one at a time with `signoff sim signoff/megrim.toml BENCH --corner tt` (hand runs). The level shifter was run on commit de678b2 and has not changed since; the comparator, with its turn-on delay, was run on commit ee95a80. `make crossings` records the same benches at the crossings of the operating range in doc/crossings.rst.
 
 | Bench | Figure | tt |
 |---|---|---|
@@ -101,7 +101,7 @@ Block benches, run one at a time with `signoff sim signoff/megrim.toml BENCH --c
 | fold_settling | y on C2 at the end of phase 1 minus DC y, where df/dx is -2.0, -2.6 and -2.3 (commit f379d50, extracted core) | 6.6, 1.3 and 6.8 mV |
 | buffer_step | x on C1 at the end of phase 2 minus the buffer's DC output, for C2 at 1.2, 2.0 and 2.7 V (commit f379d50, schematic) | 1.3, 0.6 and 1.0 mV |
 | level_shifter | delay rising and falling; vdda charge per rising and falling edge, 30 fF on each output | 1.11 and 0.88 ns; 0.153 and 0.157 pC |
-| strongarm | trip offset; decision time; net kick on a floating 1.5 pF input | -0.46 mV; 7.9 ns; 0.25 mV |
+| strongarm | trip offset; decision time from the strobe, with the 3.8 to 4.1 ns turn-on delay; net kick on a floating 1.5 pF input | -0.51 mV; 12.0 ns; 0.24 mV |
 
 In the mismatch samples track_mv compares the loop with an open-loop copy that has its own mismatch draw, so it is not a tracking figure there, and no row uses it.
 
