@@ -184,3 +184,8 @@ megrim/model.py builds the map's model from the blocks of each corner or sample:
 - The model's slicer deck hangs vbrk on the replica's 0.2 pF hold through a feed resistor, so the pair's kick on vbrk enters the decision as it does on the replica, where the strongarm bench feeds vbrk from a stiff source. The trip point lies -0.9, -2.3 and +0.9 mV from vbrk at tt, ss_cold and ff_hot, and -4.1 to +2.7 mV over 30 mismatch samples at tt (model bench, hand runs on commit ee95a80). Runs with the fold code off its pins had given +5 mV at ff_hot.
 - On a map that has collapsed onto a fixed point all bits are equal, and ea_non_iid stops with "Symbol alphabet consists of 1 symbol" and exit code 255. The model reads that verdict as 0 bits of min-entropy and prints its other figures, so the row that the collapse fails is judged.
 - A first planted fault for the model row listed fold_bias's code pins from the top bit down, so that the default code 8 switched in the 0.5 uA branch in place of the 4 uA one. On a patched copy the model gave lyapunov 0.189 at ss_cold and 0.188 at ff_hot, just under the row's 0.2, and at tt its iteration deck stopped with a time step too small on the bench reference's source node (model bench, hand run on the sources of commit ee95a80 with the patch). That fault would be caught, but by a margin of 0.01 at two corners and by a crash at the third, so it was not kept. The fault kept (fold_bias_diode_length) makes the fold diode 10 um long, so M3 mirrors about ten times the branch current; the model then gives lyapunov -0.76, a ones fraction of 1 and a min-entropy of 0 at tt (hand run on the same sources with that patch). In the first CI run with this fault (on commit 7fb24f6) the model stopped at ff_hot, because the patched slicer's trip point lay 42.5 mV above vbrk, outside the first trip pass's 25 mV window, and a run without a value does not count as a caught fault. The first pass now moves its window by its own span until it holds the trip, at most eight times, and fails beyond that. On the patched copy the model then gives lyapunov -0.76, -0.89 and -0.61 and a ones fraction of 1 at tt, ss_cold and ff_hot (hand run).
+
+Threshold above the break
+-------------------------
+
+The plan puts the comparator's trip point within 10 mV of the threshold at which the tt model gives a ones fraction of 0.50 (megrim-fold architecture, Map shape), and the map's bias means that this threshold is not vbrk. Iterating the DC map sweeps of the CI run on commit 7fb24f6 2 x 10^5 times with 140 uV of noise (megrim.dynamics, from a throwaway script outside the project) puts the median of the orbit 168, 129 and 177 mV above vbrk at tt, ss_cold and ff_hot, and 164 to 235 mV above it at the 85 C ends. A fixed threshold 140 to 160 mV above vbrk gives ones fractions inside 0.45 to 0.55 at all three corners on those maps; at the -40 C ends, where the map is periodic, no threshold helps. No circuit for the offset has been built. The replica's hold bleed cannot make it, because vbrk falls as the bleed grows and a rise of 150 mV would need the bleed cut by about two decades, into the range of junction leakage. The offset would have to come from a level shift of vbrk that rises by about 30 mV from ss_cold to ff_hot, as the medians do.

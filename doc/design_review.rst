@@ -68,7 +68,7 @@ The iteration timing changed after the reviews (megrim-fold overview, section Bl
      - Phase 1 ends and the C1 clear starts on the same clock edge, so routed skew can clear C1 before TG1 opens.
      - blocks fast_track after routing
      - The clear is now in cycle 0, four cycles after phase 1 ends, and a dead cycle separates the end of phase 2 from the start of phase 1.
-     - sequencer timing; seq_tb in a later part
+     - seq_tb (seq_bench: no two phases overlap, clr_c never meets phi2_c), CI
    * - S3
      - The comparator's inputs made bit_c 1 below the break, so start-up passed with x stuck at 0.
      - blocks startup
@@ -159,7 +159,7 @@ A fourth review, run separately from the design work, read the sequencer, the ce
    * - T1
      - phi2_c falls and strobe_c rises on one clock edge, and the comparator's tail falls only 0.17 to 0.66 ns after p2 crosses half the supply. With strobe_c 1 ns early, C1 ends 0.27 to 0.84 mV low against a copy strobed 20 ns late.
      - margin
-     - The comparator's clock buffer now delays its rising edge by 3.8 to 4.1 ns (a slow pull-down with a gate load ahead of two sharp stages); the reset edge is not delayed. loop_fast at tt gives tg2_lead_min_ns 4.55 ns (hand run).
+     - The comparator's clock buffer now delays its rising edge by 3.8 to 4.1 ns (a slow pull-down with a gate load ahead of two sharp stages); the reset edge is not delayed. loop_fast gives tg2_lead_min_ns 4.00 to 4.73 ns at tt, ss_cold and ff_hot (CI run on commit 2477f7f).
      - strobe_lead_fast and strobe_lead_slow (loop benches, at least 2 ns); no skew bench on strobe_c yet
    * - T2
      - tg2_lead_min_ns paired each fall of p2 with the buffer switch's turn-off at the end of phase 1, about 268 ns later, so it measured nothing.
@@ -185,4 +185,4 @@ A fourth review, run separately from the design work, read the sequencer, the ce
      - An integrator may trip on the following: no busy output while an iteration runs on after en falls, en and rate taken without a synchroniser, bit_valid asserted from the first iteration, whose x comes from an empty C2, and a one-cycle en pulse running a whole iteration.
      - none for rows
      - These go into the datasheet as rules of use (en and rate synchronous to clk, clk kept for one iteration after en falls, the first bits after power-up discarded).
-     - datasheet, in a later part
+     - datasheet (Rules of use)

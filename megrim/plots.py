@@ -73,7 +73,8 @@ def power_rate(runs, path):
     figure, axis = pyplot().subplots(figsize=(4.0, 3.0), dpi=100)
     axis.loglog(rates, powers, "o-", color="black", linewidth=0.8)
     for rate, power in zip(rates, powers):
-        axis.annotate(f"{power:.3g} uW", (rate, power), textcoords="offset points", xytext=(6, -10), fontsize=7)
+        axis.annotate(f"{power:.3g} uW", (rate, power), textcoords="offset points", xytext=(8, 2), fontsize=7)
+    axis.set_xlim(rates.min() / 1.6, rates.max() * 3.0)
     axis.set_xlabel("iteration rate (S/s)", fontsize=8)
     axis.set_ylabel("vdda power at tt (uW)", fontsize=8)
     axis.tick_params(labelsize=7)

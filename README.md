@@ -55,31 +55,39 @@ The bit is registered at the end of cycle 3 and bit_valid is high in cycle 4.
 
 ## Results
 
-The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on commit 3662fa2, which ended SIGNOFF PASS for fold_core.toml and SIGNOFF OPEN for megrim.toml.
+The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. The model rows are judged on the Python model of the map, built from simulations of those blocks. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on commit 2477f7f, which ended SIGNOFF PASS for fold_core.toml and SIGNOFF OPEN for megrim.toml. doc/datasheet.md gives the same figures as a reference manual.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | map_fold_span, core_fold_span: span of df/dx <= -2 (map, extracted core) | at least 400 mV | 510 mV | 544 mV | 435 mV |
 | chaos_typical, fast_period: shortest period in 60 iterations at 1 MS/s (loop_fast) | at least 17 | 60 (none found) | 60 | 60 |
-| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 36 and 24 | 41 and 19 | 36 and 24 |
-| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 11.35 mV, unmet | 13.35 mV, unmet | 9.92 mV |
-| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 9.43 mV | 13.42 mV, unmet | 9.86 mV |
+| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 37 and 23 | 37 and 23 | 38 and 22 |
+| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 6.44 mV | 5.57 mV | 7.75 mV |
+| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 6.37 mV | 5.29 mV | 7.65 mV |
+| strobe_lead_fast, strobe_lead_slow: comparator tail after TG2 opens (loop benches) | at least 2 ns | 4.55 ns | 4.00 ns | 4.73 ns |
 | startup: iterations to the first x(n) above the break (startup) | at most 8 | 3 | 2 | 3 |
-| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in every sample, ones 34 to 38, zeros 22 to 26 | | |
-| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.67 uW | | |
-| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 96.7 uW, unmet | | |
-| map_lyapunov: DC map exponent, kT/C noise estimate (map) | at least 0.2 | 0.386 | 0.307 | 0.291 |
+| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in every sample, ones 34 to 40, zeros 20 to 26 | | |
+| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.76 uW | | |
+| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 98.7 uW, unmet | | |
+| map_lyapunov: DC map exponent, kT/C noise estimate (map) | at least 0.2 | 0.386 | 0.306 | 0.290 |
 | map_lyapunov_ends: the same at vdda 3.0 and 3.6 V with -40 and 85 C | at least 0.2 | -1.33 to 0.35 over the 12 ends, six unmet (period 3 at -40 C) | | |
-| map_ones, map_ones_ends: DC map ones fraction against vbrk (map) | 0.45 to 0.55 | 0.647, unmet | 0.651, unmet | 0.661, unmet; 0.33 to 0.70 at the ends |
-| vfold_lead, vfold_lead_ends: TG1 opening to vfold's turn-off, bias_c 1 ns early (bias_skew) | at least 2 ns | 4.64 ns | 4.36 ns | 4.97 ns; 2.77 ns at the worst end |
-| skew_c2, skew_c2_ends: C2 error with bias_c 1 ns early or late (bias_skew) | at most 1 mV | 1.36 mV, unmet | 1.26 mV, unmet | 0.94 mV; 3.35 mV at the worst end, unmet |
+| map_ones, map_ones_ends: DC map ones fraction against vbrk (map) | 0.45 to 0.55 | 0.648, unmet | 0.651, unmet | 0.661, unmet; 0.33 to 0.70 at the ends |
+| vfold_lead, vfold_lead_ends: TG1 opening to vfold's turn-off, bias_c 1 ns early (bias_skew) | at least 2 ns | 4.65 ns | 4.37 ns | 4.98 ns; 2.78 ns at the worst end |
+| skew_c2, skew_c2_ends: C2 error with bias_c 1 ns early or late (bias_skew) | at most 1 mV | 0.326 mV | 0.265 mV | 0.273 mV; 1.918 mV at the worst end, three ends unmet |
 | startup_vdda_first, startup_vcore_first: escape with the supplies 10 us apart | at most 8 | 3 and 3 | 2 and 2 | 3 and 3 |
-| idle currents: vdda only, and between windows after start-up | at most 10 and 150 nA | 0.18 to 2.2 nA and 2.0 to 4.0 nA over the corners | | |
+| idle currents: vdda only, and between windows after start-up | at most 10 and 150 nA | 0.18 to 2.3 nA and 2.1 to 4.6 nA over the corners | | |
 | shifter_unpowered: vdda current of a level shifter without vcore | at most 10 nA | 0.036 nA | 0.012 nA | 0.19 nA |
-| slicer_offset_mismatch: trip point minus vbrk, 30 samples at tt (slicer) | 3 sigma at most 10 mV | 6.29 mV (-5.06 to +6.29 mV about the mean) | | |
-| model, predict, seq_bench, seq_reset, flow_setup, flow_hold, flow_route | | not built yet | | |
+| slicer_offset_mismatch: trip point minus vbrk, 30 samples at tt (slicer) | 3 sigma at most 10 mV | -4.10 to +4.27 mV (3 sigma about the mean) | | |
+| model_lyapunov: the model's exponent (model) | at least 0.2 | 0.371 | 0.348 | 0.281 |
+| model_lyapunov_mismatch: the same in 30 samples at tt (model) | at least 0.2 | 0.242 to 0.402 | | |
+| model_ones: the model's ones fraction (model) | 0.45 to 0.55 | 0.638, unmet | 0.658, unmet | 0.651, unmet |
+| model_min_entropy: most-common-value estimate (model), stretch | at least 0.8 | 0.646, unmet | 0.602, unmet | 0.617, unmet |
+| nist_min_entropy: ea_non_iid on the same bits (model), a figure without a row | | 0.165 | 0.145 | 0.072 |
+| predict_rms: the model's one-step prediction against the loop at 1 MS/s (predict, extracted core) | at most 5 mV | 1.57 mV | | |
+| seq_bench, seq_reset: failures and unknown outputs (seq_tb, Icarus) | 0 | 0 and 0 | | |
+| flow_setup, flow_hold, flow_route: after ORFS routing, slow and fast with a 5% derate (seq_flow) | slack at least 0, no violations | 99.24 ns, 0.124 ns, 0 | | |
 
-The tracking and skew rows were met on the schematic (track_mv 2.25 to 2.79 mV, C2 skew error 0.03 mV or less) and are lost on the first drawing of the core, through wiring couplings onto the floating holds (design notes, Tracking lost on the extracted core). The drawn core itself passes DRC with no error and matches LVS (41 devices, 13 ports), with 242 fF of extracted wiring on 9621 um2 (doc/fold_core_layout.png).
+The tracking and skew rows, lost on the first drawing of the core through wiring couplings onto the floating holds, are met at the three corners on the second drawing, whose shields cover x, xfb and hold (design notes, Shields on the held nets). skew_c2_ends stays open at three cold ends. The drawn core passes DRC with no error and matches LVS, on 10134 um2 (doc/fold_core_layout.png).
 
 The map bench also prints the shape of the composite map, from the same CI run on the extracted core.
 
@@ -97,7 +105,7 @@ Block benches, run one at a time with `signoff sim signoff/megrim.toml BENCH --c
 
 | Bench | Figure | tt |
 |---|---|---|
-| slicer | trip point minus DC vbrk; vbrk at the strobe against DC (commit f379d50, extracted core) | 0.07 mV; 1.064 against 1.065 V |
+| slicer | trip point minus DC vbrk; vbrk at the strobe against DC (commit f379d50, extracted core, before the comparator's turn-on delay) | 0.07 mV; 1.064 against 1.065 V |
 | fold_settling | y on C2 at the end of phase 1 minus DC y, where df/dx is -2.0, -2.6 and -2.3 (commit f379d50, extracted core) | 6.6, 1.3 and 6.8 mV |
 | buffer_step | x on C1 at the end of phase 2 minus the buffer's DC output, for C2 at 1.2, 2.0 and 2.7 V (commit f379d50, schematic) | 1.3, 0.6 and 1.0 mV |
 | level_shifter | delay rising and falling; vdda charge per rising and falling edge, 30 fF on each output | 1.11 and 0.88 ns; 0.153 and 0.157 pC |
@@ -122,7 +130,7 @@ Longer runs stay off CI, and each writes its table into doc/ with every miss: `m
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout with the kit's PCell library and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The CI run on commit 3662fa2 took 2216 s on this machine with 8 cores, most of it the 13 runs of loop_fast on the extracted core (about 12 minutes each), the three runs of loop_slow and the 30 slicer samples.
+The CI run on commit 2477f7f took 2882 s on this machine with 8 cores, 2749 s of it in the spec check of megrim.toml, whose longest benches are loop_fast (13 runs on the extracted core, about 13 minutes each), the model (3 corners and 30 samples) and the slicer's 30 samples.
 
 ## Layout of the repository
 

@@ -1,0 +1,152 @@
+# megrim-fold datasheet
+
+megrim-fold is an analog entropy source for the random-number peripheral of a microcontroller on IHP SG13G2. A discrete-time chaotic map iterates a held voltage x in the 3.3 V domain. In each iteration a StrongARM comparator slices x(n) against the break point of the map, and the decision reaches the 1.2 V core as one raw bit. The map is the three-transistor tent map of Dudek and Juncu ("An area and power efficient discrete-time chaos generator circuit", section 2.1) built from sg13_hv devices. Every analog stage is powered only inside a window of three clock cycles per iteration, so the supply power follows the rate, which the rate pin selects between 1 MS/s and 50 kS/s.
+
+The raw bits are meant for a conditioning stage and a health test in the core logic. They are correlated and biased, and their entropy per bit is given below under Entropy.
+
+## Block diagram
+
+```
+ iref, code[3:0] --> fold_bias --vfold, vbn--+------------------+
+ bias_c --LS--> en ---------^                |                  |
+                                      break_replica --vbrk--+   |
+                                                            |   v
+       +--> map_cell --y--TG1(phi1)--C2--fold_buffer--TG2(phi2)--+
+       |                                                         |
+       x <------------- C1, cleared by clr_c --------------------+
+       |
+       +--> strongarm(inp = vbrk, inn = x, clk = strobe_c) --q--> bit_out (vcore) --> bit_c
+ phi1_c, phi2_c, clr_c, strobe_c --LS--> 3.3 V gate nets    fold_core = map, buffer, TG1, TG2, clear, C1, C2
+
+ clk, rst_n, en, rate --> megrim_seq --> bias_c, clr_c, phi2_c, strobe_c, phi1_c
+                          bit_c -------> bit, bit_valid
+```
+
+The IP has two parts. megrim_fold is the analog macro (cells/), and megrim_seq (rtl/megrim_seq.sv) is the synthesisable sequencer that drives it from the core clock. The loop core fold_core holds the map, the buffer, both transmission gates, the clear switch and the two hold capacitors, and is drawn by layout/fold_core.py.
+
+![The drawn loop core](fold_core_layout.png)
+
+## Pins
+
+| Pin of megrim_fold | Domain | Function |
+|---|---|---|
+| vdda | 3.0 to 3.6 V | analog supply |
+| vcore | 1.08 to 1.32 V | core supply of bit_out and the level shifters' inputs |
+| vss | | ground of both domains |
+| iref | analog | sinks a 1 uA reference, supplied from outside the vdda budget |
+| code0 to code3 | core level | fold code, 8 by default (code3 high) |
+| bias_c, clr_c, phi2_c, strobe_c, phi1_c | core level | phases from megrim_seq |
+| bit_c | core level | decision of the comparator, 1 when x(n) is above the break |
+
+| Pin of megrim_seq | Direction | Function |
+|---|---|---|
+| clk | in | 8 MHz clock |
+| rst_n | in | reset, asserted asynchronously and released on a clock edge through two flip-flops |
+| en | in | runs the iterations, taken at an iteration boundary |
+| rate | in | 0 for 1 MS/s (8 cycles per iteration), 1 for 50 kS/s (160 cycles), taken at an iteration boundary |
+| bit_c | in | from megrim_fold |
+| bias_c, clr_c, phi2_c, strobe_c, phi1_c | out | registered phases |
+| bit, bit_valid | out | the raw bit, registered at the end of cycle 3, and its one-cycle strobe in cycle 4 |
+
+The output bit is an escaped identifier (`\bit`) in SystemVerilog, because bit is a keyword, so a parent connects it as `.\bit (...)`.
+
+## Operation
+
+One iteration takes 8 cycles of the 125 ns clock at 1 MS/s and 160 at 50 kS/s.
+
+| Cycle | bias_c | clr_c | phi2_c | strobe_c | phi1_c | What happens |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 1 | 0 | 0 | 0 | C1 is cleared to vss |
+| 1 | 1 | 0 | 1 | 0 | 0 | bias, map and buffer on, the buffer writes x(n) = f(x(n-1)) onto C1 |
+| 2 | 1 | 0 | 0 | 1 | 0 | the comparator slices x(n) against vbrk |
+| 3 | 1 | 0 | 0 | 0 | 1 | the map's output y(n) is sampled onto C2 |
+| 4 and on | 0 | 0 | 0 | 0 | 0 | idle, 4 cycles at 1 MS/s and 156 at 50 kS/s |
+
+The map, the buffer and the fold bias stay on from phase 2 through phase 1, so each hold is written and read with its devices in the same state. Each transmission gate opens before anything that moves its held node turns off, because the power switches and vfold's pull-up turn off through delays inside their own cells. Between windows no path conducts from vdda.
+
+The fold code sets the current of M3 through vfold and with it the peak and the fold of the map. Code 8 is the default. The record "Bifurcation over the fold code" gives the exponent and ones fraction at all sixteen codes; at ff_hot the exponent falls to 0.013 at code 3 and 0.172 at code 0 (make bifurcation on commit ee95a80).
+
+## Rules of use
+
+- en and rate must be synchronous to clk. The sequencer takes them at an iteration boundary and has no synchroniser of its own.
+- clk must keep running for one whole iteration after en falls, because an iteration that has started always completes and there is no busy output.
+- A one-cycle pulse on en at a boundary runs one whole iteration.
+- The first bits after power-up or after en rises must be discarded. The first iteration reads C2 before the map has written it, and bit_valid is asserted from that iteration on. The startup benches escape within 3 iterations (table below), so discarding 8 bits is enough.
+- The 1 uA reference must be present whenever bias_c is high. It is not drawn from vdda.
+- vdda and vcore may come up in either order with 10 us between them. With vdda alone the level shifters hold every analog switch off.
+- The fold code pins are meant to be static. No bench changes them while the loop runs, so change them only while en is low and no iteration runs.
+- The raw bits must pass through the integrator's health tests (repetition count and adaptive proportion, as in NIST SP 800-90B section 4.4) and a conditioning stage sized on the non-IID entropy figure under Entropy. At -40 C the map can lock into a periodic orbit (see Entropy and Not met), and only the health tests can see that.
+
+## Electrical characteristics
+
+Conditions are the three corners of the specification: tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 85 C), with the loop core simulated from its extraction and every other block from its SPICE netlist. Min and max are over the three corners unless the row says otherwise. The run behind each figure is given in the last column.
+
+Sources: "CI" is the whole sign-off run of megrim.toml by `.ci/run` on commit 2477f7f; "hand" is `signoff sim signoff/megrim.toml BENCH --corner tt,ss_cold,ff_hot --samples 0` on the sources of commit ee95a80, whose cells are those of 2477f7f. "Extracted" means the loop core from its drawing with the other blocks as transistors from their netlists; "schematic" means transistor netlists with estimated wire loads; "model" means the Python model of the map, built from simulations of the blocks on the extracted core.
+
+| Parameter | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|
+| vdda supply power at 1 MS/s, bench reference excluded | 72.1 (ss_cold) | 98.7 | 130.4 (ff_hot) | uW | loop_fast, extracted; tt CI, corners hand |
+| vdda supply power at 50 kS/s, bench reference excluded | 3.54 (ss_cold) | 4.76 | 6.45 (ff_hot) | uW | loop_slow, extracted; tt CI, corners hand |
+| vdda current between windows after start-up | 2.11 (tt) | 2.11 | 4.59 (ff_hot) | nA | startup_vdda_first and startup_vcore_first, extracted, CI |
+| vdda current with vcore off | 0.18 (ss_cold) | 0.25 | 2.29 (ff_hot) | nA | startup, extracted, CI |
+| vdda current of one level shifter with vcore off | 0.012 (ss_cold) | 0.036 | 0.19 (ff_hot) | nA | level_shifter, schematic, CI |
+| Fold span, input range where df/dx is -2 or steeper | 435 (ff_hot) | 510 | 544 (ss_cold) | mV | map, extracted, CI |
+| Break point c of the map | 0.948 (ss_cold) | 1.063 | 1.165 (ff_hot) | V | map, extracted, CI |
+| Peak f(c) | 1.663 (ss_cold) | 1.669 | 1.669 (tt) | V | map, extracted, CI |
+| Mean rising slope over the orbit | 0.59 (ff_hot) | 0.72 | 0.80 (ss_cold) | | map, extracted, CI |
+| Mean falling slope over the orbit | -2.42 (tt) | -2.42 | -2.30 (ff_hot) | | map, extracted, CI |
+| Lowest orbit point above the buffer's floor | 73 (ss_cold) | 213 | 380 (ff_hot) | mV | map, extracted, CI |
+| vbrk minus the map's peak | -18.7 (ss_cold) | 1.7 | 21.4 (ff_hot) | mV | map, extracted, CI |
+| Change of f(c) per volt of vdda | 0.27 (ff_hot) | 0.27 | 0.31 (ss_cold) | V/V | map, extracted, CI |
+| Tracking error max abs(x(n+1) - f(x(n))) at 1 MS/s | 5.57 (ss_cold) | 6.44 | 7.75 (ff_hot) | mV | loop_fast, extracted, CI |
+| Tracking error at 50 kS/s, 8 iterations | 5.29 (ss_cold) | 6.37 | 7.65 (ff_hot) | mV | loop_slow, extracted, CI |
+| Shortest period within 60 iterations at 1 MS/s | 60 | 60 | 60 | iterations | loop_fast, extracted, CI (60 means none found) |
+| Ones in 60 bits at 1 MS/s | 37 | 37 | 38 | bits | loop_fast, extracted, CI |
+| Same, 10 mismatch samples at tt: period, ones | 60, 34 | | 60, 40 | | loop_fast, extracted, CI |
+| Iterations to escape the cleared state, either supply first | 2 (ss_cold) | 3 | 3 | iterations | startup, startup_vdda_first, startup_vcore_first, extracted, CI |
+| Comparator trip point minus vbrk over 30 mismatch samples at tt, mean minus and plus 3 sigma | -4.10 | | +4.27 | mV | slicer, schematic with the extracted core, CI |
+| Comparator decision time after strobe_c, with its turn-on delay | 11.94 (ff_hot) | 11.96 | 13.32 (ss_cold) | ns | strongarm, schematic, hand |
+| Comparator kick on a floating 1.5 pF input | 0.11 (ss_cold) | 0.24 | 0.52 (ff_hot) | mV | strongarm, schematic, hand |
+| Lead of the comparator's tail over TG2's opening | 4.00 (ss_cold) | 4.55 | 4.73 (ff_hot) | ns | loop_fast and loop_slow, extracted, CI |
+| Lead of vfold's turn-off over TG1's opening, bias_c 1 ns early | 4.37 (ss_cold) | 4.65 | 4.98 (ff_hot) | ns | bias_skew, extracted, CI; 2.78 ns at the worst supply and temperature end |
+| C2 error with bias_c 1 ns early or late | 0.27 (ss_cold) | 0.33 | 0.27 (ff_hot) | mV | bias_skew, extracted, CI; up to 1.918 mV at the ends, over the 1 mV row |
+| Lyapunov exponent of the DC map with hold noise | 0.290 (ff_hot) | 0.386 | 0.306 (ss_cold) | | map, extracted, CI; -1.33 to 0.35 at the supply and temperature ends |
+| Ones fraction of the DC map against vbrk | 0.648 (tt) | 0.648 | 0.661 (ff_hot) | | map, extracted, CI; 0.33 to 0.70 at the ends |
+| Model Lyapunov exponent | 0.281 (ff_hot) | 0.371 | 0.348 (ss_cold) | | model, CI; 0.242 to 0.402 over 30 mismatch samples at tt |
+| Model ones fraction | 0.638 (tt) | 0.638 | 0.658 (ss_cold) | | model, CI; 0.613 to 0.660 over the 30 samples |
+| Model one-step prediction of x(n+1), rms and largest, 31 iterations at 1 MS/s | | 1.57 and 3.86 | | mV | predict, extracted against the model, CI |
+| Sequencer setup and hold slack after routing, slow and fast corners with a 5% derate | | 99.24 and 0.124 | | ns | seq_flow, ORFS, CI; 0 routing violations |
+| Sequencer bench and reset test: failures, unknown outputs after reset | | 0 and 0 | | | seq_tb, Icarus, CI |
+
+## Entropy
+
+The figures here come from the model (model bench, CI run on commit 2477f7f): 10^6 iterations of the map of each corner with the hold noise of both holds, which is an estimate from .noise because ngspice's transient carries no device noise. Two estimates of the min-entropy are given for the same 10^6 bits.
+
+| Estimate, bit per raw bit | ss_cold | tt | ff_hot | 30 mismatch samples at tt |
+|---|---|---|---|---|
+| most-common-value estimate | 0.602 | 0.646 | 0.617 | 0.597 to 0.704 |
+| NIST SP 800-90B non-IID assessment (ea_non_iid) | 0.145 | 0.165 | 0.072 | 0.141 to 0.176 |
+| ones fraction | 0.658 | 0.638 | 0.651 | 0.613 to 0.660 |
+
+The most-common-value estimate reads only the bias of the bit. The bits of a chaotic map are also correlated from one iteration to the next, and the non-IID assessment, whose predictors see that, gives a far lower figure. A conditioning stage should therefore be sized on the non-IID figure: at 0.072 bit per raw bit (ff_hot), 1 MS/s yields about 72 kbit of min-entropy per second and 50 kS/s about 3.6 kbit per second. The bit is biased towards one because the map's rising slope a and falling slope -b satisfy a(b - 1) < 1 over most of the orbit, so most zeros are followed by a one.
+
+The map is not chaotic over the whole operating range. At -40 C its DC map falls into a stable period-3 cycle with vdda at 3.6 V at tt, ss and ff, and has a negative exponent with vdda at 3.0 V at tt and ff (map bench, CI run on commit 2477f7f). At ff, 85 C and 3.0 V the exponent is 0.16. The record "Model at the crossings" (make model_crossings on commit 146c5fe) shows the same: ss at -40 C with 3.6 V gives a period-3 orbit and no entropy. Where the map is periodic the raw bits repeat, so the integrator's health tests (repetition count and adaptive proportion) must run on every bit and must be able to stop the source.
+
+![Composite map at the three corners](map_corners.png)
+
+![Bifurcation over the fold code](bifurcation.png)
+
+![A stretch of the loop at 1 MS/s, tt](loop_waveform.png)
+
+![Power against rate, tt](power_rate.png)
+
+## Not met
+
+signoff/pending lists everything not met, with its best figure and the attempts made. Of the specification's rows:
+
+- model_ones: the model's ones fraction is 0.638 to 0.658 at the three corners against 0.45 to 0.55. The DC map carries the bias (map_ones, 0.648 to 0.661).
+- map_lyapunov_ends and map_ones_ends: six of the twelve supply and temperature ends have an exponent below 0.2, all at -40 C or at ff, 85 C and 3.0 V, and no end has a ones fraction inside 0.45 to 0.55.
+- skew_c2_ends: with bias_c 1 ns early, C2 moves by 1.174 mV at tt, -40 C, 3.6 V, 1.18 mV at ff, -40 C, 3.0 V and 1.918 mV at ff, -40 C, 3.6 V, against 1 mV.
+- The stretch rows are missed: model min-entropy 0.602 to 0.646 (most-common-value) against 0.8, and 98.7 uW at 1 MS/s against 30 uW.
+
+Budgets of the plan that are not met, with no row failing on them: the map's shape box (peak height, slopes), M3's headroom and the orbit margin at ss_cold, the replica's offset from the peak (up to 24 mV against 10 mV), the supply dependence of the peak (0.27 to 0.31 V/V against 0.05), the settling, TG1 injection and comparator kick budgets, and the level shifter's charge per edge.
