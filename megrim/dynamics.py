@@ -50,20 +50,28 @@ class SweptMap:
     def slope(self, values):
         return self.slopes[self.pieces(values)]
 
-    def orbit(self, start, count, noise_rms=0.0, seed=1):
-        """x(0) = start, x(n + 1) = f(x(n) + e(n)), with e drawn from a seeded normal law."""
-        noise = np.random.default_rng(seed).normal(0.0, noise_rms, count) if noise_rms > 0 else np.zeros(count)
+    def orbit(self, start, count, noise_rms=0.0, seed=1, output_rms=None):
+        """x(0) = start, x(n + 1) = f(x(n) + e1(n)) + e2(n), with e1 and e2 drawn from one seeded normal law.
+
+        Without output_rms e2 is zero and e1 alone is drawn; with it, e1 and then e2 are drawn, both always."""
+        generator = np.random.default_rng(seed)
+        if output_rms is None:
+            e1 = generator.normal(0.0, noise_rms, count) if noise_rms > 0 else np.zeros(count)
+            e2 = np.zeros(count)
+        else:
+            e1 = generator.normal(0.0, noise_rms, count)
+            e2 = generator.normal(0.0, output_rms, count)
         low, high, step = self.low, self.high, self.step
         last = len(self.slopes) - 1
         f = self.f.tolist()
         slopes = self.slopes.tolist()
         points = [0.0] * count
         value = float(start)
-        for n, kick in enumerate(noise.tolist()):
+        for n, (kick, added) in enumerate(zip(e1.tolist(), e2.tolist())):
             points[n] = value
             value = min(max(value + kick, low), high)
             index = min(int((value - low) / step), last)
-            value = f[index] + slopes[index] * (value - low - index * step)
+            value = f[index] + slopes[index] * (value - low - index * step) + added
         return np.array(points)
 
 

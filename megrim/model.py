@@ -381,21 +381,7 @@ def fit_residue(x, residue, degree=RESIDUE_DEGREE):
 
 def iterate(model, start, count, input_rms, output_rms, seed=SEED):
     """x(0) = start, x(n + 1) = F(x(n) + e1(n)) + e2(n), with F = f + r tabulated and e1, e2 seeded normal."""
-    generator = np.random.default_rng(seed)
-    e1 = generator.normal(0.0, input_rms, count).tolist()
-    e2 = generator.normal(0.0, output_rms, count).tolist()
-    low, high, step = model.low, model.high, model.step
-    last = len(model.slopes) - 1
-    table = model.f.tolist()
-    slopes = model.slopes.tolist()
-    points = [0.0] * count
-    value = float(start)
-    for n in range(count):
-        points[n] = value
-        value = min(max(value + e1[n], low), high)
-        index = min(int((value - low) / step), last)
-        value = table[index] + slopes[index] * (value - low - index * step) + e2[n]
-    return np.array(points)
+    return model.orbit(start, count, input_rms, seed, output_rms=output_rms)
 
 
 def most_common_value(bits):
@@ -580,16 +566,19 @@ def model_figures(directory, header, netlist, temperature, vcore):
     return figures, notes
 
 
+def command_environment(names, subject):
+    """The values of signoff's variables for a command bench, in the order named."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"not set: {', '.join(missing)}; {subject} runs as a signoff command bench")
+    return [os.environ[name] for name in names]
+
+
 def main():
     try:
-        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VCORE"]
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise ModelError(f"not set: {', '.join(missing)}; the model runs as a signoff command bench")
-        environment = {name: os.environ[name] for name in names}
-        figures, notes = model_figures(
-            environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-            float(environment["SIGNOFF_TEMP"]), float(environment["SIGNOFF_VCORE"]))
+        directory, header, netlist, temperature, vcore = command_environment(
+            ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VCORE"], "the model")
+        figures, notes = model_figures(directory, header, netlist, float(temperature), float(vcore))
     except (ModelError, dynamics.DynamicsError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -105,11 +105,7 @@ def predict_figures(directory, header, netlist):
 
 def main():
     try:
-        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise ModelError(f"not set: {', '.join(missing)}; predict runs as a signoff command bench")
-        figures = predict_figures(*(os.environ[name] for name in names))
+        figures = predict_figures(*model.command_environment(["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"], "predict"))
     except (ModelError, dynamics.DynamicsError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
