@@ -14,8 +14,8 @@ XMd1n clka clk vss vss sg13_hv_nmos w=0.3u l=8u $ slow fall sets the turn-on del
 XMd1c vss clka vss vss sg13_hv_nmos w=2u l=2u $ gate capacitance on clka, about 3 ns of turn-on delay with XMd1n
 XMd2p clkc clka vdda vdda sg13_hv_pmos w=1u l=0.4u $ restores a sharp edge
 XMd2n clkc clka vss vss sg13_hv_nmos w=0.5u l=0.45u $ restores a sharp edge
-XMb1p clkb clkc vdda vdda sg13_hv_pmos w=1u l=0.4u
-XMb1n clkb clkc vss vss sg13_hv_nmos w=0.5u l=0.45u
+XMb1p clkb clkc vdda vdda sg13_hv_pmos w=1u l=0.4u $ the old first stage, now driven by the sharp clkc, sized as before
+XMb1n clkb clkc vss vss sg13_hv_nmos w=0.5u l=0.45u $ the old first stage, now driven by the sharp clkc, sized as before
 XMb2p clki clkb vdda vdda sg13_hv_pmos w=2u l=0.4u $ drives the tail, the resets and the dummies' sources
 XMb2n clki clkb vss vss sg13_hv_nmos w=1u l=0.45u $ pulls clki down for the reset edge
 XMb3p clkd clkb vdda vdda sg13_hv_pmos w=2u l=0.4u $ drives the dummies' drains, a copy of XMb2p

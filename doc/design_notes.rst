@@ -169,7 +169,7 @@ phi2_c falls and strobe_c rises on one clock edge, and the comparator's tail tur
 - a slow inverter of that NMOS, then a sharp inverter ahead of the old first stage: the offsets stayed (-0.47, -2.37 and -1.63 mV), but the delay was only 1.0 ns.
 - the same with a 2 by 2 um NMOS gate as load on the slow node: 3.8 to 4.1 ns of delay (decision 11.96, 13.32 and 11.94 ns), offsets -0.51, -2.39 and -1.68 mV, kick on C1 0.24, 0.11 and 0.52 mV. Kept.
 
-The reset edge passes the slow node through a 1 um PMOS and is not delayed. With it loop_fast at tt gives tg2_lead_min_ns 4.55 ns and track_mv 9.00 mV (hand run, extracted core), and the project rows strobe_lead_fast and strobe_lead_slow hold the lead at 2 ns or more.
+The reset edge passes the slow node through a 1 um PMOS and is not delayed. With it loop_fast at tt gives tg2_lead_min_ns 4.55 ns and track_mv 9.00 mV (hand run, extracted core), and the project rows strobe_lead_fast and strobe_lead_slow hold the lead at 2 ns or more. At the supply and temperature ends of the three corners (vdda 3.0 and 3.6 V, -40 and 85 C) the strongarm bench gives decisions 9.28 to 15.19 ns after the strobe, trip offsets of -2.39 to -0.58 mV and kicks on C1 of 0.11 to 0.52 mV (hand run on the cell of commit 1847ff6). The lead over TG2 itself is measured only at the three corners, because the loop benches do not run at the ends.
 
 Fold code off its pins
 ----------------------
