@@ -85,11 +85,11 @@ crossings: cosim
 	$(PYTHON) -m megrim.tables build/sweeps/crossings/spec --title "Crossings" \
 		--command "make crossings" \
 		--text "Each block's shortest bench at the crossings of the specification's ranges: ss at -40 C with vdda 3.6 V and vcore 1.08 V (ss_cold_high), ff at 85 C with vdda 3.0 V and vcore 1.08 V (ff_hot_low), ss transistors with bcs passives and ff transistors with wcs passives, and the skewed processes sf and fs at 3.3 V and 27 C. The map rows are also run at the supply and temperature ends of each crossing." \
-		--table map:fold_span_mv,lyapunov,ones_fraction,peak_height_mv,rise_slope,fall_slope_orbit,m3_margin_min_mv,vbrk_minus_peak_mv \
+		--table map:fold_span_mv,lyapunov,ones_fraction,ones_fraction_vthr,peak_height_mv,rise_slope,fall_slope_orbit,m3_margin_min_mv,vbrk_minus_peak_mv \
 		--table buffer_step:buffer_error1_mv,buffer_error2_mv,buffer_error3_mv \
 		--table fold_settling:settle_error1_mv,settle_error2_mv,settle_error3_mv \
 		--table bias_skew:c2_skew_error_mv,vfold_lead_ns \
-		--table slicer:trip_minus_vbrk_mv,vbrk_dc_v,vbrk_at_strobe_v,decision_ns \
+		--table slicer:trip_minus_vbrk_mv,trip_minus_vthr_mv,vthr_dc_v,vthr_at_strobe_v,decision_ns \
 		--table strongarm:sa_trip_offset_mv,sa_decision_ns,sa_kick_c1_mv \
 		--table level_shifter:ls_rise_delay_ns,ls_fall_delay_ns,ls_charge_rise_pc,ls_charge_fall_pc,ls_idle_na \
 		--bound lyapunov:0.2: --bound ones_fraction:0.45:0.55 --bound fold_span_mv:400: \
@@ -102,7 +102,7 @@ model_crossings: gds
 	$(PYTHON) -m megrim.tables build/sweeps/model_crossings/spec --title "Model at the crossings" \
 		--command "make model_crossings" \
 		--text "The model bench (10^6 iterations with hold noise, an estimate) at the crossings of make crossings. Misses name the figures outside the specification's model rows (exponent at least 0.2, ones fraction 0.45 to 0.55)." \
-		--table model:lyapunov,ones_fraction,min_entropy,nist_min_entropy,trip_minus_vbrk_mv,residue_min_mv,residue_max_mv,noiseless_period \
+		--table model:lyapunov,ones_fraction,min_entropy,nist_min_entropy,trip_minus_vbrk_mv,trip_minus_vthr_mv,residue_min_mv,residue_max_mv,noiseless_period \
 		--bound lyapunov:0.2: --bound ones_fraction:0.45:0.55 > doc/model_crossings.rst.new && mv doc/model_crossings.rst.new doc/model_crossings.rst
 
 # the project's own LU.b and wide-metal spacing figures on the drawn loop core

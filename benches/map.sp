@@ -38,9 +38,10 @@ rinput x_source x 1k
 xbias vdda 0 iref code0 code1 code2 code3 en vfold vbn fold_bias
 xdut vdda 0 x xfb vfold vbn en enb p1 p1b clr p2 p2b fold_core
 
-* break replica held on beside the core
-xreplica vdda 0 vfold vbn en enb vbrk break_replica
-xwire_vbrk vbrk 0 cparasitic c=5f
+* break replica held on beside the core, with its threshold
+xreplica vdda 0 vfold vbn en enb vbrk vthr break_replica
+xwire_vbrk vbrk 0 cparasitic c=2f
+xwire_vthr vthr 0 cparasitic c=5f
 
 * M3 saturation probe
 * a copy of M3 on copies of its terminal voltages, because an extracted core renumbers its devices
@@ -53,13 +54,13 @@ xprobe_m3 probe_drain probe_gate probe_source probe_source sg13_hv_pmos w=1.98u 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save x xfb xdut.y xdut.xmap.rail vbrk vdda @n.xprobe_m3.nsg13_hv_pmos[vdss]
+save x xfb xdut.y xdut.xmap.rail vbrk vthr vdda @n.xprobe_m3.nsg13_hv_pmos[vdss]
 dc vinput 0 2.2 1m
 let f = v(xfb)
 let y = v(xdut.y)
 let m3_vsd = v(xdut.xmap.rail) - v(xdut.y)
 let m3_vsd_sat = @n.xprobe_m3.nsg13_hv_pmos[vdss]
-wrdata map.txt x f y m3_vsd m3_vsd_sat vbrk vdda
+wrdata map.txt x f y m3_vsd m3_vsd_sat vbrk vdda vthr
 
 * the same sweep with vdda and the reference supply 100 mV higher
 let supply_high = v(vdda)[0] + 0.1

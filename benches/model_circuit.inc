@@ -32,15 +32,16 @@ bphi1_bar p1b 0 v = v(vdda) * (1 - v(phi1))
 * bias, core and slicer as in megrim_fold
 xbias vdda 0 iref code0 code1 code2 code3 en vfold vbn fold_bias
 xcore vdda 0 x xfb vfold vbn en enb p1 p1b clr p2 p2b fold_core
-xreplica vdda 0 vfold vbn en enb vbrk break_replica
-xslicer vdda 0 vbrk x strobe q strongarm
+xreplica vdda 0 vfold vbn en enb vbrk vthr break_replica
+xslicer vdda 0 vthr x strobe q strongarm
 xbit vcore 0 q bit_c bit_out
 xsink sink bit_c vcore 0 sg13g2_buf_1
 
 * wire loads as in megrim_fold
 xwire_x x 0 cparasitic c=10f
 xwire_vfold vfold 0 cparasitic c=10f
-xwire_vbrk vbrk 0 cparasitic c=5f
+xwire_vbrk vbrk 0 cparasitic c=2f
+xwire_vthr vthr 0 cparasitic c=5f
 xwire_q q 0 cparasitic c=3f
 
 * bench drives

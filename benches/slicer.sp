@@ -1,4 +1,4 @@
-slicer testbench at 1 MS/s, kickback onto the break replica
+slicer testbench at 1 MS/s, kickback onto the break replica's threshold
 
 .param vdd=3.3 vcore=1.2
 * one iteration of the sequencer at 1 MS/s

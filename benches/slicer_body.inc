@@ -32,15 +32,16 @@ xload_enb enb 0 cparasitic c=5f
 
 * switched bias and replica
 xbias vdda 0 iref code0 code1 code2 code3 en vfold vbn fold_bias
-xreplica vdda 0 vfold vbn en enb vbrk break_replica
-xwire_vbrk vbrk 0 cparasitic c=5f
+xreplica vdda 0 vfold vbn en enb vbrk vthr break_replica
+xwire_vbrk vbrk 0 cparasitic c=2f
+xwire_vthr vthr 0 cparasitic c=5f
 
 * held x
-* The staircase holds its start level for the first two iterations, while vbrk
-* comes up from the operating point with the bias off, then rises one step in
+* The staircase holds its start level for the first two iterations, while vbrk and vthr
+* come up from the operating point with the bias off, then rises one step in
 * cycle 6 of every iteration. The control block sets the start and the step from
-* the DC break of this same replica, so a mismatch sample compares the trip point
-* with its own break. The 200 kOhm feed (0.3 us on 1.5 pF) lets x settle between
+* the DC threshold of this same replica, so a mismatch sample compares the trip point
+* with its own break and threshold. The 200 kOhm feed (0.3 us on 1.5 pF) lets x settle between
 * strobes and is far too slow to take the kick off x within a decision.
 vstair_start stair_start 0 0.9
 vstair_step stair_step 0 0.02
@@ -50,7 +51,7 @@ xhold x 0 cap_cmim w=31.5u l=31.5u
 xwire_x x 0 cparasitic c=10f
 
 * comparator, read by bit_out into a standard cell
-xslicer vdda 0 vbrk x strobe q strongarm
+xslicer vdda 0 vthr x strobe q strongarm
 xwire_q q 0 cparasitic c=3f
 xbit vcore 0 q bit_c bit_out
 xsink sink bit_c vcore 0 sg13g2_buf_1
@@ -62,11 +63,12 @@ set suffix = ""
 if iteration > 5u
   set suffix = "_slow"
 end
-save v(strobe) v(q) v(x) v(vbrk) v(vdda) v(vcore)
+save v(strobe) v(q) v(x) v(vbrk) v(vthr) v(vdda) v(vcore)
 
 * vectors made before the first analysis live in the const plot, which every later plot sees
 let vc = 0
 let vbrk_dc = 0
+let vthr_dc = 0
 let pass = 1
 let start = 0
 let step = 0.02
@@ -79,19 +81,20 @@ let x_last = 0
 let trip_edge = 0
 let trip_x = 0
 
-* DC break of this replica: bias held on for an operating point
+* DC break and threshold of this replica: bias held on for an operating point
 op
 let vc = v(vcore)
 alter vhold dc = $&vc
 op
 let vbrk_dc = v(vbrk)
+let vthr_dc = v(vthr)
 alter vhold dc = 0
 
-* three passes over a staircase: 25 mV steps from 150 mV under the DC break,
+* three passes over a staircase: 25 mV steps from 150 mV under the DC threshold,
 * then 5 mV steps from 15 mV under the first trip, then 1 mV steps from 3.5 mV
-* under the second. The first two strobes of each pass only bring vbrk to its
-* periodic state and are not read.
-let start = vbrk_dc - 0.15
+* under the second. The first two strobes of each pass only bring vbrk and vthr to
+* their periodic state and are not read.
+let start = vthr_dc - 0.15
 let step = 0.025
 let strobes = 11
 while pass <= 3
@@ -142,27 +145,35 @@ while pass <= 3
   let pass = pass + 1
 end
 
-* vbrk is read 1 ns ahead of the strobe edge, because its kick starts within the edge
+* vthr is read 1 ns ahead of the strobe edge, because its kick starts within the edge
 let before = trip_edge - 1n
 let after = trip_edge + 30n
 meas tran vbrk_strobe find v(vbrk) at=$&before
+meas tran vthr_strobe find v(vthr) at=$&before
 let idle_end = trip_edge - 126n
-meas tran vbrk_idle_end find v(vbrk) at=$&idle_end
-meas tran vbrk_low min v(vbrk) from=$&before to=$&after
+meas tran vthr_idle_end find v(vthr) at=$&idle_end
+meas tran vthr_low min v(vthr) from=$&before to=$&after
 let decision = -1
 meas tran decision when q_rel=0.5 cross=1 from=$&trip_edge
 let trip_mv = (trip_x - vbrk_dc) * 1000
-let trip_strobe_mv = (trip_x - vbrk_strobe) * 1000
-let short_mv = (vbrk_strobe - vbrk_dc) * 1000
-let kick_mv = (vbrk_low - vbrk_strobe) * 1000
+let step_mv = (vthr_dc - vbrk_dc) * 1000
+let trip_thr_mv = (trip_x - vthr_dc) * 1000
+let trip_strobe_mv = (trip_x - vthr_strobe) * 1000
+let brk_short_mv = (vbrk_strobe - vbrk_dc) * 1000
+let short_mv = (vthr_strobe - vthr_dc) * 1000
+let kick_mv = (vthr_low - vthr_strobe) * 1000
 let decision_ns = (decision - trip_edge) * 1e9
 echo "trip_minus_vbrk{$suffix}_mv = $&trip_mv"
-echo "trip_minus_vbrk_strobe{$suffix}_mv = $&trip_strobe_mv"
+echo "vthr_minus_vbrk{$suffix}_mv = $&step_mv"
+echo "trip_minus_vthr{$suffix}_mv = $&trip_thr_mv"
+echo "trip_minus_vthr_strobe{$suffix}_mv = $&trip_strobe_mv"
 echo "vbrk_dc{$suffix}_v = $&vbrk_dc"
-echo "vbrk_at_strobe{$suffix}_v = $&vbrk_strobe"
-echo "vbrk_idle_end{$suffix}_v = $&vbrk_idle_end"
-echo "vbrk_short{$suffix}_mv = $&short_mv"
-echo "vbrk_kick{$suffix}_mv = $&kick_mv"
+echo "vthr_dc{$suffix}_v = $&vthr_dc"
+echo "vthr_at_strobe{$suffix}_v = $&vthr_strobe"
+echo "vthr_idle_end{$suffix}_v = $&vthr_idle_end"
+echo "vbrk_short{$suffix}_mv = $&brk_short_mv"
+echo "vthr_short{$suffix}_mv = $&short_mv"
+echo "vthr_kick{$suffix}_mv = $&kick_mv"
 if decision > trip_edge
   echo "decision{$suffix}_ns = $&decision_ns"
 else

@@ -1,4 +1,4 @@
-.subckt break_replica vdda vss vfold vbn en enb vbrk
+.subckt break_replica vdda vss vfold vbn en enb vbrk vthr
 
 * power switch
 XMswitch rail enb vdda vdda sg13_hv_pmos w=3.3u l=0.4u $ a sixth of the map's switch
@@ -58,9 +58,28 @@ XMsense_switch vbrk en sense vss sg13_hv_nmos w=0.5u l=0.45u $ passes only the h
 XMstack_bleed stack vbn vss vss sg13_hv_nmos w=0.99u l=2u $ one finger of the map's diode bleed
 XMbleed hold_bleed vbn vss vss sg13_hv_nmos w=0.7u l=2.5u $ about 0.67 uA puts vbrk within 4 mV of the map peak at tt
 XMbleed_switch vbrk en hold_bleed vss sg13_hv_nmos w=0.5u l=0.45u $ opens the bleed between windows, so vbrk holds on its capacitor instead of draining
-XChold vbrk vss cap_cmim w=11.5u l=11.5u $ 0.2 pF takes the comparator's kickback
+XChold vbrk vss cap_cmim w=11.5u l=11.5u $ 0.2 pF holds the break between windows, so that it starts each window near its level
+
+* threshold above the break
+* The map's bit is biased towards 1 (a(b - 1) < 1 over most of the orbit), so the slicer compares x
+* with vthr, which sits a designed step above vbrk. vthr is the output of a follower whose input pair
+* is unequal: the NMOS pair shares one tail and the PMOS mirror gives each side half of it, so
+* vthr - vbrk = Vgs(Mthr_b) - Vgs(Mthr_a) at equal currents, with no current subtracted.
+* The narrow, long Mthr_b runs in strong inversion and the wide Mthr_a at a low current density, and
+* the step grows with temperature, as the orbit's median above vbrk does (design notes, Threshold above the break).
+XMthr_a mirror vbrk common vss sg13_hv_nmos w=16u l=4u $ wide side at a low current density, 64 um2 for matching; its gate on vbrk draws no current
+XMthr_b out vthr common vss sg13_hv_nmos w=4.8u l=8u $ narrow side in strong inversion, W/L 0.6 sets the step: 152, 134 and 168 mV at tt, ss_cold and ff_hot (slicer, hand runs); 38 um2 for matching
+XMthr_tail common vbn vss vss sg13_hv_nmos w=2u l=2u $ 2 uA, twice the reference diode, 1 uA to each side: at 1 uA vthr settled 13.6 mV short of its DC level by the strobe at ss_cold; no switch, since the rail is off between windows
+XMthr_load mirror mirror rail rail sg13_hv_pmos w=4u l=4u $ mirror diode, long for matching
+XMthr_mirror out mirror rail rail sg13_hv_pmos w=4u l=4u $ matches XMthr_load
+XMthr_switch vthr en out vss sg13_hv_nmos w=0.5u l=0.45u $ carries no DC current; opens between windows, so vthr keeps its level and no PMOS drain hangs on it
+XMthr_park out enb vss vss sg13_hv_nmos w=0.3u l=4u $ parks out at vss between windows, so every window starts from one level and the operating point with the bias off has no floating node; weak, so that it takes no charge from vthr while the switch opens
+XCthr vthr vss cap_cmim w=11.5u l=11.5u $ 0.2 pF takes the comparator's kickback
 
 * wire loads
 XCtop top vss cparasitic c=3f
 XCstack stack vss cparasitic c=2f
+XCcommon common vss cparasitic c=2f
+XCmirror mirror vss cparasitic c=2f
+XCout out vss cparasitic c=2f
 .ends

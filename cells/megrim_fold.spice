@@ -12,14 +12,15 @@ Xbias vdda vss iref code0 code1 code2 code3 en vfold vbn fold_bias
 Xcore vdda vss x x vfold vbn en enb p1 p1b clr p2 p2b fold_core
 
 * slicer
-* inp takes the break and inn the held x, so that bit_c is 1 for x above the break
-Xreplica vdda vss vfold vbn en enb vbrk break_replica
-Xslicer vdda vss vbrk x strobe q strongarm
+* inp takes the threshold and inn the held x, so that bit_c is 1 for x above the threshold
+Xreplica vdda vss vfold vbn en enb vbrk vthr break_replica
+Xslicer vdda vss vthr x strobe q strongarm
 Xbit vcore vss q bit_c bit_out
 
 * wire loads
 XCx x vss cparasitic c=10f
 XCvfold vfold vss cparasitic c=10f
-XCvbrk vbrk vss cparasitic c=5f
+XCvbrk vbrk vss cparasitic c=2f
+XCvthr vthr vss cparasitic c=5f
 XCq q vss cparasitic c=3f
 .ends

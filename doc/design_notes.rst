@@ -181,11 +181,21 @@ The model
 
 megrim/model.py builds the map's model from the blocks of each corner or sample: the DC sweep of the loop core with both phases on, a cubic fit of the residue x(n + 1) - f(x(n)) from two short runs of the closed loop, the hold noise from .noise and the slicer's trip point from strobes on levels of x. The iteration deck drives the 3.3 V phases from ideal sources, because the five level shifters took about 60% of its run time; the predict bench runs megrim_fold with its own level shifters. Three findings of the first runs:
 
-- The model's slicer deck hangs vbrk on the replica's 0.2 pF hold through a feed resistor, so the pair's kick on vbrk enters the decision as it does on the replica, where the strongarm bench feeds vbrk from a stiff source. The trip point lies -0.9, -2.3 and +0.9 mV from vbrk at tt, ss_cold and ff_hot, and -4.1 to +2.7 mV over 30 mismatch samples at tt (model bench, hand runs on commit ee95a80). Runs with the fold code off its pins had given +5 mV at ff_hot.
+- The model's slicer deck hangs vbrk on the replica's 0.2 pF hold through a feed resistor, so the pair's kick on vbrk enters the decision as it does on the replica, where the strongarm bench feeds vbrk from a stiff source. The trip point lies -0.9, -2.3 and +0.9 mV from vbrk at tt, ss_cold and ff_hot, and -4.1 to +2.7 mV over 30 mismatch samples at tt (model bench, hand runs on commit ee95a80). Runs with the fold code off its pins had given +5 mV at ff_hot. Since the threshold stage (below), the trip search strobes the slicer against the replica itself, in bias windows with the loop's timing at 1 MS/s, because the stage's settling and its answer to the kick are part of the trip.
 - On a map that has collapsed onto a fixed point all bits are equal, and ea_non_iid stops with "Symbol alphabet consists of 1 symbol" and exit code 255. The model reads that verdict as 0 bits of min-entropy and prints its other figures, so the row that the collapse fails is judged.
 - A first planted fault for the model row listed fold_bias's code pins from the top bit down, so that the default code 8 switched in the 0.5 uA branch in place of the 4 uA one. On a patched copy the model gave lyapunov 0.189 at ss_cold and 0.188 at ff_hot, just under the row's 0.2, and at tt its iteration deck stopped with a time step too small on the bench reference's source node (model bench, hand run on the sources of commit ee95a80 with the patch). That fault would be caught, but by a margin of 0.01 at two corners and by a crash at the third, so it was not kept. The fault kept (fold_bias_diode_length) makes the fold diode 10 um long, so M3 mirrors about ten times the branch current; the model then gives lyapunov -0.76, a ones fraction of 1 and a min-entropy of 0 at tt (hand run on the same sources with that patch). In the first CI run with this fault (on commit 7fb24f6) the model stopped at ff_hot, because the patched slicer's trip point lay 42.5 mV above vbrk, outside the first trip pass's 25 mV window, and a run without a value does not count as a caught fault. The first pass now moves its window by its own span until it holds the trip, at most eight times, and fails beyond that. On the patched copy the model then gives lyapunov -0.76, -0.89 and -0.61 and a ones fraction of 1 at tt, ss_cold and ff_hot (hand run).
 
 Threshold above the break
 -------------------------
 
-The plan puts the comparator's trip point within 10 mV of the threshold at which the tt model gives a ones fraction of 0.50 (megrim-fold architecture, Map shape), and the map's bias means that this threshold is not vbrk. Iterating the DC map sweeps of the CI run on commit 7fb24f6 2 x 10^5 times with 140 uV of noise (megrim.dynamics, from a throwaway script outside the project) puts the median of the orbit 168, 129 and 177 mV above vbrk at tt, ss_cold and ff_hot, and 164 to 235 mV above it at the 85 C ends. A fixed threshold 140 to 160 mV above vbrk gives ones fractions inside 0.45 to 0.55 at all three corners on those maps; at the -40 C ends, where the map is periodic, no threshold helps. No circuit for the offset has been built. The replica's hold bleed cannot make it, because vbrk falls as the bleed grows and a rise of 150 mV would need the bleed cut by about two decades, into the range of junction leakage. The offset would have to come from a level shift of vbrk that rises by about 30 mV from ss_cold to ff_hot, as the medians do.
+The plan puts the comparator's trip point within 10 mV of the threshold at which the tt model gives a ones fraction of 0.50 (megrim-fold architecture, Map shape), and the map's bias means that this threshold is not vbrk. Iterating the DC map sweeps of the CI run on commit 7fb24f6 2 x 10^5 times with 140 uV of noise (megrim.dynamics, from a throwaway script outside the project) puts the median of the orbit 168, 129 and 177 mV above vbrk at tt, ss_cold and ff_hot, and 164 to 235 mV above it at the 85 C ends. The same kind of script, run on the model files of the CI run on commit 2477f7f (each corner's DC sweep, residue and hold noise, 2 x 10^5 iterations), gives ones fractions inside 0.45 to 0.55 for trips 120 to 210, 120 to 200 and 140 to 190 mV above vbrk at tt, ss_cold and ff_hot; the three spans overlap from 140 to 190 mV. At the -40 C ends, where the map is periodic, no threshold helps.
+
+The replica's hold bleed cannot make the step, because vbrk falls as the bleed grows. A current from the reference through rppd does not follow the medians either: one rppd unit is 6.91, 7.52 and 6.29 kOhm at tt, ss_cold and ff_hot (a throwaway operating point), so such a step falls from ss_cold to ff_hot, where the medians rise. The difference of two gate-source voltages at equal currents rises with temperature as the medians do. For sg13_hv PMOS at 0.5 uA (0.5 by 2 um against 20 by 4 um) it came out at 0.84 and 1.14 times its tt value at ss_cold and ff_hot, and for NMOS pairs at 0.94 and 1.07 times (throwaway operating points), so the replica now ends in an NMOS follower with an unequal input pair: the pair shares one tail and a PMOS mirror gives each side half of it, and its output vthr feeds the comparator in place of vbrk. No current is subtracted, so only the pair's and the mirror's mismatch move the step. Three attempts came before the kept sizing (slicer bench, hand runs on the schematic of fold_bias and the replica with the extracted core):
+
+- With a 1 uA tail and the mirror on the replica's switched rail, the tail pulls the pair's common source to vss between windows, and through the narrow side's gate that pulls vthr down by 40 to 110 mV; at 1 MS/s vthr reached the strobe 5.4 and 13.6 mV under its DC level at tt and ss_cold and 1.6 mV over it at ff_hot.
+- A switch in the tail, to let the common source float between windows, left ngspice without an operating point at tt, with the mirror on the rail and on vdda alike. Not kept. The follower's output is now parked at vss between windows by a weak NMOS, without which the operating point also failed at ss_cold, and a switch carries no DC current between that output and vthr, so no PMOS drain hangs on vthr.
+- A 0.1 pF hold on vthr in place of 0.2 pF settled closer (-2.8 mV at tt) but let the comparator's kick move the trip 5.4 mV from vthr's DC level against 1.4 mV. Not kept.
+
+With a 2 uA tail (1 uA to each side) the step vthr - vbrk is 151.9, 134.4 and 167.7 mV at tt, ss_cold and ff_hot, and the slicer trips 154.3, 129.0 and 179.8 mV above vbrk (slicer, hand runs). Over 30 mismatch samples at tt the step runs from 146.4 to 156.7 mV (sigma 3.11 mV), the trip minus vthr from -1.6 to +7.3 mV (sigma 2.11 mV) and the trip minus vbrk from 145.1 to 163.5 mV (sigma 3.99 mV). The project's row slicer_offset_mismatch now holds the comparator against vthr, its reference, at 10 mV either way, and the new row slicer_threshold_mismatch holds the trip minus vbrk inside the tt model's span of 120 to 210 mV. The DC maps of the map bench give ones fractions against vthr of 0.517, 0.497 and 0.523 at the three corners, and 0.500 to 0.604 at the 85 C ends (0.604 at ss, 85 C, 3.0 V); against vbrk they stay at 0.648 to 0.662 (map, hand runs). The model gives ones fractions of 0.512, 0.519 and 0.529 (model, hand runs). loop_fast at tt gives 29 ones and 31 zeros in 60 bits. The stage adds about 2 uA to each window: loop_slow draws 4.92 uW at tt against 4.76 uW before, and loop_fast 102.6 uW against 98.7 uW (hand runs).
+
+The comparator's offset grows with its input level: on the strongarm bench with the reference at 1.0, 1.2 and 1.37 V it is -0.5, +2.0 and +8.3 mV at tt and -1.7, +0.9 and +7.4 mV at ff_hot (hand runs), and vthr sits 150 to 170 mV higher than vbrk did. On the slicer bench the trip lies +2.4, -5.4 and +12.1 mV from vthr's DC level at tt, ss_cold and ff_hot; the model's trip search, which strobes the slicer against the same replica in loop windows but on the loop core's own C1, reads +0.9, -1.1 and -5.7 mV. Ideal drives for bias and strobe in place of the level shifters moved the slicer bench's figure at ff_hot by under 1 mV (scratch decks), so the two benches differ on the x side, which this work did not trace further. Both sets of trips lie inside the model's spans above.

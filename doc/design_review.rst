@@ -37,8 +37,8 @@ The iteration timing changed after the reviews (megrim-fold overview, section Bl
    * - R5
      - The map-shape box allowed ones fractions of 0.41 to 0.60.
      - blocks model_ones
-     - The slope box was narrowed in the plan. The map did not reach the box (C1 below), and the model carries the map's bias: ones fractions of 0.638 to 0.658 at the three corners (model bench, hand runs on commit ee95a80).
-     - model bench (ones_fraction, min_entropy, nist_min_entropy); row model_ones, open
+     - The slope box was narrowed in the plan. The map did not reach the box (C1 below), and with the slicer at vbrk the model carried the map's bias: ones fractions of 0.638 to 0.658 at the three corners (model bench, hand runs on commit ee95a80). The slicer now compares x with vthr, a threshold that the break replica sets 134 to 168 mV above vbrk, as the plan's comparator target allows, and the model gives 0.512, 0.519 and 0.529 (design notes, Threshold above the break).
+     - model bench (ones_fraction, min_entropy, nist_min_entropy), row model_ones; map bench (ones_fraction_vthr)
    * - R6
      - Gate coupling onto the floating holds added up to about 10 mV.
      - blocks fast_track, slow_track
@@ -47,8 +47,8 @@ The iteration timing changed after the reviews (megrim-fold overview, section Bl
    * - R7
      - StrongARM kickback moves the 15 fF replica node by about 100 mV and the trip point by tens of mV.
      - margin
-     - 0.2 pF cap_cmim on vbrk. The model takes the trip point that it measures by strobing the slicer on levels of x around the replica's break.
-     - slicer bench (trip_minus_vbrk_mv); model bench (trip_minus_vbrk_mv)
+     - 0.2 pF cap_cmim on vthr, the replica's output to the comparator (on vbrk before the threshold stage). The model takes the trip point that it measures by strobing the slicer, fed by the replica in loop windows, on levels of x around vthr.
+     - slicer bench (trip_minus_vthr_mv, trip_minus_vbrk_mv), rows slicer_offset_mismatch and slicer_threshold_mismatch; model bench (trip_minus_vthr_mv)
    * - R8
      - The energy table left out the replica's window, level-shifter crowbar charge and the vfold pull-up.
      - margin; the 30 uW stretch row stays unmet
@@ -103,8 +103,8 @@ A third review read the first cut as built and ran short benches at single corne
    * - C1
      - The DC map iterated with noise gives ones fractions of 0.65 to 0.69, because with rising slope a and falling slope -b every x below the break maps above it when a(b - 1) < 1.
      - blocks model_ones
-     - Not fixed yet. Three retunes within the specified technique, a second round of three structural changes within it, and one current-rectifier map were tried (design notes, Map retune and Current-rectifier map not taken). The first cut's map stays, with ones fractions of 0.60 to 0.70, and the rows are open.
-     - map bench (lyapunov, ones_fraction against vbrk, ones_fraction_peak); rows map_ones and map_ones_ends; make map_grid (doc/map_grid.rst)
+     - Not fixed in the map. Three retunes within the specified technique, a second round of three structural changes within it, and one current-rectifier map were tried (design notes, Map retune and Current-rectifier map not taken). The first cut's map stays, with ones fractions against vbrk of 0.60 to 0.70, and the rows map_ones and map_ones_ends are open. The bit is balanced at the slicer instead: the break replica sets a threshold vthr 134 to 168 mV above vbrk, and the DC maps give ones fractions against vthr of 0.497 to 0.523 at the three corners, and the model 0.512 to 0.529 (design notes, Threshold above the break).
+     - map bench (lyapunov, ones_fraction against vbrk, ones_fraction_vthr, ones_fraction_peak); rows map_ones and map_ones_ends; make map_grid (doc/map_grid.rst); model bench, row model_ones
    * - C2
      - At -40 C with vdda at 3.3 or 3.6 V the map has a stable period-3 cycle, because the peak is 670 to 730 mV high and the orbit returns onto the rounded top.
      - blocks fast_period and model_lyapunov at legal operating points
@@ -179,8 +179,8 @@ A fourth review, run separately from the design work, read the sequencer, the ce
    * - T5
      - In the break replica the rail switch and the hold switches turn off together on en and enb. vbrk falls 46 to 55 mV within about 30 ns of the bias edge and comes back to 2.2 to 2.3 mV below its level by the strobe.
      - margin
-     - Not fixed yet. The replica's rail switch could take a delayed gate as in map_cell. signoff/pending keeps the item.
-     - slicer and slicer_slow (vbrk_short_mv, trip_minus_vbrk_mv)
+     - Not fixed yet. The replica's rail switch could take a delayed gate as in map_cell. With the threshold stage vbrk reaches the strobe within 0.6 mV of its DC level, but vthr, which now feeds the comparator, falls 71 to 203 mV between windows and comes back to 2.1, 6.1 and 0.8 mV below its DC level at tt, ss_cold and ff_hot (slicer, hand runs). signoff/pending keeps the item.
+     - slicer and slicer_slow (vthr_short_mv, vbrk_short_mv, trip_minus_vthr_mv)
    * - T6
      - An integrator may trip on the following: no busy output while an iteration runs on after en falls, en and rate taken without a synchroniser, bit_valid asserted from the first iteration, whose x comes from an empty C2, and a one-cycle en pulse running a whole iteration.
      - none for rows

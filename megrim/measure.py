@@ -257,19 +257,23 @@ def map_figures(x, f, y, margin):
     }
 
 
-def chaos_figures(x, f, threshold, noise_rms, iterations=MAP_ITERATIONS, seed=MAP_SEED):
-    """The DC map iterated with seeded hold noise, against the slicer threshold and against the peak."""
+def chaos_figures(x, f, threshold, noise_rms, iterations=MAP_ITERATIONS, seed=MAP_SEED, slicer_threshold=None):
+    """The DC map iterated with seeded hold noise, against the break, against the peak and,
+    when given, against the slicer's threshold."""
     swept = dynamics.SweptMap(x, f)
     peak_x = float(x[int(np.argmax(f))])
     orbit = swept.orbit(peak_x - 0.1, iterations, noise_rms, seed)
     noiseless = swept.orbit(peak_x - 0.1, 4 * dynamics.PERIOD_WINDOW + dynamics.DISCARDED)
-    return {
+    figures = {
         "lyapunov": dynamics.lyapunov(swept, orbit),
         "ones_fraction": dynamics.ones_fraction(orbit, threshold),
         "ones_fraction_peak": dynamics.ones_fraction(orbit, peak_x),
         "noiseless_period": dynamics.shortest_period(noiseless),
         "noise_estimate_uv": 1e6 * noise_rms,
     }
+    if slicer_threshold is not None:
+        figures["ones_fraction_vthr"] = dynamics.ones_fraction(orbit, slicer_threshold)
+    return figures
 
 
 def constant_column(values, name, tolerance=1e-4):
@@ -281,13 +285,14 @@ def constant_column(values, name, tolerance=1e-4):
 def measure_map(directory, temperature):
     path = os.path.join(directory, "map.txt")
     supply_path = os.path.join(directory, "map_supply.txt")
-    table = read_table(path, ["v-sweep", "x", "f", "y", "m3_vsd", "m3_vsd_sat", "vbrk", "vdda"])
+    table = read_table(path, ["v-sweep", "x", "f", "y", "m3_vsd", "m3_vsd_sat", "vbrk", "vdda", "vthr"])
     supply = read_table(supply_path, ["v-sweep", "x", "f", "vdda"])
     try:
         figures = map_figures(table["x"], table["f"], table["y"], table["m3_vsd"] - table["m3_vsd_sat"])
         vbrk = constant_column(table["vbrk"], "vbrk")
+        vthr = constant_column(table["vthr"], "vthr")
         noise = dynamics.hold_noise_rms(temperature, HOLD_CAPACITANCES)
-        figures.update(chaos_figures(table["x"], table["f"], vbrk, noise))
+        figures.update(chaos_figures(table["x"], table["f"], vbrk, noise, slicer_threshold=vthr))
     except (MeasureError, dynamics.DynamicsError) as error:
         raise MeasureError(f"{path}: {error}") from None
     try:
@@ -300,6 +305,7 @@ def measure_map(directory, temperature):
         raise MeasureError(f"{supply_path}: {error}") from None
     figures["vbrk_v"] = vbrk
     figures["vbrk_minus_peak_mv"] = 1e3 * (vbrk - figures["peak_x_v"])
+    figures["vthr_minus_vbrk_mv"] = 1e3 * (vthr - vbrk)
     figures["peak_per_vdda"] = (high_peak - figures["peak_f_v"]) / step
     return figures
 

@@ -8,8 +8,8 @@ of both holds and the buffer's settling error, lumped and fitted as a cubic in x
 function of x along the map). e1 and e2 are the sampled noise of C1 and C2, the latter through
 the buffer's gain, drawn with a fixed seed; their rms is taken from .noise, or from kT/C where
 .noise reads below it (an estimate either way, since ngspice's transient is noiseless).
-The bit of iteration n is x(n) above the slicer's trip point, found by strobing the slicer on
-levels of x around the replica's break.
+The bit of iteration n is x(n) above the slicer's trip point, found by strobing the slicer, fed
+by the replica's threshold vthr in bias windows as in the loop, on levels of x around vthr.
 
     lyapunov       = mean of ln |F'(x(n))| after 1000 discarded iterations
     ones_fraction  = share of x(n) above the trip point
@@ -48,12 +48,11 @@ READ_AFTER_STROBE = 110e-9
 RESIDUE_STARTS = 2
 FREE_ITERATIONS = 4
 RESIDUE_DEGREE = 3
-TRIP_PERIOD = 0.5e-6
+TRIP_LEAD_STROBES = 2
 TRIP_PASSES = ((0.005, 0.025), (0.001, 0.003), (0.0002, 0.0006))
 TRIP_MOVES = 8
 
 CIRCUIT = "benches/model_circuit.inc"
-SLICER = "benches/model_slicer.inc"
 HOLD_NODES = {"c1": "xfb", "c2": "hold"}
 PHASES = ("clear", "bias", "phi2", "strobe_control", "phi1")
 
@@ -124,6 +123,7 @@ def dc_deck(header, netlist):
         "op",
         'set vbrk = "$&v(vbrk)"',
         'echo "vbrk = $vbrk" > levels.txt',
+        'echo "vthr = $&v(vthr)" >> levels.txt',
     ]
     for hold, node in HOLD_NODES.items():
         control += [
@@ -225,25 +225,36 @@ def iteration_deck(header, netlist, plan):
 
 
 def trip_start(index):
-    return 2 * CYCLE + index * TRIP_PERIOD
+    """Start of the window whose strobe reads level index; the lead-in strobes come first."""
+    return iteration_start(TRIP_LEAD_STROBES + index)
 
 
-def trip_deck(header, netlist, name, vbrk, levels, vcore):
-    """One strobe for each level, x driven to the level between strobes and floating over each decision."""
-    strobe, force, level = [(0.0, 0.0)], [(0.0, 1.0)], [(0.0, levels[0])]
-    for index, value in enumerate(levels):
-        edge = trip_start(index)
-        pulse(strobe, edge, edge + CYCLE)
+def trip_deck(header, netlist, name, levels):
+    """One loop window for each level, x driven to the level between strobes and floating over each decision.
+
+    The bias windows and the strobe follow the loop's timing at 1 MS/s, so that the replica's threshold
+    is read as the loop reads it. The first strobes, at the first level, only bring vbrk and vthr to
+    their periodic state and are not read. Both holds are driven in the lead-in, as in the iteration deck."""
+    phases = {name: [(0.0, 0.0)] for name in PHASES}
+    for phase in ("bias", "phi2", "phi1"):
+        phases[phase] = [(0.0, 1.0), (LEAD_IN - 2 * CYCLE, 1.0), (LEAD_IN - 2 * CYCLE + EDGE, 0.0)]
+    force, level = [(0.0, 1.0)], [(0.0, levels[0])]
+    shown = [levels[0]] * TRIP_LEAD_STROBES + list(levels)
+    for index, value in enumerate(shown):
+        start = iteration_start(index)
+        edge = start + 2 * CYCLE
+        pulse(phases["bias"], start + CYCLE, start + 4 * CYCLE)
+        pulse(phases["strobe_control"], edge, edge + CYCLE)
         force += [(edge, 1.0), (edge + EDGE, 0.0), (edge + CYCLE + 2 * EDGE, 0.0), (edge + CYCLE + 3 * EDGE, 1.0)]
-        if index + 1 < len(levels):
-            level += [(edge + CYCLE, value), (edge + CYCLE + EDGE, levels[index + 1])]
-    sources = [
-        f"vstrobe strobe_c 0 {waveform([(time, value * vcore) for time, value in strobe])}",
+        if index + 1 < len(shown):
+            level += [(edge + CYCLE, value), (edge + CYCLE + EDGE, shown[index + 1])]
+    sources = [f"v{phase.split('_')[0]} {phase} 0 {waveform(points)}" for phase, points in phases.items()]
+    sources += [
         f"vforce force 0 {waveform(force)}",
+        "vloop loop 0 0",
         f"vlevel level 0 {waveform(level)}",
-        f"vbreak break 0 {vbrk:.6f}",
     ]
-    stop = trip_start(len(levels) - 1) + CYCLE + READ_AFTER_STROBE
+    stop = iteration_start(len(shown) - 1) + 4 * CYCLE + 10 * EDGE
     control = [
         "save x strobe q vdda",
         f"tran 0.5n {stop:.6e} 0 5n",
@@ -251,7 +262,8 @@ def trip_deck(header, netlist, name, vbrk, levels, vcore):
         "set wr_vecnames",
         f"wrdata {name}.txt x strobe q vdda",
     ]
-    return deck("megrim-fold model, trip search of the slicer", header, netlist, sources, SLICER, control)
+    return deck("megrim-fold model, trip search of the slicer against the replica's threshold", header, netlist,
+                sources, CIRCUIT, control)
 
 
 def simulate(directory, name, text):
@@ -453,13 +465,14 @@ def residues(plan, held, swept):
 
 
 def read_decisions(path, count):
-    """x just ahead of each strobe and the decision after it."""
+    """x just ahead of each read strobe and the decision after it; the lead-in strobes are left out."""
     table = read_table(path, ["time", "x", "strobe", "q", "vdda"])
     time = table["time"]
     try:
         strobes = crossings(time, table["strobe"] - table["vdda"] / 2, 0.0, "rising")
-        if len(strobes) != count:
-            raise MeasureError(f"{len(strobes)} strobes, {count} expected")
+        if len(strobes) != count + TRIP_LEAD_STROBES:
+            raise MeasureError(f"{len(strobes)} strobes, {count + TRIP_LEAD_STROBES} expected")
+        strobes = strobes[TRIP_LEAD_STROBES:]
         sliced = values_at(time, table["x"], strobes - EDGE)
         decisions = values_at(time, table["q"] / table["vdda"], strobes + READ_AFTER_STROBE) > 0.5
         return sliced, decisions
@@ -491,21 +504,24 @@ def loop_residue(directory, header, netlist, swept, vbrk, orbit_low, orbit_high)
 
 # the command
 
-def model_figures(directory, header, netlist, temperature, vcore):
+def model_figures(directory, header, netlist, temperature):
     figures = {}
     notes = []
 
     # DC map, break and hold noise
     simulate(directory, "dc", dc_deck(header, netlist))
     levels_path = os.path.join(directory, "levels.txt")
-    values = read_values(levels_path, ["vbrk", "c1_capacitance", "c2_capacitance", "c1_noise", "c2_noise"])
+    values = read_values(levels_path, ["vbrk", "vthr", "c1_capacitance", "c2_capacitance", "c1_noise", "c2_noise"])
     vbrk = number(levels_path, "vbrk", values["vbrk"])
+    vthr = number(levels_path, "vthr", values["vthr"])
     sweep_path = os.path.join(directory, "sweep.txt")
     swept, y, swept_vbrk = read_sweep(sweep_path)
     if np.ptp(swept_vbrk) > 1e-4:
         raise ModelError(f"{sweep_path}: vbrk moves by {np.ptp(swept_vbrk) * 1e3:.3g} mV along the sweep, where it should hold")
     peak_x, orbit_low, orbit_high = orbit_range(swept)
     figures["vbrk_v"] = vbrk
+    figures["vthr_v"] = vthr
+    figures["vthr_minus_vbrk_mv"] = 1e3 * (vthr - vbrk)
 
     noise = {}
     for hold in HOLD_NODES:
@@ -517,14 +533,14 @@ def model_figures(directory, header, netlist, temperature, vcore):
         figures[f"{hold}_ktc_uv"] = 1e6 * dynamics.hold_noise_rms(temperature, [capacitance])
         figures[f"{hold}_noise_estimate_uv"] = 1e6 * noise[hold]
 
-    # trip point of the slicer against the DC break, in three passes, each finer than the last;
+    # trip point of the slicer against the replica's DC threshold, in three passes, each finer than the last;
     # the first pass moves its window by its own span, at most TRIP_MOVES times, until it holds the trip
-    trip = vbrk
+    trip = vthr
     step, reach = TRIP_PASSES[0]
     for move in range(TRIP_MOVES + 1):
         name = "trip1" if move == 0 else f"trip1_move{move}"
         levels = trip + np.arange(-reach, reach + step / 2, step)
-        simulate(directory, name, trip_deck(header, netlist, name, vbrk, levels, vcore))
+        simulate(directory, name, trip_deck(header, netlist, name, levels))
         path = os.path.join(directory, f"{name}.txt")
         sliced, decisions = read_decisions(path, len(levels))
         side = trip_outside(decisions)
@@ -534,14 +550,15 @@ def model_figures(directory, header, netlist, temperature, vcore):
         trip += side * (2 * reach + step)
     else:
         raise ModelError(f"the trip point lies more than {1e3 * (TRIP_MOVES + 1) * (2 * reach + step):.0f} mV "
-                         f"from vbrk ({vbrk:.4f} V)")
+                         f"from vthr ({vthr:.4f} V)")
     for number_of_pass, (step, reach) in enumerate(TRIP_PASSES[1:], start=2):
         name = f"trip{number_of_pass}"
         levels = trip + np.arange(-reach, reach + step / 2, step)
-        simulate(directory, name, trip_deck(header, netlist, name, vbrk, levels, vcore))
+        simulate(directory, name, trip_deck(header, netlist, name, levels))
         trip = read_trip(os.path.join(directory, f"{name}.txt"), len(levels))
     figures["trip_v"] = trip
     figures["trip_minus_vbrk_mv"] = 1e3 * (trip - vbrk)
+    figures["trip_minus_vthr_mv"] = 1e3 * (trip - vthr)
 
     # residue of the held x against f, from iterations of the loop
     residue_of, misfit = loop_residue(directory, header, netlist, swept, vbrk, orbit_low, orbit_high)
@@ -576,9 +593,9 @@ def command_environment(names, subject):
 
 def main():
     try:
-        directory, header, netlist, temperature, vcore = command_environment(
-            ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VCORE"], "the model")
-        figures, notes = model_figures(directory, header, netlist, float(temperature), float(vcore))
+        directory, header, netlist, temperature = command_environment(
+            ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"], "the model")
+        figures, notes = model_figures(directory, header, netlist, float(temperature))
     except (ModelError, dynamics.DynamicsError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

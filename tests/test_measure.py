@@ -10,7 +10,7 @@ from megrim import measure
 from megrim.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-MAP_COLUMNS = ["v-sweep", "x", "f", "y", "m3_vsd", "m3_vsd_sat", "vbrk", "vdda"]
+MAP_COLUMNS = ["v-sweep", "x", "f", "y", "m3_vsd", "m3_vsd_sat", "vbrk", "vdda", "vthr"]
 SUPPLY_COLUMNS = ["v-sweep", "x", "f", "vdda"]
 LOOP_COLUMNS = ["time", "x", "c2", "p1", "p1sw", "p2", "strobe", "m3_drive", "bit", "bit_valid"]
 VDD = 3.3
@@ -41,12 +41,13 @@ def sweep_grid():
     return np.round(np.arange(0, 2001) * 1e-3, 6)
 
 
-def write_map(directory, f=None, margin=None, vbrk=1.0, peak_shift=0.004):
+def write_map(directory, f=None, margin=None, vbrk=1.0, peak_shift=0.004, step=0.15):
     x = sweep_grid()
     f = np.maximum(tent(x), 0.2) if f is None else f
     margin = np.full_like(x, 0.5) if margin is None else margin
     write_table(directory / "map.txt", MAP_COLUMNS,
-                [x, x, f, f + 1.0, margin + 0.2, np.full_like(x, 0.2), np.full_like(x, vbrk), np.full_like(x, VDD)])
+                [x, x, f, f + 1.0, margin + 0.2, np.full_like(x, 0.2), np.full_like(x, vbrk), np.full_like(x, VDD),
+                 np.full_like(x, vbrk + step)])
     write_table(directory / "map_supply.txt", SUPPLY_COLUMNS,
                 [x, x, f + peak_shift, np.full_like(x, VDD + 0.1)])
 
@@ -377,12 +378,15 @@ def test_map_command(tmp_path):
         "fold_span_mv", "peak_x_v", "peak_f_v", "peak_height_mv", "orbit_low_v", "floor_v",
         "orbit_margin_mv", "peak_y_v", "m3_margin_min_mv", "rise_slope", "fall_slope_orbit",
         "fall_slope_worst", "rise_margin_min_mv", "top_width_mv", "lyapunov", "ones_fraction",
-        "ones_fraction_peak", "noiseless_period", "noise_estimate_uv", "vbrk_v", "vbrk_minus_peak_mv",
-        "peak_per_vdda"]
+        "ones_fraction_peak", "noiseless_period", "noise_estimate_uv", "ones_fraction_vthr", "vbrk_v",
+        "vbrk_minus_peak_mv", "vthr_minus_vbrk_mv", "peak_per_vdda"]
     assert figures["vbrk_minus_peak_mv"] == pytest.approx(-20, abs=1e-3)
     assert figures["peak_per_vdda"] == pytest.approx(0.04, abs=1e-6)
     assert figures["noiseless_period"] == 0
     assert figures["ones_fraction"] > figures["ones_fraction_peak"]
+    # the threshold 150 mV above the break counts fewer ones than the break
+    assert figures["vthr_minus_vbrk_mv"] == pytest.approx(150, abs=1e-3)
+    assert figures["ones_fraction_vthr"] < figures["ones_fraction"]
     # the tent reaches its 0.2 V floor 367 mV beyond the peak, short of 450 mV
     assert figures["fall_slope_worst"] == pytest.approx(0.0, abs=1e-3)
     assert figures["fold_span_mv"] == pytest.approx(366.7, abs=1.0)
@@ -738,8 +742,16 @@ def test_broken_map_files_fail(tmp_path, name, text):
 def test_map_with_moving_vbrk_fails(tmp_path):
     write_map(tmp_path)
     table = (tmp_path / "map.txt").read_text().splitlines()
-    table[10] = table[10][:-15] + " 3.30000000e+00"
-    table[10] = " ".join(table[10].split()[:-2] + ["1.20000000e+00", "3.30000000e+00"])
+    table[10] = " ".join(table[10].split()[:-3] + ["1.20000000e+00", "3.30000000e+00", "1.15000000e+00"])
     (tmp_path / "map.txt").write_text("\n".join(table) + "\n")
     with pytest.raises(MeasureError, match="vbrk moves"):
+        measure.measure_map(tmp_path, 27)
+
+
+def test_map_with_moving_vthr_fails(tmp_path):
+    write_map(tmp_path)
+    table = (tmp_path / "map.txt").read_text().splitlines()
+    table[10] = " ".join(table[10].split()[:-1] + ["1.30000000e+00"])
+    (tmp_path / "map.txt").write_text("\n".join(table) + "\n")
+    with pytest.raises(MeasureError, match="vthr moves"):
         measure.measure_map(tmp_path, 27)

@@ -1,23 +1,23 @@
 # megrim-fold
 
-megrim-fold is an analog entropy source for a microcontroller's random-number peripheral on IHP SG13G2. A discrete-time chaotic map iterates a held voltage x, and a StrongARM comparator slices each x(n) against the map's break point, handing one raw bit per iteration to 1.2 V core logic. The map is the three-transistor tent map of Dudek and Juncu ("An area and power efficient discrete-time chaos generator circuit", section 2.1) in sg13_hv devices: a PMOS source follower and an NMOS common-source branch share one current-source load, whose gate voltage sets the fold. A resistor ratio sets the falling slope. Every analog stage is powered only inside a 375 ns window per iteration, so the power falls with the rate, which a pin selects between 1 MS/s and 50 kS/s. The IP sits in the 3.3 V analog domain.
+megrim-fold is an analog entropy source for a microcontroller's random-number peripheral on IHP SG13G2. A discrete-time chaotic map iterates a held voltage x, and a StrongARM comparator slices each x(n) against a threshold set above the map's break point by a replica of its fold branch, handing one raw bit per iteration to 1.2 V core logic. The map is the three-transistor tent map of Dudek and Juncu ("An area and power efficient discrete-time chaos generator circuit", section 2.1) in sg13_hv devices: a PMOS source follower and an NMOS common-source branch share one current-source load, whose gate voltage sets the fold. A resistor ratio sets the falling slope. Every analog stage is powered only inside a 375 ns window per iteration, so the power falls with the rate, which a pin selects between 1 MS/s and 50 kS/s. The IP sits in the 3.3 V analog domain.
 
 ## Block diagram
 
 ```
  iref, code[3:0] --> fold_bias --vfold, vbn--+------------------+
  bias_c --LS--> en ---------^                |                  |
-                                      break_replica --vbrk--+   |
+                                      break_replica --vthr--+   |
                                                             |   v
        +--> map_cell --y--TG1(phi1)--C2--fold_buffer--TG2(phi2)--+
        |                                                         |
        x <------------- C1, cleared by clr_c --------------------+
        |
-       +--> strongarm(inp = vbrk, inn = x, clk = strobe_c) --q--> bit_out (vcore) --> bit_c
+       +--> strongarm(inp = vthr, inn = x, clk = strobe_c) --q--> bit_out (vcore) --> bit_c
  phi1_c, phi2_c, clr_c, strobe_c --LS--> 3.3 V gate nets    fold_core = map, buffer, TG1, TG2, clear, C1, C2
 ```
 
-bit_c is 1 when x(n) is above the break point.
+bit_c is 1 when x(n) is above the threshold vthr, which the break replica holds 134 to 168 mV above the break point vbrk, near the level that divides the map's orbit into equal halves (design notes, Threshold above the break).
 
 | Port of megrim_fold | Domain | Function |
 |---|---|---|
@@ -27,7 +27,7 @@ bit_c is 1 when x(n) is above the break point.
 | iref | analog | sinks the 1 uA reference from its own supply |
 | code0 to code3 | core level | fold code, default 8 (code3 high) |
 | bias_c, clr_c, phi2_c, strobe_c, phi1_c | core level | phases from the sequencer |
-| bit_c | core level | the comparator's decision, 1 for x above the break |
+| bit_c | core level | the comparator's decision, 1 for x above the threshold vthr |
 
 | Port of megrim_seq | Direction | Function |
 |---|---|---|
@@ -47,7 +47,7 @@ The sequencer (rtl/megrim_seq.sv) makes the five control signals from an 8 MHz c
 |---|---|---|---|---|---|---|
 | 0 | 0 | 1 | 0 | 0 | 0 | C1 cleared to vss |
 | 1 | 1 | 0 | 1 | 0 | 0 | bias, map and buffer on; the buffer writes x(n) = f(x(n-1)) onto C1 |
-| 2 | 1 | 0 | 0 | 1 | 0 | comparator slices x(n) against vbrk |
+| 2 | 1 | 0 | 0 | 1 | 0 | comparator slices x(n) against vthr |
 | 3 | 1 | 0 | 0 | 0 | 1 | the map's output y(n) is sampled onto C2 |
 | 4 and on | 0 | 0 | 0 | 0 | 0 | idle, 4 cycles at 1 MS/s and 156 at 50 kS/s |
 
@@ -124,7 +124,7 @@ make loop          # the 1 MS/s loop at typical: prints the figures, then x(n), 
 
 `make test` builds the drawn loop core (build/gds/fold_core.gds, from layout/fold_core.py with KLayout), runs the unit tests (pytest), prints the project's own LU.b and wide-metal spacing figures of the core (`make layout_rules`), and then runs `signoff run` on every configuration in signoff/: megrim.toml for the whole IP and fold_core.toml for the drawn core (DRC, LVS and the composite map on its extraction). It ends by printing signoff/pending, the list of what is not met or not built yet. `make layout_png` draws doc/fold_core_layout.png from the GDS. `make BENCH CORNER=ss_cold` runs one bench at one corner (map, loop_fast, loop_slow, startup, startup_vdda_first, startup_vcore_first, level_shifter, strongarm, slicer, slicer_slow, fold_settling, buffer_step, bias_skew). `make seq_tb` compiles and runs the sequencer's testbench in Icarus, which compares every output in every cycle with its own model of the phases and prints failures and unknown_outputs. `make seq_flow` runs the sequencer through the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, ihp-sg13g2, corners slow and fast with a 5% derate) in build/seq_flow and prints setup_slack_ns, hold_slack_ns and route_violations; the flow's own `make lvs` fails as installed and is not run.
 
-The model bench (`signoff sim signoff/megrim.toml model --corner tt`) builds the map's model from the blocks at one corner or mismatch sample: f from the loop core's DC sweep, a residue for charge injection, droop and buffer error from short loop transients, hold noise from .noise (kT/C where .noise reads below it, an estimate either way) and the trip point from the slicer. It iterates the model 10^6 times and prints lyapunov, ones_fraction, min_entropy (the most-common-value estimate) and nist_min_entropy, the estimate of NIST's SP 800-90B non-IID assessment (`ea_non_iid`, Debian package sp800-90b-entropy-assessment, which .ci/run installs) on the same bits. The predict bench runs megrim_fold free at 1 MS/s at tt and prints the rms of the model's one-step prediction of x(n+1).
+The model bench (`signoff sim signoff/megrim.toml model --corner tt`) builds the map's model from the blocks at one corner or mismatch sample: f from the loop core's DC sweep, a residue for charge injection, droop and buffer error from short loop transients, hold noise from .noise (kT/C where .noise reads below it, an estimate either way) and the trip point from strobes of the slicer against the break replica's threshold in loop windows. It iterates the model 10^6 times and prints lyapunov, ones_fraction, min_entropy (the most-common-value estimate) and nist_min_entropy, the estimate of NIST's SP 800-90B non-IID assessment (`ea_non_iid`, Debian package sp800-90b-entropy-assessment, which .ci/run installs) on the same bits. The predict bench runs megrim_fold free at 1 MS/s at tt and prints the rms of the model's one-step prediction of x(n+1).
 
 Longer runs stay off CI, and each writes its table into doc/ with every miss: `make map_grid` sweeps the map over the processes tt, ss, ff, sf and fs, vdda 3.0, 3.3 and 3.6 V and -40, 27 and 85 C (doc/map_grid.rst), `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (doc/crossings.rst), `make model_crossings` runs the model there (doc/model_crossings.rst), and `make bifurcation` runs the map at every fold code 0 to 15 at the three corners (doc/bifurcation.rst and its plot). Their configurations are in sweeps/, outside signoff/, so that CI does not run them. `make datasheet RESULTS=...` draws the datasheet's curves from the spec folder of a whole run of megrim.toml.
 

@@ -1,6 +1,6 @@
 # megrim-fold datasheet
 
-megrim-fold is an analog entropy source for the random-number peripheral of a microcontroller on IHP SG13G2. A discrete-time chaotic map iterates a held voltage x in the 3.3 V domain. In each iteration a StrongARM comparator slices x(n) against the break point of the map, and the decision reaches the 1.2 V core as one raw bit. The map is the three-transistor tent map of Dudek and Juncu ("An area and power efficient discrete-time chaos generator circuit", section 2.1) built from sg13_hv devices. Every analog stage is powered only inside a window of three clock cycles per iteration, so the supply power follows the rate, which the rate pin selects between 1 MS/s and 50 kS/s.
+megrim-fold is an analog entropy source for the random-number peripheral of a microcontroller on IHP SG13G2. A discrete-time chaotic map iterates a held voltage x in the 3.3 V domain. In each iteration a StrongARM comparator slices x(n) against a threshold that a replica of the map's fold branch sets above the map's break point, so that the bit is balanced, and the decision reaches the 1.2 V core as one raw bit. The map is the three-transistor tent map of Dudek and Juncu ("An area and power efficient discrete-time chaos generator circuit", section 2.1) built from sg13_hv devices. Every analog stage is powered only inside a window of three clock cycles per iteration, so the supply power follows the rate, which the rate pin selects between 1 MS/s and 50 kS/s.
 
 The raw bits are meant for a conditioning stage and a health test in the core logic. They are correlated and biased, and their entropy per bit is given below under Entropy.
 
@@ -9,13 +9,13 @@ The raw bits are meant for a conditioning stage and a health test in the core lo
 ```
  iref, code[3:0] --> fold_bias --vfold, vbn--+------------------+
  bias_c --LS--> en ---------^                |                  |
-                                      break_replica --vbrk--+   |
+                                      break_replica --vthr--+   |
                                                             |   v
        +--> map_cell --y--TG1(phi1)--C2--fold_buffer--TG2(phi2)--+
        |                                                         |
        x <------------- C1, cleared by clr_c --------------------+
        |
-       +--> strongarm(inp = vbrk, inn = x, clk = strobe_c) --q--> bit_out (vcore) --> bit_c
+       +--> strongarm(inp = vthr, inn = x, clk = strobe_c) --q--> bit_out (vcore) --> bit_c
  phi1_c, phi2_c, clr_c, strobe_c --LS--> 3.3 V gate nets    fold_core = map, buffer, TG1, TG2, clear, C1, C2
 
  clk, rst_n, en, rate --> megrim_seq --> bias_c, clr_c, phi2_c, strobe_c, phi1_c
@@ -36,7 +36,7 @@ The IP has two parts. megrim_fold is the analog macro (cells/), and megrim_seq (
 | iref | analog | sinks a 1 uA reference, supplied from outside the vdda budget |
 | code0 to code3 | core level | fold code, 8 by default (code3 high) |
 | bias_c, clr_c, phi2_c, strobe_c, phi1_c | core level | phases from megrim_seq |
-| bit_c | core level | decision of the comparator, 1 when x(n) is above the break |
+| bit_c | core level | decision of the comparator, 1 when x(n) is above the threshold vthr |
 
 | Pin of megrim_seq | Direction | Function |
 |---|---|---|
@@ -58,7 +58,7 @@ One iteration takes 8 cycles of the 125 ns clock at 1 MS/s and 160 at 50 kS/s.
 |---|---|---|---|---|---|---|
 | 0 | 0 | 1 | 0 | 0 | 0 | C1 is cleared to vss |
 | 1 | 1 | 0 | 1 | 0 | 0 | bias, map and buffer on, the buffer writes x(n) = f(x(n-1)) onto C1 |
-| 2 | 1 | 0 | 0 | 1 | 0 | the comparator slices x(n) against vbrk |
+| 2 | 1 | 0 | 0 | 1 | 0 | the comparator slices x(n) against vthr |
 | 3 | 1 | 0 | 0 | 0 | 1 | the map's output y(n) is sampled onto C2 |
 | 4 and on | 0 | 0 | 0 | 0 | 0 | idle, 4 cycles at 1 MS/s and 156 at 50 kS/s |
 
