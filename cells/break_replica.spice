@@ -2,6 +2,7 @@
 
 * power switch
 XMswitch rail enb vdda vdda sg13_hv_pmos w=3.3u l=0.4u $ a sixth of the map's switch
+XMrail_park rail enb vss vss sg13_hv_nmos w=0.3u l=4u $ parks the rail at vss between windows, so that the operating point with the bias off has no floating node (it failed at ss, -40 C, 3.6 V without it); weak, so it draws little while the switch turns off
 
 * fold branch at one sixth, one finger of each of the map's six, resistors as six of the map's segments in series
 XM3 top vfold rail rail sg13_hv_pmos w=0.33u l=1u $ one finger of M3

@@ -123,8 +123,8 @@ A third review read the first cut as built and ran short benches at single corne
    * - C5
      - Between windows the replica's follower well is pulled to 0 V and forward-biases a junction on vbrk, which falls to 0.48 V within 20 us.
      - margin; a wrong statement in the notes
-     - M2's copy reaches vbrk through an NMOS switch on en, so its drain junction leaves vbrk between windows. vbrk ends the 50 kS/s idle 29 to 36 mV below its DC value at tt, ss_cold and ff_hot (design notes, Replica junction on vbrk). The note on the replica's bleed switch was corrected.
-     - slicer and slicer_slow benches (vbrk_idle_end_slow_v, trip_minus_vbrk_slow_mv)
+     - M2's copy reaches vbrk through an NMOS switch on en, so its drain junction leaves vbrk between windows. vbrk ended the 50 kS/s idle 29 to 36 mV below its DC value at tt, ss_cold and ff_hot (design notes, Replica junction on vbrk). The note on the replica's bleed switch was corrected. vthr, which now feeds the comparator, reaches the threshold stage's output through an NMOS switch on en as well, so no PMOS drain hangs on it. It ends the 50 kS/s idle 135, 72 and 204 mV below its DC value, pulled down through the narrow side's gate when the rail turns off and the stage's tail pulls the common source to vss, and comes back to 1.1, 5.3 and 2.0 mV under it by the strobe (slicer_slow, hand runs; design notes, Threshold above the break).
+     - slicer and slicer_slow benches (vthr_idle_end_slow_v, vthr_short_slow_mv, trip_minus_vthr_slow_mv)
    * - C6
      - With vdda up before vcore the cross-coupled level shifters come up in either state.
      - may block start-up
