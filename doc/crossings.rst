@@ -3,7 +3,7 @@ Crossings
 
 Each block's shortest bench at the crossings of the specification's ranges: ss at -40 C with vdda 3.6 V and vcore 1.08 V (ss_cold_high), ff at 85 C with vdda 3.0 V and vcore 1.08 V (ff_hot_low), ss transistors with bcs passives and ff transistors with wcs passives, and the skewed processes sf and fs at 3.3 V and 27 C. The map rows are also run at the supply and temperature ends of each crossing.
 
-The figures below are from transistors, with the loop core extracted from its drawing and every other block from its schematic, made by ``make crossings`` on commit f379d50 (the text of this file was written again on 57ebf49, whose circuits and benches are the same). This file is written by megrim/tables.py from that run's logs.
+The figures below are from transistors, with the loop core extracted from its drawing and every other block from its schematic, made by ``make crossings`` on commit 1115645 with uncommitted changes. This file is written by megrim/tables.py from that run's logs.
 
 Bench map
 ---------
@@ -15,6 +15,7 @@ Bench map
      - fold_span_mv
      - lyapunov
      - ones_fraction
+     - ones_fraction_vthr
      - peak_height_mv
      - rise_slope
      - fall_slope_orbit
@@ -23,303 +24,333 @@ Bench map
      - Misses
    * - ff_hot_low
      - 419
-     - 0.1661
-     - 0.5867
+     - 0.1665
+     - 0.5879
+     - 0.5
      - 481.8
      - 0.587
      - -2.174
      - 264.6
-     - 15.94
+     - 14.06
      - lyapunov, ones_fraction
    * - ff_hot_low, -40 C, 3.0 V
      - 485
-     - -0.2537
+     - -0.2538
      - 0.6667
+     - 0.3333
      - 602.4
      - 0.7671
      - -2.488
      - 265.7
-     - -0.1587
+     - -1.572
      - lyapunov, ones_fraction
    * - ff_hot_low, -40 C, 3.6 V
      - 490
      - -1.284
+     - 0.5091
      - 0.3333
      - 619.3
      - 0.7523
      - -2.561
      - 697.9
-     - 4.18
-     - lyapunov, ones_fraction
+     - 2.953
+     - lyapunov
    * - ff_hot_low, 85 C, 3.0 V
      - 419
-     - 0.1661
-     - 0.5867
+     - 0.1665
+     - 0.5879
+     - 0.5
      - 481.8
      - 0.587
      - -2.174
      - 264.6
-     - 15.94
+     - 14.06
      - lyapunov, ones_fraction
    * - ff_hot_low, 85 C, 3.6 V
      - 435
-     - 0.2891
-     - 0.6572
+     - 0.2895
+     - 0.6584
+     - 0.5207
      - 501.1
      - 0.5898
      - -2.294
      - 676.7
-     - 21.98
+     - 20.37
      - ones_fraction
    * - ff_wcs
      - 429
      - -0.1338
      - 0.6
+     - 0.4
      - 486.2
      - 0.6124
      - -2.397
      - 688.7
-     - 8.613
+     - 6.835
      - lyapunov, ones_fraction
    * - ff_wcs, -40 C, 3.0 V
      - 475
      - -0.8825
      - 0.6667
+     - 0.3333
      - 592
      - 0.7781
      - -2.544
      - 264.2
-     - -10.9
+     - -12.47
      - lyapunov, ones_fraction
    * - ff_wcs, -40 C, 3.6 V
      - 482
      - -0.5643
      - 0.3333
+     - 0.3333
      - 607.8
      - 0.7646
      - -2.617
      - 701.4
-     - -7.457
+     - -8.831
      - lyapunov, ones_fraction
    * - ff_wcs, 85 C, 3.0 V
      - 416
      - 0.3346
-     - 0.6962
+     - 0.6971
+     - 0.5664
      - 468.3
      - 0.6108
      - -2.278
      - 270.2
-     - 3.432
+     - 1.382
      - ones_fraction
    * - ff_wcs, 85 C, 3.6 V
      - 429
      - -0.1338
      - 0.6
+     - 0.4
      - 486.2
      - 0.6124
      - -2.397
      - 688.7
-     - 8.613
+     - 6.835
      - lyapunov, ones_fraction
    * - fs
      - 503
-     - 0.3571
-     - 0.6324
+     - 0.3568
+     - 0.633
+     - 0.5026
      - 641.8
      - 0.7285
      - -2.381
      - 335.1
-     - 2.932
+     - 0.6816
      - ones_fraction
    * - fs, -40 C, 3.0 V
      - 517
-     - 0.3781
-     - 0.6613
+     - 0.3782
+     - 0.6622
+     - 0.5298
      - 693.7
      - 0.7828
      - -2.344
      - 135.4
-     - -8.305
+     - -10.33
      - ones_fraction
    * - fs, -40 C, 3.6 V
      - 526
      - -0.2348
      - 0.6667
+     - 0.3333
      - 711.6
      - 0.7702
      - -2.423
      - 565
-     - -2.676
+     - -4.535
      - lyapunov, ones_fraction
    * - fs, 85 C, 3.0 V
      - 458
-     - 0.3324
-     - 0.6904
+     - 0.3332
+     - 0.6924
+     - 0.5853
      - 568.9
      - 0.6537
      - -2.205
      - 140.6
-     - 6.409
+     - 3.791
      - ones_fraction
    * - fs, 85 C, 3.6 V
      - 475
-     - 0.1186
-     - 0.6559
+     - 0.118
+     - 0.659
+     - 0.5521
      - 589.2
      - 0.6478
      - -2.319
      - 549.8
-     - 13.86
+     - 11.49
      - lyapunov, ones_fraction
    * - sf
      - 516
      - 0.3119
-     - 0.6246
+     - 0.6262
+     - 0.4842
      - 570.5
      - 0.7121
      - -2.421
      - 301.5
-     - 0.6093
+     - -1.187
      - ones_fraction
    * - sf, -40 C, 3.0 V
      - 522
      - -1.786
      - 0.6667
+     - 0.3333
      - 622.1
      - 0.7841
      - -2.504
      - 102.7
-     - -10.65
+     - -12.28
      - lyapunov, ones_fraction
    * - sf, -40 C, 3.6 V
      - 539
      - -0.3618
      - 0.3333
+     - 0.3333
      - 639.8
      - 0.7742
      - -2.617
      - 528.7
-     - -4.808
+     - -6.25
      - lyapunov, ones_fraction
    * - sf, 85 C, 3.0 V
      - 465
-     - 0.1995
-     - 0.6244
+     - 0.1998
+     - 0.6253
+     - 0.5
      - 498.5
      - 0.6079
      - -2.148
      - 110.2
-     - 4.308
+     - 2.167
      - lyapunov, ones_fraction
    * - sf, 85 C, 3.6 V
      - 488
-     - 0.3309
-     - 0.687
+     - 0.3306
+     - 0.6875
+     - 0.549
      - 517.9
      - 0.6112
      - -2.296
      - 515.5
-     - 11.28
+     - 9.402
      - ones_fraction
    * - ss_bcs
      - 557
-     - 0.3791
-     - 0.6428
+     - 0.3789
+     - 0.6439
+     - 0.5566
      - 723.2
      - 0.7869
      - -2.318
      - -15.53
-     - -9.122
+     - -11.29
      - ones_fraction
    * - ss_bcs, -40 C, 3.0 V
      - 557
-     - 0.3791
-     - 0.6428
+     - 0.3789
+     - 0.6439
+     - 0.5566
      - 723.2
      - 0.7869
      - -2.318
      - -15.53
-     - -9.122
+     - -11.29
      - ones_fraction
    * - ss_bcs, -40 C, 3.6 V
      - 584
      - -0.5914
      - 0.6667
+     - 0.3333
      - 744.3
      - 0.7795
      - -2.438
      - 396.3
-     - 0.5031
+     - -1.643
      - lyapunov, ones_fraction
    * - ss_bcs, 85 C, 3.0 V
      - 484
-     - 0.2176
-     - 0.6321
+     - 0.2178
+     - 0.6327
+     - 0.5414
      - 597.4
      - 0.6441
      - -2.065
      - -7.803
-     - 5.536
+     - 2.666
      - ones_fraction
    * - ss_bcs, 85 C, 3.6 V
      - 531
-     - 0.3339
-     - 0.6653
+     - 0.3335
+     - 0.6659
+     - 0.5629
      - 620.6
      - 0.6479
      - -2.229
      - 382.7
-     - 16.11
+     - 13.37
      - ones_fraction
    * - ss_cold_high
      - 570
      - -1.002
      - 0.6667
+     - 0.3333
      - 733.2
      - 0.7902
      - -2.476
      - 404.9
-     - -11.11
+     - -13.48
      - lyapunov, ones_fraction
    * - ss_cold_high, -40 C, 3.0 V
      - 544
-     - 0.3074
-     - 0.6511
+     - 0.3052
+     - 0.6516
+     - 0.4976
      - 714.7
      - 0.7976
      - -2.354
      - -12.39
-     - -18.75
+     - -21.09
      - ones_fraction
    * - ss_cold_high, -40 C, 3.6 V
      - 570
      - -1.002
      - 0.6667
+     - 0.3333
      - 733.2
      - 0.7902
      - -2.476
      - 404.9
-     - -11.11
+     - -13.48
      - lyapunov, ones_fraction
    * - ss_cold_high, 85 C, 3.0 V
      - 493
-     - 0.3346
-     - 0.7001
+     - 0.3354
+     - 0.7021
+     - 0.6041
      - 586
      - 0.6702
      - -2.162
      - 1.246
-     - -5.83
+     - -8.91
      - ones_fraction
    * - ss_cold_high, 85 C, 3.6 V
      - 525
      - 0.3466
-     - 0.6615
+     - 0.6624
+     - 0.5343
      - 607.2
      - 0.6726
      - -2.326
      - 398.9
-     - 3.564
+     - 0.5821
      - ones_fraction
 
 Bench buffer_step
@@ -335,8 +366,8 @@ Bench buffer_step
      - Misses
    * - ff_hot_low
      - 1.134
-     - 0.893
-     - 2.427
+     - 0.901
+     - 2.428
      - none
    * - ff_wcs
      - 1.247
@@ -344,10 +375,10 @@ Bench buffer_step
      - 0.307
      - none
    * - fs
-     - 1.353
-     - 0.643
-     - 0.814
-     - none
+     - no value
+     - no value
+     - no value
+     - buffer_error1_mv has no value, buffer_error2_mv has no value, buffer_error3_mv has no value
    * - sf
      - 1.217
      - 0.613
@@ -376,34 +407,34 @@ Bench fold_settling
      - settle_error3_mv
      - Misses
    * - ff_hot_low
-     - 5.827
-     - 1.937
-     - 5.761
+     - 5.075
+     - 3.017
+     - 5.069
      - none
    * - ff_wcs
-     - 7.464
-     - 4.034
-     - 7.572
+     - 6.624
+     - 5.282
+     - 6.823
      - none
    * - fs
-     - 6.677
-     - 1.325
-     - 6.826
+     - 5.632
+     - 2.922
+     - 5.725
      - none
    * - sf
-     - 6.663
-     - 1.196
-     - 6.744
+     - 5.575
+     - 2.799
+     - 5.627
      - none
    * - ss_bcs
-     - 4.601
-     - -0.621
-     - 4.936
+     - 3.656
+     - 0.989
+     - 3.901
      - none
    * - ss_cold_high
-     - 6.45
-     - 0.618
-     - 6.607
+     - 5.216
+     - 2.565
+     - 5.249
      - none
 
 Bench bias_skew
@@ -417,124 +448,124 @@ Bench bias_skew
      - vfold_lead_ns
      - Misses
    * - ff_hot_low
-     - 0.615
-     - 7.21
+     - 0.412
+     - 7.221
      - none
    * - ff_hot_low, -40 C, 3.0 V
-     - 2.525
-     - 4.528
+     - 1.175
+     - 4.538
      - c2_skew_error_mv
    * - ff_hot_low, -40 C, 3.6 V
-     - 3.351
-     - 3.77
+     - 1.9
+     - 3.778
      - c2_skew_error_mv
    * - ff_hot_low, 85 C, 3.0 V
-     - 0.615
-     - 7.21
+     - 0.412
+     - 7.221
      - none
    * - ff_hot_low, 85 C, 3.6 V
-     - 0.917
-     - 5.979
+     - 0.269
+     - 5.994
      - none
    * - ff_wcs
-     - 0.632
-     - 6.157
+     - 0.146
+     - 6.17
      - none
    * - ff_wcs, -40 C, 3.0 V
-     - 2.137
-     - 4.678
-     - c2_skew_error_mv
+     - 0.958
+     - 4.685
+     - none
    * - ff_wcs, -40 C, 3.6 V
-     - 2.739
-     - 3.886
+     - 1.542
+     - 3.895
      - c2_skew_error_mv
    * - ff_wcs, 85 C, 3.0 V
-     - 0.57
-     - 7.434
+     - 0.365
+     - 7.445
      - none
    * - ff_wcs, 85 C, 3.6 V
-     - 0.632
-     - 6.157
+     - 0.146
+     - 6.17
      - none
    * - fs
-     - 1.227
-     - 5.739
-     - c2_skew_error_mv
+     - 0.281
+     - 5.751
+     - none
    * - fs, -40 C, 3.0 V
-     - 1.908
-     - 4.981
-     - c2_skew_error_mv
+     - 0.653
+     - 4.995
+     - none
    * - fs, -40 C, 3.6 V
-     - 2.3
-     - 4.081
+     - 1.104
+     - 4.091
      - c2_skew_error_mv
    * - fs, 85 C, 3.0 V
-     - 0.603
-     - 7.825
+     - 0.341
+     - 7.842
      - none
    * - fs, 85 C, 3.6 V
-     - 0.677
-     - 6.418
+     - 0.285
+     - 6.431
      - none
    * - sf
-     - 1.406
-     - 5.569
-     - c2_skew_error_mv
+     - 0.355
+     - 5.582
+     - none
    * - sf, -40 C, 3.0 V
-     - 1.899
-     - 4.815
-     - c2_skew_error_mv
+     - 0.657
+     - 4.833
+     - none
    * - sf, -40 C, 3.6 V
-     - 2.453
-     - 3.976
+     - 1.204
+     - 3.989
      - c2_skew_error_mv
    * - sf, 85 C, 3.0 V
-     - 0.648
-     - 7.577
+     - 0.378
+     - 7.591
      - none
    * - sf, 85 C, 3.6 V
-     - 0.651
-     - 6.25
+     - 0.407
+     - 6.261
      - none
    * - ss_bcs
-     - 1.513
-     - 5.167
-     - c2_skew_error_mv
+     - 0.362
+     - 5.177
+     - none
    * - ss_bcs, -40 C, 3.0 V
-     - 1.513
-     - 5.167
-     - c2_skew_error_mv
+     - 0.362
+     - 5.177
+     - none
    * - ss_bcs, -40 C, 3.6 V
-     - 1.94
-     - 4.208
-     - c2_skew_error_mv
+     - 0.706
+     - 4.217
+     - none
    * - ss_bcs, 85 C, 3.0 V
-     - 0.7
-     - 8.021
+     - 0.33
+     - 8.036
      - none
    * - ss_bcs, 85 C, 3.6 V
-     - 0.679
-     - 6.551
+     - 0.458
+     - 6.565
      - none
    * - ss_cold_high
-     - 1.587
-     - 4.351
-     - c2_skew_error_mv
+     - 0.552
+     - 4.364
+     - none
    * - ss_cold_high, -40 C, 3.0 V
-     - 1.264
-     - 5.358
-     - c2_skew_error_mv
+     - 0.265
+     - 5.372
+     - none
    * - ss_cold_high, -40 C, 3.6 V
-     - 1.587
-     - 4.351
-     - c2_skew_error_mv
+     - 0.552
+     - 4.364
+     - none
    * - ss_cold_high, 85 C, 3.0 V
-     - 0.625
-     - 8.304
+     - 0.277
+     - 8.316
      - none
    * - ss_cold_high, 85 C, 3.6 V
-     - 0.63
-     - 6.769
+     - 0.409
+     - 6.782
      - none
 
 Bench slicer
@@ -545,45 +576,52 @@ Bench slicer
 
    * - Where
      - trip_minus_vbrk_mv
-     - vbrk_dc_v
-     - vbrk_at_strobe_v
+     - trip_minus_vthr_mv
+     - vthr_dc_v
+     - vthr_at_strobe_v
      - decision_ns
      - Misses
    * - ff_hot_low
-     - 2.85
-     - 1.028
-     - 1.027
-     - 6.832
+     - 174.2
+     - 8.956
+     - 1.191
+     - 1.19
+     - 9.857
      - none
    * - ff_wcs
-     - 4.259
-     - 1.173
-     - 1.171
-     - 5.506
+     - 175.4
+     - 7.696
+     - 1.339
+     - 1.334
+     - 8.18
      - none
    * - fs
-     - 0.09794
-     - 1.044
-     - 1.043
-     - 7.869
+     - 153.6
+     - 3.407
+     - 1.192
+     - 1.19
+     - 8.603
      - none
    * - sf
-     - 0.05867
-     - 1.085
-     - 1.084
-     - 7.237
+     - 156
+     - 2.359
+     - 1.236
+     - 1.234
+     - 8.877
      - none
    * - ss_bcs
-     - -2.751
-     - 0.9329
-     - 0.9322
-     - 14.11
+     - 131.9
+     - -2.561
+     - 1.065
+     - 1.063
+     - 12.61
      - none
    * - ss_cold_high
-     - -2.13
-     - 1.085
-     - 1.084
-     - 8.558
+     - 136.8
+     - -1.653
+     - 1.221
+     - 1.217
+     - 8.343
      - none
 
 Bench strongarm
@@ -598,34 +636,34 @@ Bench strongarm
      - sa_kick_c1_mv
      - Misses
    * - ff_hot_low
-     - -1.691
-     - 6.73
-     - 0.517
+     - -1.758
+     - 11.7
+     - 0.4973
      - none
    * - ff_wcs
-     - 1.639
-     - 7.52
-     - 0.2287
+     - 1.589
+     - 11.65
+     - 0.221
      - none
    * - fs
-     - -0.3799
-     - 7.42
-     - 0.2603
+     - -0.4285
+     - 11.47
+     - 0.2525
      - none
    * - sf
-     - -0.531
-     - 8.39
-     - 0.2331
+     - -2.504
+     - 14.44
+     - 0.2247
      - none
    * - ss_bcs
-     - -4.325
-     - 9.85
-     - 0.2746
+     - -4.364
+     - 13.68
+     - 0.2654
      - none
    * - ss_cold_high
-     - -2.307
-     - 11.46
-     - 0.1229
+     - -2.334
+     - 14.6
+     - 0.1199
      - none
 
 Bench level_shifter

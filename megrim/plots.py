@@ -35,10 +35,12 @@ def row_value(values_path, row, where):
 def composite_map(runs, path):
     figure, axis = pyplot().subplots(figsize=(4.0, 3.2), dpi=100)
     for corner in CORNERS:
-        table = measure.read_table(os.path.join(runs, "map", corner, "map.txt"), ["v-sweep", "x", "f", "y", "m3_vsd", "m3_vsd_sat", "vbrk", "vdda"])
-        axis.plot(table["x"], table["f"], label=corner, linewidth=1.0)
+        table = measure.read_table(os.path.join(runs, "map", corner, "map.txt"), ["v-sweep", "x", "f", "vthr"])
+        line, = axis.plot(table["x"], table["f"], label=corner, linewidth=1.0)
+        threshold = measure.constant_column(table["vthr"], "vthr")
+        axis.axvline(threshold, color=line.get_color(), linewidth=0.6, linestyle=":")
     axis.plot([0, 2.2], [0, 2.2], color="grey", linewidth=0.6, linestyle="--")
-    axis.set_xlabel("x (V)", fontsize=8)
+    axis.set_xlabel("x (V), the slicer's threshold vthr dotted", fontsize=8)
     axis.set_ylabel("f(x) (V)", fontsize=8)
     axis.tick_params(labelsize=7)
     axis.legend(fontsize=7)

@@ -55,35 +55,36 @@ The bit is registered at the end of cycle 3 and bit_valid is high in cycle 4.
 
 ## Results
 
-The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. The model rows are judged on the Python model of the map, built from simulations of those blocks. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on commit 2477f7f, which ended SIGNOFF PASS for fold_core.toml and SIGNOFF OPEN for megrim.toml. doc/datasheet.md gives the same figures as a reference manual.
+The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. The model rows are judged on the Python model of the map, built from simulations of those blocks. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on commit 1115645, which ended SIGNOFF PASS for fold_core.toml and SIGNOFF FAIL for megrim.toml, because fast_period_mismatch, missed in one sample, was not yet on the pending list; with it there the verdict is SIGNOFF OPEN. doc/datasheet.md gives the same figures as a reference manual.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | map_fold_span, core_fold_span: span of df/dx <= -2 (map, extracted core) | at least 400 mV | 510 mV | 544 mV | 435 mV |
 | chaos_typical, fast_period: shortest period in 60 iterations at 1 MS/s (loop_fast) | at least 17 | 60 (none found) | 60 | 60 |
-| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 37 and 23 | 37 and 23 | 38 and 22 |
-| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 6.44 mV | 5.57 mV | 7.75 mV |
-| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 6.37 mV | 5.29 mV | 7.65 mV |
-| strobe_lead_fast, strobe_lead_slow: comparator tail after TG2 opens (loop benches) | at least 2 ns | 4.55 ns | 4.00 ns | 4.73 ns |
+| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 29 and 31 | 30 and 30 | 29 and 31 |
+| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 6.82 mV | 5.85 mV | 7.68 mV |
+| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 6.31 mV | 5.26 mV | 7.58 mV |
+| strobe_lead_fast, strobe_lead_slow: comparator tail after TG2 opens (loop benches) | at least 2 ns | 4.56 ns | 4.01 ns | 4.74 ns |
 | startup: iterations to the first x(n) above the break (startup) | at most 8 | 3 | 2 | 3 |
-| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in every sample, ones 34 to 40, zeros 20 to 26 | | |
-| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.76 uW | | |
-| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 98.7 uW, unmet | | |
+| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in nine samples and 13 in sample 10, unmet; ones 28 to 32, zeros 28 to 32 | | |
+| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.92 uW | | |
+| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 102.4 uW, unmet | | |
 | map_lyapunov: DC map exponent, kT/C noise estimate (map) | at least 0.2 | 0.386 | 0.306 | 0.290 |
 | map_lyapunov_ends: the same at vdda 3.0 and 3.6 V with -40 and 85 C | at least 0.2 | -1.33 to 0.35 over the 12 ends, six unmet (period 3 at -40 C) | | |
-| map_ones, map_ones_ends: DC map ones fraction against vbrk (map) | 0.45 to 0.55 | 0.648, unmet | 0.651, unmet | 0.661, unmet; 0.33 to 0.70 at the ends |
+| map_ones, map_ones_ends: DC map ones fraction against vbrk (map) | 0.45 to 0.55 | 0.648, unmet | 0.652, unmet | 0.661, unmet; 0.33 to 0.70 at the ends |
 | vfold_lead, vfold_lead_ends: TG1 opening to vfold's turn-off, bias_c 1 ns early (bias_skew) | at least 2 ns | 4.65 ns | 4.37 ns | 4.98 ns; 2.78 ns at the worst end |
 | skew_c2, skew_c2_ends: C2 error with bias_c 1 ns early or late (bias_skew) | at most 1 mV | 0.326 mV | 0.265 mV | 0.273 mV; 1.918 mV at the worst end, three ends unmet |
 | startup_vdda_first, startup_vcore_first: escape with the supplies 10 us apart | at most 8 | 3 and 3 | 2 and 2 | 3 and 3 |
-| idle currents: vdda only, and between windows after start-up | at most 10 and 150 nA | 0.18 to 2.3 nA and 2.1 to 4.6 nA over the corners | | |
+| idle currents: vdda only, and between windows after start-up | at most 10 and 150 nA | 0.16 to 2.3 nA and 2.1 to 4.6 nA over the corners | | |
 | shifter_unpowered: vdda current of a level shifter without vcore | at most 10 nA | 0.036 nA | 0.012 nA | 0.19 nA |
-| slicer_offset_mismatch: trip point minus vbrk, 30 samples at tt (slicer) | 3 sigma at most 10 mV | -4.10 to +4.27 mV (3 sigma about the mean) | | |
-| model_lyapunov: the model's exponent (model) | at least 0.2 | 0.371 | 0.348 | 0.281 |
-| model_lyapunov_mismatch: the same in 30 samples at tt (model) | at least 0.2 | 0.242 to 0.402 | | |
-| model_ones: the model's ones fraction (model) | 0.45 to 0.55 | 0.638, unmet | 0.658, unmet | 0.651, unmet |
-| model_min_entropy: most-common-value estimate (model), stretch | at least 0.8 | 0.646, unmet | 0.602, unmet | 0.617, unmet |
-| nist_min_entropy: ea_non_iid on the same bits (model), a figure without a row | | 0.165 | 0.145 | 0.072 |
-| predict_rms: the model's one-step prediction against the loop at 1 MS/s (predict, extracted core) | at most 5 mV | 1.57 mV | | |
+| slicer_offset_mismatch: trip point minus vthr, 30 samples at tt (slicer) | -10 to +10 mV, 3 sigma | -3.16 to +7.82 mV (3 sigma about the mean) | | |
+| slicer_threshold_mismatch: trip point minus vbrk, 30 samples at tt (slicer) | 120 to 210 mV, 3 sigma | 142.9 to 166.8 mV (3 sigma about the mean) | | |
+| model_lyapunov: the model's exponent (model) | at least 0.2 | 0.371 | 0.349 | 0.283 |
+| model_lyapunov_mismatch: the same in 30 samples at tt (model) | at least 0.2 | 0.249 to 0.401 | | |
+| model_ones: the model's ones fraction (model) | 0.45 to 0.55 | 0.512 | 0.520 | 0.529 |
+| model_min_entropy: most-common-value estimate (model), stretch | at least 0.8 | 0.962 | 0.940 | 0.915 |
+| nist_min_entropy: ea_non_iid on the same bits (model), a figure without a row | | 0.142 | 0.196 | 0.020 |
+| predict_rms: the model's one-step prediction against the loop at 1 MS/s (predict, extracted core) | at most 5 mV | 1.52 mV | | |
 | seq_bench, seq_reset: failures and unknown outputs (seq_tb, Icarus) | 0 | 0 and 0 | | |
 | flow_setup, flow_hold, flow_route: after ORFS routing, slow and fast with a 5% derate (seq_flow) | slack at least 0, no violations | 99.24 ns, 0.124 ns, 0 | | |
 
@@ -98,14 +99,16 @@ The map bench also prints the shape of the composite map, from the same CI run o
 | y at the peak | 2.53 V | 2.64 V | 2.41 V |
 | smallest Vsd margin of M3 over the orbit | 318 mV | -12 mV | 671 mV |
 | mean slope, rising and falling over the orbit | 0.72, -2.42 | 0.80, -2.35 | 0.59, -2.30 |
-| vbrk minus the peak | 1.7 mV | -18.7 mV | 21.4 mV |
+| vbrk minus the peak | -0.3 mV | -21.1 mV | 19.8 mV |
+| vthr minus vbrk, the slicer's threshold step | 151.9 mV | 134.4 mV | 167.7 mV |
+| ones fraction against vthr | 0.517 | 0.498 | 0.523 |
 | change of f(c) per volt of vdda | 0.27 V/V | 0.31 V/V | 0.27 V/V |
 
 Block benches, run one at a time with `signoff sim signoff/megrim.toml BENCH --corner tt` (hand runs). The level shifter was run on commit de678b2 and has not changed since; the comparator, with its turn-on delay, was run on commit ee95a80. `make crossings` records the same benches at the crossings of the operating range in doc/crossings.rst.
 
 | Bench | Figure | tt |
 |---|---|---|
-| slicer | trip point minus DC vbrk; vbrk at the strobe against DC (commit f379d50, extracted core, before the comparator's turn-on delay) | 0.07 mV; 1.064 against 1.065 V |
+| slicer | trip point minus DC vthr; trip point minus DC vbrk; vthr at the strobe against DC (commit 1115645, extracted core) | 2.38 mV; 154.3 mV; 1.2124 against 1.2146 V |
 | fold_settling | y on C2 at the end of phase 1 minus DC y, where df/dx is -2.0, -2.6 and -2.3 (commit f379d50, extracted core) | 6.6, 1.3 and 6.8 mV |
 | buffer_step | x on C1 at the end of phase 2 minus the buffer's DC output, for C2 at 1.2, 2.0 and 2.7 V (commit f379d50, schematic) | 1.3, 0.6 and 1.0 mV |
 | level_shifter | delay rising and falling; vdda charge per rising and falling edge, 30 fF on each output | 1.11 and 0.88 ns; 0.153 and 0.157 pC |
@@ -130,7 +133,7 @@ Longer runs stay off CI, and each writes its table into doc/ with every miss: `m
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout with the kit's PCell library and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The CI run on commit 2477f7f took 2882 s on this machine with 8 cores, 2749 s of it in the spec check of megrim.toml, whose longest benches are loop_fast (13 runs on the extracted core, about 13 minutes each), the model (3 corners and 30 samples) and the slicer's 30 samples.
+The CI run on commit 1115645 took about 63 minutes on this machine with 8 cores, while other simulations of this work shared them, 3396 s of it in the spec check of megrim.toml (the run on commit 2477f7f, alone on the machine, took 2882 s), whose longest benches are loop_fast (13 runs on the extracted core, about 13 minutes each), the model (3 corners and 30 samples) and the slicer's 30 samples.
 
 ## Layout of the repository
 

@@ -81,14 +81,14 @@ The fold code sets the current of M3 through vfold and with it the peak and the 
 
 Conditions are the three corners of the specification: tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 85 C), with the loop core simulated from its extraction and every other block from its SPICE netlist. Min and max are over the three corners unless the row says otherwise. The run behind each figure is given in the last column.
 
-Sources: "CI" is the whole sign-off run of megrim.toml by `.ci/run` on commit 2477f7f; "hand" is `signoff sim signoff/megrim.toml BENCH --corner tt,ss_cold,ff_hot --samples 0` on the sources of commit ee95a80, whose cells are those of 2477f7f. "Extracted" means the loop core from its drawing with the other blocks as transistors from their netlists; "schematic" means transistor netlists with estimated wire loads; "model" means the Python model of the map, built from simulations of the blocks on the extracted core.
+Sources: "CI" is the whole sign-off run of megrim.toml by `.ci/run` on commit 1115645; "hand" is `signoff sim signoff/megrim.toml BENCH --corner tt,ss_cold,ff_hot --samples 0` on the sources of commit ee95a80 for the comparator, whose cell has not changed since, and of commit 1115645 for the slicer. "Extracted" means the loop core from its drawing with the other blocks as transistors from their netlists; "schematic" means transistor netlists with estimated wire loads; "model" means the Python model of the map, built from simulations of the blocks on the extracted core.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
-| vdda supply power at 1 MS/s, bench reference excluded | 72.1 (ss_cold) | 98.7 | 130.4 (ff_hot) | uW | loop_fast, extracted; tt CI, corners hand |
-| vdda supply power at 50 kS/s, bench reference excluded | 3.54 (ss_cold) | 4.76 | 6.45 (ff_hot) | uW | loop_slow, extracted; tt CI, corners hand |
-| vdda current between windows after start-up | 2.11 (tt) | 2.11 | 4.59 (ff_hot) | nA | startup_vdda_first and startup_vcore_first, extracted, CI |
-| vdda current with vcore off | 0.18 (ss_cold) | 0.25 | 2.29 (ff_hot) | nA | startup, extracted, CI |
+| vdda supply power at 1 MS/s, bench reference excluded | 74.4 (ss_cold) | 102.4 | 134.7 (ff_hot) | uW | loop_fast, extracted, CI |
+| vdda supply power at 50 kS/s, bench reference excluded | 3.66 (ss_cold) | 4.92 | 6.65 (ff_hot) | uW | loop_slow, extracted, CI |
+| vdda current between windows after start-up | 2.12 (tt) | 2.12 | 4.59 (ff_hot) | nA | startup_vdda_first and startup_vcore_first, extracted, CI |
+| vdda current with vcore off | 0.16 (ss_cold) | 0.23 | 2.27 (ff_hot) | nA | startup, extracted, CI |
 | vdda current of one level shifter with vcore off | 0.012 (ss_cold) | 0.036 | 0.19 (ff_hot) | nA | level_shifter, schematic, CI |
 | Fold span, input range where df/dx is -2 or steeper | 435 (ff_hot) | 510 | 544 (ss_cold) | mV | map, extracted, CI |
 | Break point c of the map | 0.948 (ss_cold) | 1.063 | 1.165 (ff_hot) | V | map, extracted, CI |
@@ -96,41 +96,45 @@ Sources: "CI" is the whole sign-off run of megrim.toml by `.ci/run` on commit 24
 | Mean rising slope over the orbit | 0.59 (ff_hot) | 0.72 | 0.80 (ss_cold) | | map, extracted, CI |
 | Mean falling slope over the orbit | -2.42 (tt) | -2.42 | -2.30 (ff_hot) | | map, extracted, CI |
 | Lowest orbit point above the buffer's floor | 73 (ss_cold) | 213 | 380 (ff_hot) | mV | map, extracted, CI |
-| vbrk minus the map's peak | -18.7 (ss_cold) | 1.7 | 21.4 (ff_hot) | mV | map, extracted, CI |
+| vbrk minus the map's peak | -21.1 (ss_cold) | -0.3 | 19.8 (ff_hot) | mV | map, extracted, CI |
+| Threshold step vthr minus vbrk | 134.4 (ss_cold) | 151.9 | 167.7 (ff_hot) | mV | map, extracted, CI; 130 to 175 mV at the supply and temperature ends (slicer, hand) |
+| Comparator trip point minus vthr | -5.4 (ss_cold) | 2.4 | 12.1 (ff_hot) | mV | slicer, schematic with the extracted core, hand |
 | Change of f(c) per volt of vdda | 0.27 (ff_hot) | 0.27 | 0.31 (ss_cold) | V/V | map, extracted, CI |
-| Tracking error max abs(x(n+1) - f(x(n))) at 1 MS/s | 5.57 (ss_cold) | 6.44 | 7.75 (ff_hot) | mV | loop_fast, extracted, CI |
-| Tracking error at 50 kS/s, 8 iterations | 5.29 (ss_cold) | 6.37 | 7.65 (ff_hot) | mV | loop_slow, extracted, CI |
+| Tracking error max abs(x(n+1) - f(x(n))) at 1 MS/s | 5.85 (ss_cold) | 6.82 | 7.68 (ff_hot) | mV | loop_fast, extracted, CI |
+| Tracking error at 50 kS/s, 8 iterations | 5.26 (ss_cold) | 6.31 | 7.58 (ff_hot) | mV | loop_slow, extracted, CI |
 | Shortest period within 60 iterations at 1 MS/s | 60 | 60 | 60 | iterations | loop_fast, extracted, CI (60 means none found) |
-| Ones in 60 bits at 1 MS/s | 37 | 37 | 38 | bits | loop_fast, extracted, CI |
-| Same, 10 mismatch samples at tt: period, ones | 60, 34 | | 60, 40 | | loop_fast, extracted, CI |
+| Ones in 60 bits at 1 MS/s | 29 | 29 | 30 | bits | loop_fast, extracted, CI |
+| Same, 10 mismatch samples at tt: period, ones | 13, 28 | | 60, 32 | | loop_fast, extracted, CI; period 13 in sample 10, 60 (none found) in the other nine |
 | Iterations to escape the cleared state, either supply first | 2 (ss_cold) | 3 | 3 | iterations | startup, startup_vdda_first, startup_vcore_first, extracted, CI |
-| Comparator trip point minus vbrk over 30 mismatch samples at tt, mean minus and plus 3 sigma | -4.10 | | +4.27 | mV | slicer, schematic with the extracted core, CI |
+| Comparator trip point minus vthr over 30 mismatch samples at tt, mean minus and plus 3 sigma | -3.16 | | +7.82 | mV | slicer, schematic with the extracted core, CI |
+| Comparator trip point minus vbrk over the same samples, mean minus and plus 3 sigma | 142.9 | | 166.8 | mV | slicer, schematic with the extracted core, CI |
 | Comparator decision time after strobe_c, with its turn-on delay | 11.94 (ff_hot) | 11.96 | 13.32 (ss_cold) | ns | strongarm, schematic, hand |
 | Comparator kick on a floating 1.5 pF input | 0.11 (ss_cold) | 0.24 | 0.52 (ff_hot) | mV | strongarm, schematic, hand |
-| Lead of the comparator's tail over TG2's opening | 4.00 (ss_cold) | 4.55 | 4.73 (ff_hot) | ns | loop_fast and loop_slow, extracted, CI |
+| Lead of the comparator's tail over TG2's opening | 4.01 (ss_cold) | 4.56 | 4.74 (ff_hot) | ns | loop_fast and loop_slow, extracted, CI |
 | Lead of vfold's turn-off over TG1's opening, bias_c 1 ns early | 4.37 (ss_cold) | 4.65 | 4.98 (ff_hot) | ns | bias_skew, extracted, CI; 2.78 ns at the worst supply and temperature end |
 | C2 error with bias_c 1 ns early or late | 0.27 (ss_cold) | 0.33 | 0.27 (ff_hot) | mV | bias_skew, extracted, CI; up to 1.918 mV at the ends, over the 1 mV row |
-| Lyapunov exponent of the DC map with hold noise | 0.290 (ff_hot) | 0.386 | 0.306 (ss_cold) | | map, extracted, CI; -1.33 to 0.35 at the supply and temperature ends |
+| Lyapunov exponent of the DC map with hold noise | 0.291 (ff_hot) | 0.386 | 0.305 (ss_cold) | | map, extracted, CI; -1.33 to 0.35 at the supply and temperature ends |
 | Ones fraction of the DC map against vbrk | 0.648 (tt) | 0.648 | 0.661 (ff_hot) | | map, extracted, CI; 0.33 to 0.70 at the ends |
-| Model Lyapunov exponent | 0.281 (ff_hot) | 0.371 | 0.348 (ss_cold) | | model, CI; 0.242 to 0.402 over 30 mismatch samples at tt |
-| Model ones fraction | 0.638 (tt) | 0.638 | 0.658 (ss_cold) | | model, CI; 0.613 to 0.660 over the 30 samples |
-| Model one-step prediction of x(n+1), rms and largest, 31 iterations at 1 MS/s | | 1.57 and 3.86 | | mV | predict, extracted against the model, CI |
+| Ones fraction of the DC map against vthr | 0.498 (ss_cold) | 0.517 | 0.523 (ff_hot) | | map, extracted, CI; 0.500 to 0.604 at the 85 C ends, 0.33 (period 3) at the -40 C ends |
+| Model Lyapunov exponent | 0.283 (ff_hot) | 0.371 | 0.349 (ss_cold) | | model, CI; 0.249 to 0.401 over 30 mismatch samples at tt |
+| Model ones fraction | 0.512 (tt) | 0.512 | 0.529 (ff_hot) | | model, CI; 0.469 to 0.545 over the 30 samples |
+| Model one-step prediction of x(n+1), rms and largest, 31 iterations at 1 MS/s | | 1.52 and 3.84 | | mV | predict, extracted against the model, CI |
 | Sequencer setup and hold slack after routing, slow and fast corners with a 5% derate | | 99.24 and 0.124 | | ns | seq_flow, ORFS, CI; 0 routing violations |
 | Sequencer bench and reset test: failures, unknown outputs after reset | | 0 and 0 | | | seq_tb, Icarus, CI |
 
 ## Entropy
 
-The figures here come from the model (model bench, CI run on commit 2477f7f): 10^6 iterations of the map of each corner with the hold noise of both holds, which is an estimate from .noise because ngspice's transient carries no device noise. Two estimates of the min-entropy are given for the same 10^6 bits.
+The figures here come from the model (model bench, CI run on commit 1115645): 10^6 iterations of the map of each corner with the hold noise of both holds, which is an estimate from .noise because ngspice's transient carries no device noise. Two estimates of the min-entropy are given for the same 10^6 bits.
 
 | Estimate, bit per raw bit | ss_cold | tt | ff_hot | 30 mismatch samples at tt |
 |---|---|---|---|---|
-| most-common-value estimate | 0.602 | 0.646 | 0.617 | 0.597 to 0.704 |
-| NIST SP 800-90B non-IID assessment (ea_non_iid) | 0.145 | 0.165 | 0.072 | 0.141 to 0.176 |
-| ones fraction | 0.658 | 0.638 | 0.651 | 0.613 to 0.660 |
+| most-common-value estimate | 0.940 | 0.962 | 0.915 | 0.873 to 0.986 |
+| NIST SP 800-90B non-IID assessment (ea_non_iid) | 0.196 | 0.142 | 0.020 | 0.046 to 0.167 |
+| ones fraction | 0.520 | 0.512 | 0.529 | 0.469 to 0.545 |
 
-The most-common-value estimate reads only the bias of the bit. The bits of a chaotic map are also correlated from one iteration to the next, and the non-IID assessment, whose predictors see that, gives a far lower figure. A conditioning stage should therefore be sized on the non-IID figure: at 0.072 bit per raw bit (ff_hot), 1 MS/s yields about 72 kbit of min-entropy per second and 50 kS/s about 3.6 kbit per second. The bit is biased towards one because the map's rising slope a and falling slope -b satisfy a(b - 1) < 1 over most of the orbit, so most zeros are followed by a one.
+The most-common-value estimate reads only the bias of the bit. The bits of a chaotic map are also correlated from one iteration to the next, and the non-IID assessment, whose predictors see that, gives a far lower figure. A conditioning stage should therefore be sized on the non-IID figure: at 0.020 bit per raw bit (ff_hot), 1 MS/s yields about 20 kbit of min-entropy per second and 50 kS/s about 1 kbit per second. Against the break point vbrk the bit would be biased towards one, because the map's rising slope a and falling slope -b satisfy a(b - 1) < 1 over most of the orbit, so most zeros are followed by a one (ones fractions of 0.648 to 0.661 on the DC maps). The comparator therefore slices against vthr, which the break replica holds 134 to 168 mV above vbrk, near the level that divides the orbit into equal halves.
 
-The map is not chaotic over the whole operating range. At -40 C its DC map falls into a stable period-3 cycle with vdda at 3.6 V at tt, ss and ff, and has a negative exponent with vdda at 3.0 V at tt and ff (map bench, CI run on commit 2477f7f). At ff, 85 C and 3.0 V the exponent is 0.16. The record "Model at the crossings" (make model_crossings on commit 146c5fe) shows the same: ss at -40 C with 3.6 V gives a period-3 orbit and no entropy. Where the map is periodic the raw bits repeat, so the integrator's health tests (repetition count and adaptive proportion) must run on every bit and must be able to stop the source.
+The map is not chaotic over the whole operating range. At -40 C its DC map falls into a stable period-3 cycle with vdda at 3.6 V at tt, ss and ff, and has a negative exponent with vdda at 3.0 V at tt and ff (map bench, CI run on commit 1115645). At ff, 85 C and 3.0 V the exponent is 0.16. The record "Model at the crossings" (make model_crossings on commit 1115645) shows the same: ss at -40 C with 3.6 V gives a period-3 orbit and no entropy, and at ff, 85 C, 3.0 V the non-IID assessment gives 0 with a ones fraction of 0.500. Where the map is periodic the raw bits repeat, so the integrator's health tests (repetition count and adaptive proportion) must run on every bit and must be able to stop the source.
 
 ![Composite map at the three corners](map_corners.png)
 
@@ -144,9 +148,10 @@ The map is not chaotic over the whole operating range. At -40 C its DC map falls
 
 signoff/pending lists everything not met, with its best figure and the attempts made. Of the specification's rows:
 
-- model_ones: the model's ones fraction is 0.638 to 0.658 at the three corners against 0.45 to 0.55. The DC map carries the bias (map_ones, 0.648 to 0.661).
+- fast_period_mismatch: in one of the ten mismatch samples at tt (sample 10) the loop at 1 MS/s falls into a period-13 cycle within 60 iterations, against a shortest period of at least 17. The map's periodic windows are the cause, as at the cold ends below.
+- map_ones: against vbrk the DC map's ones fraction is 0.648 to 0.661; the bit is balanced against vthr instead (model_ones is met).
 - map_lyapunov_ends and map_ones_ends: six of the twelve supply and temperature ends have an exponent below 0.2, all at -40 C or at ff, 85 C and 3.0 V, and no end has a ones fraction inside 0.45 to 0.55.
 - skew_c2_ends: with bias_c 1 ns early, C2 moves by 1.174 mV at tt, -40 C, 3.6 V, 1.18 mV at ff, -40 C, 3.0 V and 1.918 mV at ff, -40 C, 3.6 V, against 1 mV.
-- The stretch rows are missed: model min-entropy 0.602 to 0.646 (most-common-value) against 0.8, and 98.7 uW at 1 MS/s against 30 uW.
+- The stretch row fast_power is missed: 102.4 uW at 1 MS/s against 30 uW. The other stretch row, the model's most-common-value min-entropy, is met (0.915 to 0.962 against 0.8); the non-IID figure above is far lower.
 
 Budgets of the plan that are not met, with no row failing on them: the map's shape box (peak height, slopes), M3's headroom and the orbit margin at ss_cold, the replica's offset from the peak (up to 24 mV against 10 mV), the supply dependence of the peak (0.27 to 0.31 V/V against 0.05), the settling, TG1 injection and comparator kick budgets, and the level shifter's charge per edge.
