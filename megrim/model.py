@@ -224,11 +224,6 @@ def iteration_deck(header, netlist, plan):
                 iteration_sources(plan), CIRCUIT, control)
 
 
-def trip_start(index):
-    """Start of the window whose strobe reads level index; the lead-in strobes come first."""
-    return iteration_start(TRIP_LEAD_STROBES + index)
-
-
 def trip_deck(header, netlist, name, levels):
     """One loop window for each level, x driven to the level between strobes and floating over each decision.
 
