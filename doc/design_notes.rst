@@ -192,7 +192,7 @@ The plan puts the comparator's trip point within 10 mV of the threshold at which
 
 The replica's hold bleed cannot make the step, because vbrk falls as the bleed grows. A current from the reference through rppd does not follow the medians either: one rppd unit is 6.91, 7.52 and 6.29 kOhm at tt, ss_cold and ff_hot (a throwaway operating point), so such a step falls from ss_cold to ff_hot, where the medians rise. The difference of two gate-source voltages at equal currents rises with temperature as the medians do. For sg13_hv PMOS at 0.5 uA (0.5 by 2 um against 20 by 4 um) it came out at 0.84 and 1.14 times its tt value at ss_cold and ff_hot, and for NMOS pairs at 0.94 and 1.07 times (throwaway operating points), so the replica now ends in an NMOS follower with an unequal input pair: the pair shares one tail and a PMOS mirror gives each side half of it, and its output vthr feeds the comparator in place of vbrk. No current is subtracted, so only the pair's and the mirror's mismatch move the step. Three attempts came before the kept sizing (slicer bench, hand runs on the schematic of fold_bias and the replica with the extracted core):
 
-- With a 1 uA tail and the mirror on the replica's switched rail, the tail pulls the pair's common source to vss between windows, and through the narrow side's gate that pulls vthr down by 40 to 110 mV; at 1 MS/s vthr reached the strobe 5.4 and 13.6 mV under its DC level at tt and ss_cold and 1.6 mV over it at ff_hot.
+- With a 1 uA tail and the mirror on the replica's switched rail, the tail pulls the pair's common source to vss between windows, and through the narrow side's gate that pulls vthr down by 37 to 110 mV; at 1 MS/s vthr reached the strobe 5.4 and 13.6 mV under its DC level at tt and ss_cold and 1.6 mV over it at ff_hot.
 - A switch in the tail, to let the common source float between windows, left ngspice without an operating point at tt, with the mirror on the rail and on vdda alike. Not kept. The follower's output is now parked at vss between windows by a weak NMOS, without which the operating point also failed at ss_cold, and a switch carries no DC current between that output and vthr, so no PMOS drain hangs on vthr.
 - A 0.1 pF hold on vthr in place of 0.2 pF settled closer (-2.8 mV at tt) but let the comparator's kick move the trip 5.4 mV from vthr's DC level against 1.4 mV. Not kept.
 
@@ -200,7 +200,7 @@ Screened at the supply and temperature ends of the three corners, the slicer ben
 
 With a 2 uA tail (1 uA to each side) the step vthr - vbrk is 151.9, 134.4 and 167.7 mV at tt, ss_cold and ff_hot, and the slicer trips 154.3, 129.0 and 179.8 mV above vbrk (slicer, hand runs). Over 30 mismatch samples at tt the step runs from 146.4 to 156.7 mV (sigma 3.11 mV), the trip minus vthr from -1.6 to +7.3 mV (sigma 2.11 mV) and the trip minus vbrk from 145.1 to 163.5 mV (sigma 3.99 mV). The project's row slicer_offset_mismatch now holds the comparator against vthr, its reference, at 10 mV either way, and the new row slicer_threshold_mismatch holds the trip minus vbrk inside the tt model's span of 120 to 210 mV. The DC maps of the map bench give ones fractions against vthr of 0.517, 0.497 and 0.523 at the three corners, and 0.500 to 0.604 at the 85 C ends (0.604 at ss, 85 C, 3.0 V); against vbrk they stay at 0.648 to 0.662 (map, hand runs). The model gives ones fractions of 0.512, 0.519 and 0.529 (model, hand runs). loop_fast at tt gives 29 ones and 31 zeros in 60 bits. The stage adds about 2 uA to each window: loop_slow draws 4.92 uW at tt against 4.76 uW before, and loop_fast 102.6 uW against 98.7 uW (hand runs).
 
-The comparator's offset grows with its input level: on the strongarm bench with the reference at 1.0, 1.2 and 1.37 V it is -0.5, +2.0 and +8.3 mV at tt and -1.7, +0.9 and +7.4 mV at ff_hot (hand runs), and vthr sits 150 to 170 mV higher than vbrk did. On the slicer bench the trip lies +2.4, -5.4 and +12.1 mV from vthr's DC level at tt, ss_cold and ff_hot; the model's trip search, which strobes the slicer against the same replica in loop windows but on the loop core's own C1, reads +0.9, -1.1 and -5.7 mV. Ideal drives for bias and strobe in place of the level shifters moved the slicer bench's figure at ff_hot by under 1 mV (scratch decks), so the two benches differ on the x side, which this work did not trace further. Both sets of trips lie inside the model's spans above.
+The comparator's offset grows with its input level: on the strongarm bench with the reference at 1.0, 1.2 and 1.37 V it is -0.5, +2.0 and +8.3 mV at tt and -1.7, +0.9 and +7.4 mV at ff_hot (hand runs), and vthr sits 134 to 168 mV higher than vbrk did. On the slicer bench the trip lies +2.4, -5.4 and +12.1 mV from vthr's DC level at tt, ss_cold and ff_hot; the model's trip search, which strobes the slicer against the same replica in loop windows but on the loop core's own C1, reads +0.9, -1.1 and -5.7 mV. Ideal drives for bias and strobe in place of the level shifters moved the slicer bench's figure at ff_hot by under 1 mV (scratch decks), so the two benches differ on the x side, which this work did not trace further. Both sets of trips lie inside the model's spans above.
 
 Period-13 cycle in a mismatch sample
 ------------------------------------
