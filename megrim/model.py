@@ -178,15 +178,29 @@ def iteration_start(index):
     return LEAD_IN + index * PERIOD
 
 
-def iteration_sources(plan):
-    """Sequencer phases for the free iterations; a set iteration drives x in place of the clear and phase 2."""
+def lead_in_phases():
+    """Every phase low, after a lead-in with both holds driven, so that the operating point has no floating node."""
     phases = {name: [(0.0, 0.0)] for name in PHASES}
-    force = [(0.0, 1.0)]
-    level = [(0.0, plan[0][1])]
-
-    # a lead-in with both holds driven, so that the operating point has no floating node
     for name in ("bias", "phi2", "phi1"):
         phases[name] = [(0.0, 1.0), (LEAD_IN - 2 * CYCLE, 1.0), (LEAD_IN - 2 * CYCLE + EDGE, 0.0)]
+    return phases
+
+
+def window(phases, start):
+    """The bias window of the iteration from start, cycles 1 to 3, with the strobe in cycle 2."""
+    pulse(phases["bias"], start + CYCLE, start + 4 * CYCLE)
+    pulse(phases["strobe_control"], start + 2 * CYCLE, start + 3 * CYCLE)
+
+
+def phase_sources(phases):
+    return [f"v{name.split('_')[0]} {name} 0 {waveform(points)}" for name, points in phases.items()]
+
+
+def iteration_sources(plan):
+    """Sequencer phases for the free iterations; a set iteration drives x in place of the clear and phase 2."""
+    phases = lead_in_phases()
+    force = [(0.0, 1.0)]
+    level = [(0.0, plan[0][1])]
 
     for index, (kind, value) in enumerate(plan):
         start = iteration_start(index)
@@ -199,12 +213,10 @@ def iteration_sources(plan):
         else:
             pulse(phases["clear"], start, start + CYCLE)
             pulse(phases["phi2"], start + CYCLE, start + 2 * CYCLE)
-        pulse(phases["bias"], start + CYCLE, start + 4 * CYCLE)
-        pulse(phases["strobe_control"], start + 2 * CYCLE, start + 3 * CYCLE)
+        window(phases, start)
         pulse(phases["phi1"], start + 3 * CYCLE, start + 4 * CYCLE)
 
-    sources = [f"v{name.split('_')[0]} {name} 0 {waveform(points)}" for name, points in phases.items()]
-    return sources + [
+    return phase_sources(phases) + [
         f"vforce force 0 {waveform(force)}",
         "vloop loop 0 1",
         f"vlevel level 0 {waveform(level)}",
@@ -230,21 +242,17 @@ def trip_deck(header, netlist, name, levels):
     The bias windows and the strobe follow the loop's timing at 1 MS/s, so that the replica's threshold
     is read as the loop reads it. The first strobes, at the first level, only bring vbrk and vthr to
     their periodic state and are not read. Both holds are driven in the lead-in, as in the iteration deck."""
-    phases = {name: [(0.0, 0.0)] for name in PHASES}
-    for phase in ("bias", "phi2", "phi1"):
-        phases[phase] = [(0.0, 1.0), (LEAD_IN - 2 * CYCLE, 1.0), (LEAD_IN - 2 * CYCLE + EDGE, 0.0)]
+    phases = lead_in_phases()
     force, level = [(0.0, 1.0)], [(0.0, levels[0])]
     shown = [levels[0]] * TRIP_LEAD_STROBES + list(levels)
     for index, value in enumerate(shown):
         start = iteration_start(index)
         edge = start + 2 * CYCLE
-        pulse(phases["bias"], start + CYCLE, start + 4 * CYCLE)
-        pulse(phases["strobe_control"], edge, edge + CYCLE)
+        window(phases, start)
         force += [(edge, 1.0), (edge + EDGE, 0.0), (edge + CYCLE + 2 * EDGE, 0.0), (edge + CYCLE + 3 * EDGE, 1.0)]
         if index + 1 < len(shown):
             level += [(edge + CYCLE, value), (edge + CYCLE + EDGE, shown[index + 1])]
-    sources = [f"v{phase.split('_')[0]} {phase} 0 {waveform(points)}" for phase, points in phases.items()]
-    sources += [
+    sources = phase_sources(phases) + [
         f"vforce force 0 {waveform(force)}",
         "vloop loop 0 0",
         f"vlevel level 0 {waveform(level)}",

@@ -36,10 +36,9 @@ def phase_sources(count):
         start = iteration_start(index)
         model.pulse(phases["clear"], start, start + CYCLE)
         model.pulse(phases["phi2"], start + CYCLE, start + 2 * CYCLE)
-        model.pulse(phases["bias"], start + CYCLE, start + 4 * CYCLE)
-        model.pulse(phases["strobe_control"], start + 2 * CYCLE, start + 3 * CYCLE)
+        model.window(phases, start)
         model.pulse(phases["phi1"], start + 3 * CYCLE, start + 4 * CYCLE)
-    return [f"v{name.split('_')[0]} {name} 0 {model.waveform(points)}" for name, points in phases.items()]
+    return model.phase_sources(phases)
 
 
 def loop_deck(header, netlist, count):
