@@ -7,9 +7,28 @@ BENCHES := map loop_fast loop_slow startup startup_vdda_first startup_vcore_firs
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all cosim gds layout_png test loop $(BENCHES) seq_tb seq_flow map_grid bifurcation crossings model_crossings layout_rules datasheet clean
+.PHONY: all cosim gds packages assessment layout_png test loop $(BENCHES) seq_tb seq_flow map_grid bifurcation crossings model_crossings layout_rules datasheet clean
 
 all: cosim gds
+
+# the Python packages that the measurement code, the model, the layout rule figures and their tests
+# import, installed once for each build folder
+PACKAGES := numpy pytest klayout
+build/packages.stamp:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check $(PACKAGES)
+	mkdir -p $(@D)
+	touch $@
+
+packages: build/packages.stamp
+
+# matplotlib, for the plots of the datasheet and the bifurcation off CI
+build/plot_packages.stamp: build/packages.stamp
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
+	touch $@
+
+# NIST's SP 800-90B assessment, which the model runs on its bits, from the distribution
+assessment:
+	@command -v ea_non_iid >/dev/null || { apt-get update -qq && apt-get install -y -qq sp800-90b-entropy-assessment; }
 
 # the wrapper is compiled first so that its timescale also covers megrim_seq
 build/cosim/megrim_seq_cosim.vvp: rtl/megrim_seq_cosim.sv rtl/megrim_seq.sv
@@ -30,7 +49,7 @@ layout_png: build/gds/fold_core.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -b -r layout/plot.py -rd source=$< -rd output=doc/fold_core_layout.png
 
 # unit tests, then every sign-off configuration whole
-test: cosim gds
+test: cosim gds packages assessment
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m megrim.layout_rules build/gds/fold_core.gds --cell fold_core
 	@for config in $(CONFIGS); do \
@@ -40,22 +59,22 @@ test: cosim gds
 	@echo "== signoff/pending"; cat signoff/pending
 
 # the 1 MS/s loop at one corner, with its bits and figures
-loop: cosim
+loop: cosim gds packages
 	$(SIGNOFF) sim signoff/megrim.toml loop_fast --corner $(CORNER) --samples 0
 	@cat build/signoff/megrim.sim.loop_fast/spec/loop_fast/$(CORNER)/iterations.txt
 
 # one bench at one corner, e.g. make slicer CORNER=ss_cold
-$(BENCHES): cosim
+$(BENCHES): cosim gds packages
 	$(SIGNOFF) sim signoff/megrim.toml $@ --corner $(CORNER) --samples 0
 
 # off CI: the datasheet's curves from the results of a whole run of megrim.toml
 RESULTS ?= build/signoff/megrim/spec
-datasheet:
+datasheet: build/plot_packages.stamp
 	$(PYTHON) -m megrim.plots $(RESULTS) --out doc
 
 # off CI: the DC map at every fold code, at the three corners
 CODE_LIST := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
-bifurcation: gds
+bifurcation: gds build/plot_packages.stamp
 	-$(SIGNOFF) sim signoff/megrim.toml map --corner tt,ss_cold,ff_hot --at fold_code=$(CODE_LIST) --samples 0 -j $(JOBS) \
 		--out build/sweeps/bifurcation
 	$(PYTHON) -m megrim.bifurcation build/sweeps/bifurcation/spec/map --command "make bifurcation" \
@@ -67,7 +86,7 @@ seq_tb:
 
 # off CI: the DC map over every process, supply and temperature
 GRID_CORNERS := grid_tt,grid_ss,grid_ff,grid_sf,grid_fs
-map_grid:
+map_grid: gds packages
 	-$(SIGNOFF) sim sweeps/grid.toml map --corner $(GRID_CORNERS) --at vdd=3.0,3.3,3.6 --at temp=-40,27,85 \
 		--samples 0 --out build/sweeps/grid
 	$(PYTHON) -m megrim.tables build/sweeps/grid/spec --title "DC map over the operating range" \
@@ -79,7 +98,7 @@ map_grid:
 # off CI: the shortest bench of each block at the crossings of the ranges
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs,sf,fs
 CROSSING_BENCHES := map buffer_step fold_settling bias_skew slicer strongarm level_shifter
-crossings: cosim
+crossings: cosim gds packages
 	-$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		--out build/sweeps/crossings
 	$(PYTHON) -m megrim.tables build/sweeps/crossings/spec --title "Crossings" \
@@ -96,7 +115,7 @@ crossings: cosim
 		--bound c2_skew_error_mv:-1:1 > doc/crossings.rst.new && mv doc/crossings.rst.new doc/crossings.rst
 
 # off CI: the model at the same crossings, its long records included
-model_crossings: gds
+model_crossings: gds packages assessment
 	-$(SIGNOFF) sim sweeps/crossings.toml model --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out build/sweeps/model_crossings
 	$(PYTHON) -m megrim.tables build/sweeps/model_crossings/spec --title "Model at the crossings" \
@@ -106,7 +125,7 @@ model_crossings: gds
 		--bound lyapunov:0.2: --bound ones_fraction:0.45:0.55 > doc/model_crossings.rst.new && mv doc/model_crossings.rst.new doc/model_crossings.rst
 
 # the project's own LU.b and wide-metal spacing figures on the drawn loop core
-layout_rules: build/gds/fold_core.gds
+layout_rules: build/gds/fold_core.gds packages
 	$(PYTHON) -m megrim.layout_rules build/gds/fold_core.gds --cell fold_core
 
 # the sequencer through the stock OpenROAD flow, in build/seq_flow

@@ -54,11 +54,11 @@ xearly vdda vcore bias_early phi2_c phi1_c x_source skew_copy
 xon_time vdda vcore bias_on_time phi2_c phi1_c x_source skew_copy
 xlate vdda vcore bias_late phi2_c phi1_c x_source skew_copy
 
-* held-on copy on its own supply for the DC map
-vcopy vdda_copy 0 {vdd}
-vcopy_reference copy_supply_ref 0 {vdd}
+* held-on copy on its own supplies for the DC map, powered only in the DC sweep
+vcopy vdda_copy 0 dc {vdd} pwl(0 0)
+vcopy_reference copy_supply_ref 0 dc {vdd} pwl(0 0)
 xcopy_reference copy_supply_ref copy_iref bench_reference
-vcopy_core copy_vcore 0 {vcore}
+vcopy_core copy_vcore 0 dc {vcore} pwl(0 0)
 xcopy_code copy_vcore 0 copy_code0 copy_code1 copy_code2 copy_code3 default_code
 rcopy_on vdda_copy copy_on 1k
 rcopy_off copy_off 0 1k

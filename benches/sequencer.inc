@@ -28,9 +28,8 @@ abridge_out [phi1_dig clr_dig phi2_dig strobe_dig bias_dig bit_dig bit_valid_dig
 
 .model seq_to_logic adc_bridge in_low={vcore/2} in_high={vcore/2}
 .model seq_to_core dac_bridge out_low=0 out_high={vcore} out_undef={vcore/2}
-* signoff replaces $ROOT by the project root. ngspice lowercases the path, so a
-* hand run needs a link named $root in its run folder
-.model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/megrim_seq_cosim.vvp"]
+* the including deck defines the co-simulation seq_cosim: benches/sequencer_cosim.inc for the deck
+* benches, and the loop command's own line for the loop decks
 
 * output buffers
 xbuffer_phi1 phi1_c phi1_pre vcore vss sg13g2_buf_2

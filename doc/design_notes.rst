@@ -11,7 +11,7 @@ The first strongarm drove a NAND latch straight from its two output nodes. The l
 Open-loop sweep lost the sequencer
 ----------------------------------
 
-The loop decks first swept the open-loop copy with a .dc analysis beside the transient. The co-simulated sequencer starts its Icarus process in the first analysis and cannot be started again, so the second analysis ran with every sequencer output at 0 and ngspice warned of mismatched co-simulator ports. The copy is now driven by a staircase of 5 mV steps, 125 ns each, during the transient itself, and the measurement takes f at the end of each step.
+The loop decks first swept the open-loop copy with a .dc analysis beside the transient. The co-simulated sequencer starts its Icarus process in the first analysis and cannot be started again, so the second analysis ran with every sequencer output at 0 and ngspice warned of mismatched co-simulator ports. A .dc after the transient fails the same way (d_cosim warns of 5 inputs against 0, and signoff voids the run). The copy was then driven by a staircase of 5 mV steps, 125 ns each, during the transient itself, which kept a second extracted core with its bias powered through the whole record and took a third of the loop's run time (640 against 434 CPU-seconds for loop_fast at tt, see CI run time). The loop benches are now commands (megrim/loop.py) that run two decks at the same corner: the loop with the co-simulated sequencer, and a DC sweep of the open-loop copy in 1 mV steps (benches/open_loop_copy.inc), each in its own ngspice run.
 
 Control nets at mid-rail
 ------------------------
@@ -206,3 +206,69 @@ Period-13 cycle in a mismatch sample
 ------------------------------------
 
 In the CI run on commit 1115645 loop_fast at tt settled into a period-13 cycle in mismatch sample 10 (fast_period_mismatch, shortest period 13 against at least 17), where every sample of the CI run on commit 2477f7f had run 60 iterations without a period. The loop core did not change between the two runs, but the threshold stage's devices changed the mismatch draws: sample 10's open-loop map gives f(1.3 V) = 1.194 V against 1.238 V before. Its x sequence repeats exactly from iteration 24 on. So the map with some mismatch draws has periodic windows at tt, as it has at the cold ends (map_lyapunov_ends). This is not fixed; the map's retunes (Map retune) are the attempts that stand for it, and signoff/pending keeps the row.
+
+In the run of ``signoff run signoff/megrim.toml`` on the work tree of the CI-time changes (before their commit) every one of the ten samples ran 60 iterations without a period again, with 30 to 33 ones. The loop benches now compose their decks from the sign-off's cell netlist and the loop's circuit, so the devices come in another order than in the loop decks before, and the samples are most likely draws other than those of commit 1115645. fast_period_mismatch is off the pending list, since nothing fails under it; the cause, the map's periodic windows, stands under map_lyapunov_ends.
+
+CI run time
+-----------
+
+A clean-clone CI run on commit 93e91e7 took 3000 s on 8 cores, and its benches about 21,250 s of single-thread run time, 11,967 s of it in the 13 runs of loop_fast (megrim-fold design review, D9). Each loop run carried a second extracted core with its bias, swept by a staircase through the whole record, and ngspice ran every deck with the sequencer's XSPICE bridges at a truncation-error tolerance (trtol) of 1 instead of its default of 7: it lowers trtol to 1 for the whole circuit once an XSPICE device is present, and prints "Reducing trtol to 1 for xspice 'A' devices" in the log.
+
+Levers, each run at tt before (a clone of commit 93e91e7) and after (the work tree that became the next commit), with ``signoff sim signoff/megrim.toml BENCH --corner tt --samples 0``, while 3 to 8 other simulations shared the 8 cores; the seconds are the user CPU time of the whole command (bias_skew runs tt and its four supply and temperature ends):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 8 40
+
+   * - Bench
+     - Lever
+     - Before (s)
+     - After (s)
+     - Figures, before and after
+   * - loop_fast
+     - f from a DC sweep of the open-loop copy in a deck of its own (megrim/loop.py); xtrtol 7 in the loop and start-up decks
+     - 640
+     - 285
+     - see below
+   * - loop_slow
+     - the same
+     - 226
+     - 130
+     - track_mv 6.3057 and 6.4201; ones and zeros 5 and 3 in both; c1_float_max_mv 3.9031 and 3.8939; c2_float_max_mv 17.737 and 17.725; tg1, tg2 and vfold leads 7.5196, 4.5587 and 5.8021 against 7.517, 4.5561 and 5.7939 ns; power_uw 4.9211 and 4.9268
+   * - model
+     - the trip search's first pass over 7 levels 5 mV apart (plus and minus 15 mV) in place of 11 (plus and minus 25 mV), moved by its span at most 14 times in place of 8, so that it reaches as far
+     - 70.6
+     - 64.7
+     - the same to the last printed digit (lyapunov 0.37073, ones_fraction 0.51191, nist_min_entropy 0.14175, trip_minus_vbrk_mv 152.63)
+   * - bias_skew
+     - the held-on copy for the DC map powered only in the DC sweep (its sources are 0 V in the transient)
+     - 226
+     - 173
+     - the same to the last printed digit at tt and the four ends (c2_skew_error_mv 0.326, 0.663, 1.174, 0.361 and 0.326; vfold_lead_early_ns 4.652, 3.899, 3.025, 6.6958 and 5.324)
+   * - startup, startup_vdda_first, startup_vcore_first
+     - xtrtol 7
+     - 104, 104 and 98
+     - 58, 63 and 63
+     - escape_iterations and first_one_bit the same (3 and 3 in each); idle_running_na 2.1201 and 2.106 (vdda first), 2.1202 and 2.1059 (vcore first); idle_vdda_only_na 0.23025 and 0.22993
+
+loop_fast at tt, before, with the DC copy alone (a scratch copy of the work tree without the xtrtol line, so trtol still 1) and with both levers:
+
+======================  ========  ================  ===========
+figure                  before    DC copy, trtol 1  both levers
+======================  ========  ================  ===========
+track_mv                6.8164    6.6337            6.7802
+ones and zeros          29, 31    32, 28            34, 26
+c1_float_max_mv         3.933     3.9329            3.9268
+c2_float_max_mv         17.933    17.93             17.872
+tg1_lead_min_ns         7.5196    7.5196            7.5163
+tg2_lead_min_ns         4.5582    4.5582            4.5536
+vfold_lead_min_ns       5.8005    5.8005            5.7918
+power_uw                102.42    101.8             101.92
+user CPU (s)            640       434               285
+======================  ========  ================  ===========
+
+The DC copy leaves the switch leads and the holds' float as they were, and moves the figures that the orbit sets. The loop is chaotic: any change to the circuit's matrix or its time steps moves x(1) by tens of uV, and the orbits part within a few iterations, so the bits, the largest tracking error and the mean power are those of another orbit of the same map. For track_mv the new f is the more faithful one: it is the corner's DC map in 1 mV steps, where the staircase took f at the end of 125 ns steps 5 mV apart and interpolated between them.
+
+xtrtol 7 is not more faithful than trtol 1: ngspice lowers trtol for more accuracy at the event-driven devices. With it the switch leads move by at most 9 ps and the holds' float by at most 0.06 mV (both levers against the DC copy alone), against limits of 2 ns and of 10 mV on the tracking that the floats feed, and every deck without an XSPICE device, the model's and the block benches' among them, has always run at trtol 7. It is kept because it takes a third off the loop runs, without which the CI run would need about 2,000 CPU-seconds more than the 10,000 it is allowed (an estimate from the runs above).
+
+Two levers were tried and not kept. A relative tolerance of 3e-4 in the loop deck took another 27% off loop_fast (207 s) but moved tg2_lead_min_ns to 4.5434 ns and power_uw to 101.46 uW on the same bits; 1e-3 stopped with "timestep too small". The slicer's first staircase pass from 50 mV under vthr in place of 150 mV took 9% off the slicer (39.6 s against 43.3 s) but moved trip_minus_vthr_mv from 2.3823 to 2.4123 mV and decision_ns from 9.172 to 9.112 ns, because the comparator's kick history before the trip differs; a maximum time step of 5 ns or 2 ns in bias_skew moved c2_skew_error_mv by up to 0.014 mV.

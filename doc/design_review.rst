@@ -186,3 +186,24 @@ A fourth review, run separately from the design work, read the sequencer, the ce
      - none for rows
      - These go into the datasheet as rules of use (en and rate synchronous to clk, clk kept for one iteration after en falls, the first bits after power-up discarded).
      - datasheet (Rules of use)
+
+
+Review of the drawn core and the model
+--------------------------------------
+
+A fifth review read the drawn core, the model and a clean-clone CI run on commit 93e91e7, and found D1 to D10 (megrim-fold design review, section Review of the drawn core and the model). D1 to D8 and D10 are the map's, the slicer's, the model's and the drawing's, and are not yet taken up: the map's and the model's items stand in signoff/pending under the rows that they bear on. D9 is the CI run's time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D9
+     - CI took 3000 s on 8 cores and its benches about 21,250 s of single-thread run time, 11,967 s of it in 13 runs of loop_fast, each of which carried an open-loop copy of the extracted core swept by a 55 us staircase. On 2 cores that is about 3 hours against CI's 2-hour limit.
+     - no landing on a 2-core machine
+     - The loop benches take f from a DC sweep of the copy in a deck of its own, the loop and start-up decks keep ngspice's truncation-error tolerance of 7 where an XSPICE device had cut it to 1, the model's first trip pass is narrower and the skew bench's copy is powered only in its DC sweep; no row, corner, sample or fault was dropped (design notes, CI run time).
+     - .ci/run prints its wall and CPU time and each bench's time; one run on two cores under taskset, recorded in the design notes (CI run time)

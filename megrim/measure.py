@@ -14,7 +14,6 @@ PERIOD_WINDOW = 30
 LONGEST_PERIOD = 20
 NO_PERIOD = 60
 DEFAULT_ITERATIONS = 60
-FEWEST_PLATEAUS = 50
 FLAT_SLOPE = 0.5
 FOLD_REACH = 0.45
 CHORD = 0.010
@@ -444,41 +443,6 @@ def measure_loop(directory, iterations, start=0.0):
     return figures
 
 
-def plateau_ends(time, source, step):
-    """The last instant of each flat step of a staircase whose levels are whole multiples of step."""
-    level = np.round(source / step)
-    flat = np.abs(source - level * step) < 1e-3 * step
-    ends = [time[flat & (level == value)][-1] for value in np.unique(level[flat])]
-    return np.sort(np.array(ends))
-
-
-def staircase_sweep(table, step):
-    ends = plateau_ends(table["time"], table["copy_source"], step)
-    if len(ends) < FEWEST_PLATEAUS:
-        raise MeasureError(f"{len(ends)} steps in the staircase, at least {FEWEST_PLATEAUS} needed")
-    x = values_at(table["time"], table["copy_x"], ends)
-    f = values_at(table["time"], table["copy_f"], ends)
-    require_increasing(x, "copy_x")
-    return x, f
-
-
-def write_sweep(path, x, f):
-    lines = [f"{'v-sweep':>15} {'x':>15} {'f':>15}"]
-    lines += [f"{a:15.8e} {a:15.8e} {b:15.8e}" for a, b in zip(x, f)]
-    write_lines(path, lines)
-
-
-def measure_staircase(directory, step):
-    path = os.path.join(directory, "loop.txt")
-    table = read_table(path, ["time", "copy_source", "copy_x", "copy_f"])
-    try:
-        x, f = staircase_sweep(table, step)
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    write_sweep(os.path.join(directory, "sweep.txt"), x, f)
-    return {}
-
-
 def escape_iteration(samples, breaks):
     """1-based index of the first x(n) above the break, or one past the record when there is none."""
     beyond = np.flatnonzero(samples > breaks)
@@ -524,15 +488,13 @@ def format_value(value):
 def main(argv=None):
     parser = Parser(prog="python3 -m megrim.measure")
     benches = parser.add_subparsers(dest="bench", required=True)
-    for bench in ("map", "staircase", "loop", "startup"):
+    for bench in ("map", "loop", "startup"):
         command = benches.add_parser(bench)
         command.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
         if bench == "loop":
             command.add_argument("--iterations", type=int, default=DEFAULT_ITERATIONS)
         if bench in ("loop", "startup"):
             command.add_argument("--start", type=float, default=0.0)
-        if bench == "staircase":
-            command.add_argument("--step", type=float, required=True)
         if bench == "map":
             command.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
 
@@ -546,10 +508,6 @@ def main(argv=None):
             figures = measure_map(arguments.directory, arguments.temp)
         elif arguments.bench == "startup":
             figures = measure_startup(arguments.directory, arguments.start)
-        elif arguments.bench == "staircase":
-            if not arguments.step > 0:
-                raise MeasureError(f"--step must be positive, not {arguments.step}")
-            figures = measure_staircase(arguments.directory, arguments.step)
         else:
             if arguments.iterations < 2:
                 raise MeasureError(f"--iterations must be at least 2, not {arguments.iterations}")

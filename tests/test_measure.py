@@ -577,54 +577,6 @@ def test_loop_garbled_levels_fail(tmp_path, capsys):
     assert f"{tmp_path / 'levels.txt'}: no line for 'vcore'" in capsys.readouterr().err
 
 
-# open-loop copy swept by a staircase during the transient
-
-def staircase_record(step=0.005, count=200, dwell=125e-9, lag=10e-9):
-    """A staircase with 5 ns ramps, its input following with a first-order lag, and f = tent(input)."""
-    time = np.arange(0, count * dwell, 1e-9)
-    index = np.floor(time / dwell)
-    ramp = np.minimum(1.0, (time - index * dwell) / 5e-9)
-    source = step * (index - 1 + ramp)
-    source[index == 0] = 0.0
-    settled = np.zeros_like(source)
-    for i in range(1, len(time)):
-        settled[i] = settled[i - 1] + (source[i] - settled[i - 1]) * (1 - np.exp(-1e-9 / lag))
-    return time, source, settled, tent(settled)
-
-
-def test_staircase_takes_the_end_of_each_step():
-    time, source, x, f = staircase_record()
-    table = {"time": time, "copy_source": source, "copy_x": x, "copy_f": f}
-    sweep_x, sweep_f = measure.staircase_sweep(table, 0.005)
-    assert len(sweep_x) == 200
-    assert np.allclose(sweep_x, np.arange(200) * 0.005, atol=1e-6)
-    assert np.allclose(sweep_f, tent(sweep_x), atol=1e-6)
-
-
-def test_staircase_with_too_few_steps_fails():
-    time, source, x, f = staircase_record(count=20)
-    table = {"time": time, "copy_source": source, "copy_x": x, "copy_f": f}
-    with pytest.raises(MeasureError, match="20 steps in the staircase"):
-        measure.staircase_sweep(table, 0.005)
-
-
-def test_staircase_command_writes_the_sweep(tmp_path):
-    time, source, x, f = staircase_record()
-    write_table(tmp_path / "loop.txt", ["time", "copy_source", "copy_x", "copy_f"], [time, source, x, f])
-    result = run("staircase", str(tmp_path), "--step", "0.005")
-    assert result.returncode == 0, result.stderr
-    assert result.stdout == ""
-    sweep = measure.read_table(tmp_path / "sweep.txt", ["v-sweep", "x", "f"])
-    assert np.allclose(sweep["f"], tent(np.arange(200) * 0.005), atol=1e-6)
-
-
-def test_staircase_command_without_copy_columns_fails(tmp_path):
-    write_table(tmp_path / "loop.txt", ["time", "x"], [np.arange(10.0), np.arange(10.0)])
-    result = run("staircase", str(tmp_path), "--step", "0.005")
-    assert result.returncode == 1
-    assert result.stderr.startswith("error: ") and "copy_source" in result.stderr
-
-
 # start-up
 
 def test_escape_is_first_sample_above_the_break():

@@ -114,7 +114,7 @@ Block benches, run one at a time with `signoff sim signoff/megrim.toml BENCH --c
 | level_shifter | delay rising and falling; vdda charge per rising and falling edge, 30 fF on each output | 1.11 and 0.88 ns; 0.153 and 0.157 pC |
 | strongarm | trip offset; decision time from the strobe, with the 3.8 to 4.1 ns turn-on delay; net kick on a floating 1.5 pF input | -0.51 mV; 12.0 ns; 0.24 mV |
 
-In the mismatch samples track_mv compares the loop with an open-loop copy that has its own mismatch draw, so it is not a tracking figure there, and no row uses it.
+The loop benches (loop_fast and loop_slow) are commands of megrim/loop.py that run two decks at each corner or sample: megrim_fold in the loop with the sequencer co-simulated in Icarus, and a DC sweep of an open-loop copy of the extracted core, whose f the tracking figure takes. In the mismatch samples the copy has its own mismatch draw, so track_mv is not a tracking figure there, and no row uses it.
 
 ## Getting started
 
@@ -122,8 +122,10 @@ Two commands on a fresh machine, from the top of the repository:
 
 ```
 make loop          # the 1 MS/s loop at typical: prints the figures, then x(n), f(x(n-1)), the error and the bit of each iteration
-.ci/run            # installs the Python packages, builds everything from source and runs make test
+.ci/run            # installs what CI needs, builds everything from source, runs make test and prints its times
 ```
+
+Either may come first. Every make target that simulates builds what it needs: the sequencer's co-simulation (build/cosim), the drawn core (build/gds) and the Python packages that its scripts import (numpy, pytest and klayout, from PyPI; matplotlib as well for the plots of `make datasheet` and `make bifurcation`). make test and make model_crossings also install NIST's SP 800-90B assessment from the distribution when it is missing. .ci/run installs make itself.
 
 `make test` builds the drawn loop core (build/gds/fold_core.gds, from layout/fold_core.py with KLayout), runs the unit tests (pytest), prints the project's own LU.b and wide-metal spacing figures of the core (`make layout_rules`), and then runs `signoff run` on every configuration in signoff/: megrim.toml for the whole IP and fold_core.toml for the drawn core (DRC, LVS and the composite map on its extraction). It ends by printing signoff/pending, the list of what is not met or not built yet. `make layout_png` draws doc/fold_core_layout.png from the GDS. `make BENCH CORNER=ss_cold` runs one bench at one corner (map, loop_fast, loop_slow, startup, startup_vdda_first, startup_vcore_first, level_shifter, strongarm, slicer, slicer_slow, fold_settling, buffer_step, bias_skew). `make seq_tb` compiles and runs the sequencer's testbench in Icarus, which compares every output in every cycle with its own model of the phases and prints failures and unknown_outputs. `make seq_flow` runs the sequencer through the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, ihp-sg13g2, corners slow and fast with a 5% derate) in build/seq_flow and prints setup_slack_ns, hold_slack_ns and route_violations; the flow's own `make lvs` fails as installed and is not run.
 
