@@ -269,6 +269,26 @@ user CPU (s)            640       434               285
 
 The DC copy leaves the switch leads and the holds' float as they were, and moves the figures that the orbit sets. The loop is chaotic: any change to the circuit's matrix or its time steps moves x(1) by tens of uV, and the orbits part within a few iterations, so the bits, the largest tracking error and the mean power are those of another orbit of the same map. For track_mv the new f is the more faithful one: it is the corner's DC map in 1 mV steps, where the staircase took f at the end of 125 ns steps 5 mV apart and interpolated between them.
 
-xtrtol 7 is not more faithful than trtol 1: ngspice lowers trtol for more accuracy at the event-driven devices. With it the switch leads move by at most 9 ps and the holds' float by at most 0.06 mV (both levers against the DC copy alone), against limits of 2 ns and of 10 mV on the tracking that the floats feed, and every deck without an XSPICE device, the model's and the block benches' among them, has always run at trtol 7. It is kept because it takes a third off the loop runs, without which the CI run would need about 2,000 CPU-seconds more than the 10,000 it is allowed (an estimate from the runs above).
+xtrtol 7 is not more faithful than trtol 1: ngspice lowers trtol for more accuracy at the event-driven devices. With it the switch leads move by at most 9 ps and the holds' float by at most 0.06 mV (both levers against the DC copy alone), against limits of 2 ns and of 10 mV on the tracking that the floats feed, and every deck without an XSPICE device, the model's and the block benches' among them, has always run at trtol 7. It is kept because it takes a third off the loop runs: without it the CI run below would need about 2,300 CPU-seconds more (149 s more in each of the 13 loop_fast runs, and more in the loop_slow and start-up runs, estimated from the runs above), about 11,900 in all against the 10,000 allowed.
 
-Two levers were tried and not kept. A relative tolerance of 3e-4 in the loop deck took another 27% off loop_fast (207 s) but moved tg2_lead_min_ns to 4.5434 ns and power_uw to 101.46 uW on the same bits; 1e-3 stopped with "timestep too small". The slicer's first staircase pass from 50 mV under vthr in place of 150 mV took 9% off the slicer (39.6 s against 43.3 s) but moved trip_minus_vthr_mv from 2.3823 to 2.4123 mV and decision_ns from 9.172 to 9.112 ns, because the comparator's kick history before the trip differs; a maximum time step of 5 ns or 2 ns in bias_skew moved c2_skew_error_mv by up to 0.014 mV.
+Three levers were tried and not kept. A relative tolerance of 3e-4 in the loop deck took another 27% off loop_fast (207 s) but moved tg2_lead_min_ns to 4.5434 ns and power_uw to 101.46 uW on the same bits; 1e-3 stopped with "timestep too small". The slicer's first staircase pass from 50 mV under vthr in place of 150 mV took 9% off the slicer (39.6 s against 43.3 s) but moved trip_minus_vthr_mv from 2.3823 to 2.4123 mV and decision_ns from 9.172 to 9.112 ns, because the comparator's kick history before the trip differs; a maximum time step of 5 ns or 2 ns in bias_skew moved c2_skew_error_mv by up to 0.014 mV.
+
+The CI run on a clean clone of commit c787af1, with an empty HOME and alone on the machine's 8 cores, passed: SIGNOFF PASS for fold_core.toml and SIGNOFF OPEN for megrim.toml, whose spec check took 1186 s and its faults 157 s. .ci/run printed a wall time of 1368 s and a CPU time of 9582 s (children's user 9501 s, system 82 s), against 3000 s and about 21,250 s of bench time on commit 93e91e7. The benches' times, summed by megrim.run_times from the run folders of megrim.toml (each run from its first file to its last, under the load of eight runs at once), beside those of the run on commit 93e91e7 that the design review gives (megrim-fold design review, D9):
+
+==================================================  ====  ===========  ===========  ==========================
+bench                                               runs  93e91e7 (s)  c787af1 (s)  longest run on c787af1 (s)
+==================================================  ====  ===========  ===========  ==========================
+loop_fast                                           13    11,967       3,910        357
+model                                               33    3,322        2,207        73
+slicer                                              30    2,077        1,307        48
+bias_skew                                           15    859          613          49
+loop_slow                                           3     1,064        415          162
+startup, startup_vdda_first, startup_vcore_first    9     1,441        555          72
+predict                                             1     210          153          153
+level_shifter, map, seq_flow, seq_tb                20    311          206          53
+all benches                                         124   21,250       9,366       
+==================================================  ====  ===========  ===========  ==========================
+
+The faults took 157 s (fold_bias_diode_length), 10 s and 8 s, and fold_core.toml's map and fault 18 and 4 s. The slicer's and the model's runs took longer here than in the runs at tt above, with eight simulations on the machine at once in place of three to six.
+
+The same commit on another clean clone under ``taskset -c 0,1 bash .ci/run``, with an empty HOME and the machine otherwise idle but for short commands of this work on the other cores, took a wall time of 4538 s (1 h 16 min, against CI's limit of 2 hours) and a CPU time of 8812 s (children's user 8732 s, system 80 s), and passed with the same verdicts. The sign-off ran two simulations at a time, since it takes its cores from the process's affinity: the spec check of megrim.toml took 4263 s and its faults 250 s, and the benches' run times summed to 8514 s (loop_fast 3392 s, model 2051 s, slicer 1260 s, bias_skew 474 s, loop_slow 378 s, the start-up benches 582 s, predict 136 s, the rest 239 s). Every row's values in spec/values.csv are the same as in the run on 8 cores. With two runs at a time each run took less CPU than with eight, so the CPU time is 770 s lower.

@@ -17,7 +17,7 @@ import os
 import sys
 
 from megrim import measure, model
-from megrim.measure import MeasureError, format_value
+from megrim.measure import MeasureError, print_figures
 from megrim.model import ModelError
 
 CIRCUIT = "benches/loop_circuit.inc"
@@ -97,8 +97,7 @@ def main(argv=None):
     except (ModelError, MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {format_value(value)}")
+    print_figures(figures)
     return 0
 
 

@@ -485,6 +485,12 @@ def format_value(value):
     return f"{float(value) + 0.0:.6g}"
 
 
+def print_figures(figures):
+    """Each figure as 'name = value', as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {format_value(value)}")
+
+
 def main(argv=None):
     parser = Parser(prog="python3 -m megrim.measure")
     benches = parser.add_subparsers(dest="bench", required=True)
@@ -516,8 +522,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {format_value(value)}")
+    print_figures(figures)
     return 0
 
 

@@ -28,7 +28,7 @@ import sys
 import numpy as np
 
 from megrim import dynamics
-from megrim.measure import MeasureError, crossings, format_value, read_table, values_at
+from megrim.measure import MeasureError, crossings, print_figures, read_table, values_at
 
 ITERATIONS = 1_000_000
 SEED = 1
@@ -604,8 +604,7 @@ def main():
         return 1
     for note in notes:
         print(note)
-    for name, value in figures.items():
-        print(f"{name} = {format_value(value)}")
+    print_figures(figures)
     return 0
 
 

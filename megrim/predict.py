@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 from megrim import dynamics, model
-from megrim.measure import format_value
+from megrim.measure import print_figures
 from megrim.model import CYCLE, PERIOD, ModelError
 
 ITERATIONS = 40
@@ -108,8 +108,7 @@ def main():
     except (ModelError, dynamics.DynamicsError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {format_value(value)}")
+    print_figures(figures)
     return 0
 
 

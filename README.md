@@ -55,21 +55,21 @@ The bit is registered at the end of cycle 3 and bit_valid is high in cycle 4.
 
 ## Results
 
-The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. The model rows are judged on the Python model of the map, built from simulations of those blocks. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on commit 1115645, which ended SIGNOFF PASS for fold_core.toml and SIGNOFF FAIL for megrim.toml, because fast_period_mismatch, missed in one sample, was not yet on the pending list; with it there the verdict is SIGNOFF OPEN. doc/datasheet.md gives the same figures as a reference manual.
+The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. The model rows are judged on the Python model of the map, built from simulations of those blocks. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on a clean clone of commit c787af1, which ended SIGNOFF PASS for fold_core.toml and SIGNOFF OPEN for megrim.toml (everything that failed is on the pending list). doc/datasheet.md gives the same figures as a reference manual. Against the CI run on commit 1115645, which this table gave before, the loop rows moved, because the loop benches changed (design notes, CI run time): the bits, track_mv and the power are those of another orbit of the same chaotic map, and the leads moved by a few ps (at most 9 ps at tt) with ngspice's truncation-error tolerance; fast_period_mismatch, with a period-13 cycle in sample 10 there, is met in all ten samples here (design notes, Period-13 cycle in a mismatch sample). map_lyapunov at ss_cold and ff_hot reads 0.305 and 0.291 where the table gave 0.306 and 0.290; the map bench did not change, and a run of commit 93e91e7 gives 0.305 and 0.291 as well. Every other figure is the same to its printed digits.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | map_fold_span, core_fold_span: span of df/dx <= -2 (map, extracted core) | at least 400 mV | 510 mV | 544 mV | 435 mV |
 | chaos_typical, fast_period: shortest period in 60 iterations at 1 MS/s (loop_fast) | at least 17 | 60 (none found) | 60 | 60 |
-| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 29 and 31 | 30 and 30 | 29 and 31 |
-| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 6.82 mV | 5.85 mV | 7.68 mV |
-| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 6.31 mV | 5.26 mV | 7.58 mV |
-| strobe_lead_fast, strobe_lead_slow: comparator tail after TG2 opens (loop benches) | at least 2 ns | 4.56 ns | 4.01 ns | 4.74 ns |
+| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 34 and 26 | 27 and 33 | 29 and 31 |
+| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 6.78 mV | 5.73 mV | 7.78 mV |
+| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 6.42 mV | 5.38 mV | 7.68 mV |
+| strobe_lead_fast, strobe_lead_slow: comparator tail after TG2 opens (loop benches) | at least 2 ns | 4.55 ns | 4.00 ns | 4.74 ns |
 | startup: iterations to the first x(n) above the break (startup) | at most 8 | 3 | 2 | 3 |
-| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in nine samples and 13 in sample 10, unmet; ones 28 to 32, zeros 28 to 32 | | |
-| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.92 uW | | |
-| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 102.4 uW, unmet | | |
-| map_lyapunov: DC map exponent, kT/C noise estimate (map) | at least 0.2 | 0.386 | 0.306 | 0.290 |
+| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in all ten samples; ones 30 to 33, zeros 27 to 30 | | |
+| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.93 uW | | |
+| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 101.9 uW, unmet | | |
+| map_lyapunov: DC map exponent, kT/C noise estimate (map) | at least 0.2 | 0.386 | 0.305 | 0.291 |
 | map_lyapunov_ends: the same at vdda 3.0 and 3.6 V with -40 and 85 C | at least 0.2 | -1.33 to 0.35 over the 12 ends, six unmet (period 3 at -40 C) | | |
 | map_ones, map_ones_ends: DC map ones fraction against vbrk (map) | 0.45 to 0.55 | 0.648, unmet | 0.652, unmet | 0.661, unmet; 0.33 to 0.70 at the ends |
 | vfold_lead, vfold_lead_ends: TG1 opening to vfold's turn-off, bias_c 1 ns early (bias_skew) | at least 2 ns | 4.65 ns | 4.37 ns | 4.98 ns; 2.78 ns at the worst end |
@@ -135,7 +135,7 @@ Longer runs stay off CI, and each writes its table into doc/ with every miss: `m
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout with the kit's PCell library and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The CI run on commit 1115645 took about 63 minutes on this machine with 8 cores, while other simulations of this work shared them, 3396 s of it in the spec check of megrim.toml (the run on commit 2477f7f, alone on the machine, took 2882 s), whose longest benches are loop_fast (13 runs on the extracted core, about 13 minutes each), the model (3 corners and 30 samples) and the slicer's 30 samples.
+`.ci/run` prints its wall time, its CPU time (bash's `times` for make, signoff and every simulation under them) and the time of each bench and fault, summed from the run folders. On a clean clone of commit c787af1 it took 1368 s of wall time and 9582 CPU-seconds on this machine's 8 cores, alone on the machine; the spec check of megrim.toml took 1186 s of it, and loop_fast (13 runs, about 5 minutes each), the model (33 runs) and the slicer (30 samples) the most CPU. The same run under `taskset -c 0,1 bash .ci/run`, on two of the cores, took 4538 s of wall time and 8812 CPU-seconds and passed as well, with the same figures in every row (design notes, CI run time).
 
 ## Layout of the repository
 

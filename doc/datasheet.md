@@ -81,13 +81,13 @@ The fold code sets the current of M3 through vfold and with it the peak and the 
 
 Conditions are the three corners of the specification: tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 85 C), with the loop core simulated from its extraction and every other block from its SPICE netlist. Min and max are over the three corners unless the row says otherwise. The run behind each figure is given in the last column.
 
-Sources: "CI" is the whole sign-off run of megrim.toml by `.ci/run` on commit 1115645; "hand" is `signoff sim signoff/megrim.toml BENCH --corner tt,ss_cold,ff_hot --samples 0` on the sources of commit ee95a80 for the comparator, whose cell has not changed since, and of commit 1115645 for the slicer. "Extracted" means the loop core from its drawing with the other blocks as transistors from their netlists; "schematic" means transistor netlists with estimated wire loads; "model" means the Python model of the map, built from simulations of the blocks on the extracted core.
+Sources: "CI" is the whole sign-off run of megrim.toml by `.ci/run` on a clean clone of commit c787af1; "hand" is `signoff sim signoff/megrim.toml BENCH --corner tt,ss_cold,ff_hot --samples 0` on the sources of commit ee95a80 for the comparator, whose cell has not changed since, and of commit 1115645 for the slicer. "Extracted" means the loop core from its drawing with the other blocks as transistors from their netlists; "schematic" means transistor netlists with estimated wire loads; "model" means the Python model of the map, built from simulations of the blocks on the extracted core.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
-| vdda supply power at 1 MS/s, bench reference excluded | 74.4 (ss_cold) | 102.4 | 134.7 (ff_hot) | uW | loop_fast, extracted, CI |
-| vdda supply power at 50 kS/s, bench reference excluded | 3.66 (ss_cold) | 4.92 | 6.65 (ff_hot) | uW | loop_slow, extracted, CI |
-| vdda current between windows after start-up | 2.12 (tt) | 2.12 | 4.59 (ff_hot) | nA | startup_vdda_first and startup_vcore_first, extracted, CI |
+| vdda supply power at 1 MS/s, bench reference excluded | 74.5 (ss_cold) | 101.9 | 134.8 (ff_hot) | uW | loop_fast, extracted, CI |
+| vdda supply power at 50 kS/s, bench reference excluded | 3.66 (ss_cold) | 4.93 | 6.65 (ff_hot) | uW | loop_slow, extracted, CI |
+| vdda current between windows after start-up | 2.11 (tt) | 2.11 | 4.57 (ff_hot) | nA | startup_vdda_first and startup_vcore_first, extracted, CI |
 | vdda current with vcore off | 0.16 (ss_cold) | 0.23 | 2.27 (ff_hot) | nA | startup, extracted, CI |
 | vdda current of one level shifter with vcore off | 0.012 (ss_cold) | 0.036 | 0.19 (ff_hot) | nA | level_shifter, schematic, CI |
 | Fold span, input range where df/dx is -2 or steeper | 435 (ff_hot) | 510 | 544 (ss_cold) | mV | map, extracted, CI |
@@ -100,17 +100,17 @@ Sources: "CI" is the whole sign-off run of megrim.toml by `.ci/run` on commit 11
 | Threshold step vthr minus vbrk | 134.4 (ss_cold) | 151.9 | 167.7 (ff_hot) | mV | map, extracted, CI; 130 to 175 mV at the supply and temperature ends (slicer, hand) |
 | Comparator trip point minus vthr | -5.4 (ss_cold) | 2.4 | 12.1 (ff_hot) | mV | slicer, schematic with the extracted core, hand |
 | Change of f(c) per volt of vdda | 0.27 (ff_hot) | 0.27 | 0.31 (ss_cold) | V/V | map, extracted, CI |
-| Tracking error max abs(x(n+1) - f(x(n))) at 1 MS/s | 5.85 (ss_cold) | 6.82 | 7.68 (ff_hot) | mV | loop_fast, extracted, CI |
-| Tracking error at 50 kS/s, 8 iterations | 5.26 (ss_cold) | 6.31 | 7.58 (ff_hot) | mV | loop_slow, extracted, CI |
+| Tracking error max abs(x(n+1) - f(x(n))) at 1 MS/s | 5.73 (ss_cold) | 6.78 | 7.78 (ff_hot) | mV | loop_fast, extracted, CI |
+| Tracking error at 50 kS/s, 8 iterations | 5.38 (ss_cold) | 6.42 | 7.68 (ff_hot) | mV | loop_slow, extracted, CI |
 | Shortest period within 60 iterations at 1 MS/s | 60 | 60 | 60 | iterations | loop_fast, extracted, CI (60 means none found) |
-| Ones in 60 bits at 1 MS/s | 29 | 29 | 30 | bits | loop_fast, extracted, CI |
-| Same, 10 mismatch samples at tt: period, ones | 13, 28 | | 60, 32 | | loop_fast, extracted, CI; period 13 in sample 10, 60 (none found) in the other nine |
+| Ones in 60 bits at 1 MS/s | 27 (ss_cold) | 34 | 34 (tt) | bits | loop_fast, extracted, CI |
+| Same, 10 mismatch samples at tt: period, ones | 60, 30 | | 60, 33 | | loop_fast, extracted, CI; 60 means none found |
 | Iterations to escape the cleared state, either supply first | 2 (ss_cold) | 3 | 3 | iterations | startup, startup_vdda_first, startup_vcore_first, extracted, CI |
 | Comparator trip point minus vthr over 30 mismatch samples at tt, mean minus and plus 3 sigma | -3.16 | | +7.82 | mV | slicer, schematic with the extracted core, CI |
 | Comparator trip point minus vbrk over the same samples, mean minus and plus 3 sigma | 142.9 | | 166.8 | mV | slicer, schematic with the extracted core, CI |
 | Comparator decision time after strobe_c, with its turn-on delay | 11.94 (ff_hot) | 11.96 | 13.32 (ss_cold) | ns | strongarm, schematic, hand |
 | Comparator kick on a floating 1.5 pF input | 0.11 (ss_cold) | 0.24 | 0.52 (ff_hot) | mV | strongarm, schematic, hand |
-| Lead of the comparator's tail over TG2's opening | 4.01 (ss_cold) | 4.56 | 4.74 (ff_hot) | ns | loop_fast and loop_slow, extracted, CI |
+| Lead of the comparator's tail over TG2's opening | 4.00 (ss_cold) | 4.55 | 4.74 (ff_hot) | ns | loop_fast and loop_slow, extracted, CI |
 | Lead of vfold's turn-off over TG1's opening, bias_c 1 ns early | 4.37 (ss_cold) | 4.65 | 4.98 (ff_hot) | ns | bias_skew, extracted, CI; 2.78 ns at the worst supply and temperature end |
 | C2 error with bias_c 1 ns early or late | 0.27 (ss_cold) | 0.33 | 0.27 (ff_hot) | mV | bias_skew, extracted, CI; up to 1.918 mV at the ends, over the 1 mV row |
 | Lyapunov exponent of the DC map with hold noise | 0.291 (ff_hot) | 0.386 | 0.305 (ss_cold) | | map, extracted, CI; -1.33 to 0.35 at the supply and temperature ends |
@@ -144,14 +144,15 @@ The map is not chaotic over the whole operating range. At -40 C its DC map falls
 
 ![Power against rate, tt](power_rate.png)
 
+The composite map, the loop's stretch and the power are drawn by `make datasheet` from the spec folder of the CI run on a clean clone of commit c787af1; the bifurcation by `make bifurcation` (doc/bifurcation.rst), committed with commit 146c5fe.
+
 ## Not met
 
 signoff/pending lists everything not met, with its best figure and the attempts made. Of the specification's rows:
 
-- fast_period_mismatch: in one of the ten mismatch samples at tt (sample 10) the loop at 1 MS/s falls into a period-13 cycle within 60 iterations, against a shortest period of at least 17. The map's periodic windows are the cause, as at the cold ends below.
 - map_ones: against vbrk the DC map's ones fraction is 0.648 to 0.661; the bit is balanced against vthr instead (model_ones is met).
 - map_lyapunov_ends and map_ones_ends: six of the twelve supply and temperature ends have an exponent below 0.2, all at -40 C or at ff, 85 C and 3.0 V, and no end has a ones fraction inside 0.45 to 0.55.
 - skew_c2_ends: with bias_c 1 ns early, C2 moves by 1.174 mV at tt, -40 C, 3.6 V, 1.18 mV at ff, -40 C, 3.0 V and 1.918 mV at ff, -40 C, 3.6 V, against 1 mV.
-- The stretch row fast_power is missed: 102.4 uW at 1 MS/s against 30 uW. The other stretch row, the model's most-common-value min-entropy, is met (0.915 to 0.962 against 0.8); the non-IID figure above is far lower.
+- The stretch row fast_power is missed: 101.9 uW at 1 MS/s against 30 uW. The other stretch row, the model's most-common-value min-entropy, is met (0.915 to 0.962 against 0.8); the non-IID figure above is far lower.
 
 Budgets of the plan that are not met, with no row failing on them: the map's shape box (peak height, slopes), M3's headroom and the orbit margin at ss_cold, the replica's offset from the peak (up to 24 mV against 10 mV), the supply dependence of the peak (0.27 to 0.31 V/V against 0.05), the settling, TG1 injection and comparator kick budgets, and the level shifter's charge per edge.
