@@ -271,7 +271,7 @@ The DC copy leaves the switch leads and the holds' float as they were, and moves
 
 xtrtol 7 is not more faithful than trtol 1: ngspice lowers trtol for more accuracy at the event-driven devices. With it the switch leads move by at most 9 ps and the holds' float by at most 0.06 mV (both levers against the DC copy alone), against limits of 2 ns and of 10 mV on the tracking that the floats feed, and every deck without an XSPICE device, the model's and the block benches' among them, has always run at trtol 7. It is kept because it takes a third off the loop runs: without it the CI run below would need about 2,300 CPU-seconds more (149 s more in each of the 13 loop_fast runs, and more in the loop_slow and start-up runs, estimated from the runs above), about 11,900 in all against the 10,000 allowed.
 
-Three levers were tried and not kept. A relative tolerance of 3e-4 in the loop deck took another 27% off loop_fast (207 s) but moved tg2_lead_min_ns to 4.5434 ns and power_uw to 101.46 uW on the same bits; 1e-3 stopped with "timestep too small". The slicer's first staircase pass from 50 mV under vthr in place of 150 mV took 9% off the slicer (39.6 s against 43.3 s) but moved trip_minus_vthr_mv from 2.3823 to 2.4123 mV and decision_ns from 9.172 to 9.112 ns, because the comparator's kick history before the trip differs; a maximum time step of 5 ns or 2 ns in bias_skew moved c2_skew_error_mv by up to 0.014 mV.
+Levers tried and not kept: A relative tolerance of 3e-4 in the loop deck took another 27% off loop_fast (207 s) but moved tg2_lead_min_ns to 4.5434 ns and power_uw to 101.46 uW on the same bits; 1e-3 stopped with "timestep too small". The slicer's first staircase pass from 50 mV under vthr in place of 150 mV took 9% off the slicer (39.6 s against 43.3 s) but moved trip_minus_vthr_mv from 2.3823 to 2.4123 mV and decision_ns from 9.172 to 9.112 ns, because the comparator's kick history before the trip differs; a maximum time step of 5 ns or 2 ns in bias_skew moved c2_skew_error_mv by up to 0.014 mV.
 
 The CI run on a clean clone of commit c787af1, with an empty HOME and alone on the machine's 8 cores, passed: SIGNOFF PASS for fold_core.toml and SIGNOFF OPEN for megrim.toml, whose spec check took 1186 s and its faults 157 s. .ci/run printed a wall time of 1368 s and a CPU time of 9582 s (children's user 9501 s, system 82 s), against 3000 s and about 21,250 s of bench time on commit 93e91e7. The benches' times, summed by megrim.run_times from the run folders of megrim.toml (each run from its first file to its last, under the load of eight runs at once), beside those of the run on commit 93e91e7 that the design review gives (megrim-fold design review, D9):
 
@@ -292,3 +292,12 @@ all benches                                         124   21,250       9,366
 The faults took 157 s (fold_bias_diode_length), 10 s and 8 s, and fold_core.toml's map and fault 18 and 4 s. The slicer's and the model's runs took longer here than in the runs at tt above, with eight simulations on the machine at once in place of three to six.
 
 The same commit on another clean clone under ``taskset -c 0,1 bash .ci/run``, with an empty HOME and the machine otherwise idle but for short commands of this work on the other cores, took a wall time of 4538 s (1 h 16 min, against CI's limit of 2 hours) and a CPU time of 8812 s (children's user 8732 s, system 80 s), and passed with the same verdicts. The sign-off ran two simulations at a time, since it takes its cores from the process's affinity: the spec check of megrim.toml took 4263 s and its faults 250 s, and the benches' run times summed to 8514 s (loop_fast 3392 s, model 2051 s, slicer 1260 s, bias_skew 474 s, loop_slow 378 s, the start-up benches 582 s, predict 136 s, the rest 239 s). Every row's values in spec/values.csv are the same as in the run on 8 cores. With two runs at a time each run took less CPU than with eight, so the CPU time is 770 s lower.
+
+A second clean-clone run on 8 cores, of commit c9f480a (the documents and plots of these runs, and one helper that prints the figures), passed with the same values in every row but printed a wall time of 1482 s and a CPU time of 10238 s (children's user 10151 s, system 87 s), over the 10,000 CPU-seconds of the aim. Its benches took 6 to 23% longer than in the run on commit c787af1 (loop_fast 4122 s against 3910 s, the slicer 1604 s against 1307 s), with no other work on the machine in either run, so the CPU time of one and the same CI run moves by about 7% from run to run here, and the margin under 10,000 that the first run showed is not there. Three more levers were tried after it, in scratch copies, and none is kept:
+
+- KLU in place of ngspice's sparse solver: loop_fast at tt took 268 s against 285 s and moved the bits (32 and 28) and power_uw (101.77); in the model's transient decks it was slower (89.5 s against 64.7 s for the whole bench) and moved lyapunov to 0.37034; .noise does not run with it.
+- A maximum time step of 20 ns in place of 5 ns in the model's trip decks moved the trip point by 0.2 to 0.4 mV at tt and in mismatch samples 1 and 2, so the model's bits would move.
+- A relative tolerance of 3e-4 in the mismatch samples of loop_fast only, whose rows judge only the period and the bits: each sample ran in about 230 s against about 300 s, but the bits moved in every sample (28 to 33 ones against 30 to 33) and sample 8 stopped with "Timestep too small" at 2.64 us.
+
+What is left to reach the aim with a margin is about 1,000 CPU-seconds, in loop_fast (40% of the CPU time), the model's trip decks (about 40 s of each of its 33 runs) or the slicer's staircase, by means that keep their figures.
+
