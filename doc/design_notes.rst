@@ -299,5 +299,5 @@ A second clean-clone run on 8 cores, of commit c9f480a (the documents and plots 
 - A maximum time step of 20 ns in place of 5 ns in the model's trip decks moved the trip point by 0.2 to 0.4 mV at tt and in mismatch samples 1 and 2, so the model's bits would move.
 - A relative tolerance of 3e-4 in the mismatch samples of loop_fast only, whose rows judge only the period and the bits: each sample ran in about 230 s against about 300 s, but the bits moved in every sample (28 to 33 ones against 30 to 33) and sample 8 stopped with "Timestep too small" at 2.64 us.
 
-What is left to reach the aim with a margin is about 1,000 CPU-seconds, in loop_fast (40% of the CPU time), the model's trip decks (about 40 s of each of its 33 runs) or the slicer's staircase, by means that keep their figures.
+A third clean-clone run on 8 cores, of commit b5ed0d3 (documents and the pending list only), passed with the same values in every row and printed 1404 s of wall time and 9779 CPU-seconds. What is left to reach the aim with a margin is about 1,000 CPU-seconds, in loop_fast (40% of the CPU time), the model's trip decks (about 40 s of each of its 33 runs) or the slicer's staircase, by means that keep their figures.
 

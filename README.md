@@ -135,7 +135,7 @@ Longer runs stay off CI, and each writes its table into doc/ with every miss: `m
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout with the kit's PCell library and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` prints its wall time, its CPU time (bash's `times` for make, signoff and every simulation under them) and the time of each bench and fault, summed from the run folders. On a clean clone of commit c787af1 it took 1368 s of wall time and 9582 CPU-seconds on this machine's 8 cores, alone on the machine; the spec check of megrim.toml took 1186 s of it, and loop_fast (13 runs, about 5 minutes each), the model (33 runs) and the slicer (30 samples) the most CPU. The same run under `taskset -c 0,1 bash .ci/run`, on two of the cores, took 4538 s of wall time and 8812 CPU-seconds and passed as well, with the same figures in every row. A second clean-clone run on 8 cores, of commit c9f480a, took 1482 s and 10238 CPU-seconds, over the aim of 10,000: the CPU time of the same run moves by about 7% here, and the margin is still to be found (design notes, CI run time; signoff/pending, ci_cpu_time).
+`.ci/run` prints its wall time, its CPU time (bash's `times` for make, signoff and every simulation under them) and the time of each bench and fault, summed from the run folders. On a clean clone of commit c787af1 it took 1368 s of wall time and 9582 CPU-seconds on this machine's 8 cores, alone on the machine; the spec check of megrim.toml took 1186 s of it, and loop_fast (13 runs, about 5 minutes each), the model (33 runs) and the slicer (30 samples) the most CPU. The same run under `taskset -c 0,1 bash .ci/run`, on two of the cores, took 4538 s of wall time and 8812 CPU-seconds and passed as well, with the same figures in every row. Clean-clone runs on 8 cores of commits c9f480a and b5ed0d3 took 1482 s and 10238 CPU-seconds, over the aim of 10,000, and 1404 s and 9779 CPU-seconds: the CPU time of the same run moves by about 7% here, and the margin is still to be found (design notes, CI run time; signoff/pending, ci_cpu_time).
 
 ## Layout of the repository
 
