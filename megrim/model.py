@@ -16,6 +16,10 @@ by the replica's threshold vthr in bias windows as in the loop, on levels of x a
     min_entropy    = -log2(p + 2.576 sqrt(p (1 - p) / (L - 1))), p the larger share of 0 and 1
                      (NIST SP 800-90B, most-common-value estimate)
     nist_min_entropy = H_original of NIST's non-IID assessment, ea_non_iid, on the same bits
+
+In a mismatch sample (SIGNOFF_SEED set) the model prints the exponent and the noiseless period
+without the trip search and the bits' figures, as only the exponent is judged there and the
+orbit does not depend on the trip point.
 """
 
 import math
@@ -507,7 +511,36 @@ def loop_residue(directory, header, netlist, swept, vbrk, orbit_low, orbit_high)
 
 # the command
 
-def model_figures(directory, header, netlist, temperature):
+def trip_search(directory, header, netlist, vthr):
+    """The slicer's trip point against the replica's DC threshold, in three passes, each finer than the last.
+
+    The first pass moves its window by its own span, at most TRIP_MOVES times, until it holds the trip.
+    """
+    trip = vthr
+    step, reach = TRIP_PASSES[0]
+    for move in range(TRIP_MOVES + 1):
+        name = "trip1" if move == 0 else f"trip1_move{move}"
+        levels = trip + np.arange(-reach, reach + step / 2, step)
+        simulate(directory, name, trip_deck(header, netlist, name, levels))
+        path = os.path.join(directory, f"{name}.txt")
+        sliced, decisions = read_decisions(path, len(levels))
+        side = trip_outside(decisions)
+        if side == 0:
+            trip = read_trip(path, len(levels))
+            break
+        trip += side * (2 * reach + step)
+    else:
+        raise ModelError(f"the trip point lies more than {1e3 * (TRIP_MOVES + 1) * (2 * reach + step):.0f} mV "
+                         f"from vthr ({vthr:.4f} V)")
+    for number_of_pass, (step, reach) in enumerate(TRIP_PASSES[1:], start=2):
+        name = f"trip{number_of_pass}"
+        levels = trip + np.arange(-reach, reach + step / 2, step)
+        simulate(directory, name, trip_deck(header, netlist, name, levels))
+        trip = read_trip(os.path.join(directory, f"{name}.txt"), len(levels))
+    return trip
+
+
+def model_figures(directory, header, netlist, temperature, bits_figures=True):
     figures = {}
     notes = []
 
@@ -536,32 +569,11 @@ def model_figures(directory, header, netlist, temperature):
         figures[f"{hold}_ktc_uv"] = 1e6 * dynamics.hold_noise_rms(temperature, [capacitance])
         figures[f"{hold}_noise_estimate_uv"] = 1e6 * noise[hold]
 
-    # trip point of the slicer against the replica's DC threshold, in three passes, each finer than the last;
-    # the first pass moves its window by its own span, at most TRIP_MOVES times, until it holds the trip
-    trip = vthr
-    step, reach = TRIP_PASSES[0]
-    for move in range(TRIP_MOVES + 1):
-        name = "trip1" if move == 0 else f"trip1_move{move}"
-        levels = trip + np.arange(-reach, reach + step / 2, step)
-        simulate(directory, name, trip_deck(header, netlist, name, levels))
-        path = os.path.join(directory, f"{name}.txt")
-        sliced, decisions = read_decisions(path, len(levels))
-        side = trip_outside(decisions)
-        if side == 0:
-            trip = read_trip(path, len(levels))
-            break
-        trip += side * (2 * reach + step)
-    else:
-        raise ModelError(f"the trip point lies more than {1e3 * (TRIP_MOVES + 1) * (2 * reach + step):.0f} mV "
-                         f"from vthr ({vthr:.4f} V)")
-    for number_of_pass, (step, reach) in enumerate(TRIP_PASSES[1:], start=2):
-        name = f"trip{number_of_pass}"
-        levels = trip + np.arange(-reach, reach + step / 2, step)
-        simulate(directory, name, trip_deck(header, netlist, name, levels))
-        trip = read_trip(os.path.join(directory, f"{name}.txt"), len(levels))
-    figures["trip_v"] = trip
-    figures["trip_minus_vbrk_mv"] = 1e3 * (trip - vbrk)
-    figures["trip_minus_vthr_mv"] = 1e3 * (trip - vthr)
+    if bits_figures:
+        trip = trip_search(directory, header, netlist, vthr)
+        figures["trip_v"] = trip
+        figures["trip_minus_vbrk_mv"] = 1e3 * (trip - vbrk)
+        figures["trip_minus_vthr_mv"] = 1e3 * (trip - vthr)
 
     # residue of the held x against f, from iterations of the loop
     residue_of, misfit = loop_residue(directory, header, netlist, swept, vbrk, orbit_low, orbit_high)
@@ -576,12 +588,13 @@ def model_figures(directory, header, netlist, temperature):
     start = peak_x - 0.1
     orbit = iterate(model, start, ITERATIONS + dynamics.DISCARDED, noise["c1"], gain * noise["c2"])
     noiseless = iterate(model, start, 4 * dynamics.PERIOD_WINDOW + dynamics.DISCARDED, 0.0, 0.0)
-    bits = dynamics.settled(orbit, dynamics.DISCARDED) > trip
     figures["buffer_gain"] = gain
     figures["lyapunov"] = dynamics.lyapunov(model, orbit)
-    figures["ones_fraction"] = dynamics.ones_fraction(orbit, trip)
-    figures["min_entropy"] = most_common_value(bits)
-    figures["nist_min_entropy"] = assess(directory, bits)
+    if bits_figures:
+        bits = dynamics.settled(orbit, dynamics.DISCARDED) > trip
+        figures["ones_fraction"] = dynamics.ones_fraction(orbit, trip)
+        figures["min_entropy"] = most_common_value(bits)
+        figures["nist_min_entropy"] = assess(directory, bits)
     figures["noiseless_period"] = dynamics.shortest_period(noiseless)
     return figures, notes
 
@@ -598,7 +611,11 @@ def main():
     try:
         directory, header, netlist, temperature = command_environment(
             ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"], "the model")
-        figures, notes = model_figures(directory, header, netlist, float(temperature))
+        sample = bool(os.environ.get("SIGNOFF_SEED"))
+        figures, notes = model_figures(directory, header, netlist, float(temperature), bits_figures=not sample)
+        if sample:
+            notes.append("note: a mismatch sample, judged on its exponent alone; the trip search and the bits' "
+                         "figures run at the corners")
     except (ModelError, dynamics.DynamicsError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

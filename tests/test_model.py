@@ -213,3 +213,21 @@ def test_constant_bits_are_given_no_entropy(tmp_path):
     # ea_non_iid refuses a record of one symbol with an exit code of 255; the model reads that as zero
     assert model.assess(str(tmp_path), np.ones(5000, dtype=bool)) == 0.0
     assert (tmp_path / "ea_non_iid.log").read_text().strip()
+
+
+# corner or mismatch sample
+@pytest.mark.parametrize("seed, bits_figures", [("", True), ("7", False)])
+def test_bits_figures_only_at_corners(monkeypatch, tmp_path, capsys, seed, bits_figures):
+    calls = []
+
+    def figures(directory, header, netlist, temperature, bits_figures=True):
+        calls.append(bits_figures)
+        return {"lyapunov": 0.3}, []
+
+    for name, value in [("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_TEMP", "27"), ("SIGNOFF_SEED", seed)]:
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(model, "model_figures", figures)
+    assert model.main() == 0
+    assert calls == [bits_figures]
+    assert ("mismatch sample" in capsys.readouterr().out) != bits_figures
