@@ -299,5 +299,9 @@ A second clean-clone run on 8 cores, of commit c9f480a (the documents and plots 
 - A maximum time step of 20 ns in place of 5 ns in the model's trip decks moved the trip point by 0.2 to 0.4 mV at tt and in mismatch samples 1 and 2, so the model's bits would move.
 - A relative tolerance of 3e-4 in the mismatch samples of loop_fast only, whose rows judge only the period and the bits: each sample ran in about 230 s against about 300 s, but the bits moved in every sample (28 to 33 ones against 30 to 33) and sample 8 stopped with "Timestep too small" at 2.64 us.
 
-A third clean-clone run on 8 cores, of commit b5ed0d3 (documents and the pending list only), passed with the same values in every row and printed 1404 s of wall time and 9779 CPU-seconds. What is left to reach the aim with a margin is about 1,000 CPU-seconds, in loop_fast (40% of the CPU time), the model's trip decks (about 40 s of each of its 33 runs) or the slicer's staircase, by means that keep their figures.
+A third clean-clone run on 8 cores, of commit b5ed0d3 (documents and the pending list only), passed with the same values in every row and printed 1404 s of wall time and 9779 CPU-seconds, and a fourth, of commit cb79dec, 1456 s and 9983 CPU-seconds.
+
+The margin came from the model's mismatch samples. Only model_lyapunov_mismatch is judged in the 30 samples, and the model's orbit, and so its exponent, does not depend on the slicer's trip point, which only turns the orbit into bits. A sample (signoff sets SIGNOFF_SEED in samples only) now runs the DC deck and the iteration deck and prints the exponent and the noiseless period, without the trip search's three to five slicer decks and the bits' figures (ones_fraction, min_entropy, nist_min_entropy and the trip offsets), which the corners still print. ``signoff sim signoff/megrim.toml model --corner tt --samples 2`` gave the same exponents as the CI run on commit c787af1 to the last digit (0.397185 and 0.397177 in samples 1 and 2), with each sample taking 19 s of wall time against about 60 s.
+
+The clean-clone CI run of that change (commit 14ecaf6) on 8 cores, with an empty HOME and alone on the machine, passed with SIGNOFF PASS for fold_core.toml and SIGNOFF OPEN for megrim.toml. It printed a wall time of 1230 s and a CPU time of 8159 s (children's user 8081 s, system 79 s). The model's 33 runs took 1034 s against 2207 s, and the other benches' times were within the run-to-run spread above (loop_fast 3683 s, the slicer 1358 s, bias_skew 647 s, loop_slow 407 s, the start-up benches 599 s, predict 174 s). Every value of every row in spec/values.csv, the 30 samples of model_lyapunov_mismatch among them (0.249 to 0.401), is the same as in the run on commit c787af1. With the run-to-run spread of about 7% seen here, the CPU time stays under 8,800 s, which leaves at least 12% of margin under the aim of 10,000 s.
 

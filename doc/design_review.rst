@@ -205,5 +205,5 @@ A fifth review read the drawn core, the model and a clean-clone CI run on commit
    * - D9
      - CI took 3000 s on 8 cores and its benches about 21,250 s of single-thread run time, 11,967 s of it in 13 runs of loop_fast, each of which carried an open-loop copy of the extracted core swept by a 55 us staircase. On 2 cores that is about 3 hours against CI's 2-hour limit.
      - no landing on a 2-core machine
-     - The loop benches take f from a DC sweep of the copy in a deck of its own, the loop and start-up decks keep ngspice's truncation-error tolerance of 7 where an XSPICE device had cut it to 1, the model's first trip pass is narrower and the skew bench's copy is powered only in its DC sweep; no row, corner, sample or fault was dropped (design notes, CI run time).
-     - .ci/run prints its wall and CPU time and each bench's time; one run on two cores under taskset, recorded in the design notes (CI run time); the CPU time on 8 cores is 9582 to 10238 s over three clean-clone runs, so the aim's margin is open in signoff/pending (ci_cpu_time)
+     - The loop benches take f from a DC sweep of the copy in a deck of its own, the loop and start-up decks keep ngspice's truncation-error tolerance of 7 where an XSPICE device had cut it to 1, the model's first trip pass is narrower, the skew bench's copy is powered only in its DC sweep, and the model's mismatch samples, which judge only the exponent, skip the trip search; no row, corner, sample or fault was dropped (design notes, CI run time).
+     - .ci/run prints its wall and CPU time and each bench's time; one run on two cores under taskset, recorded in the design notes (CI run time); the clean-clone run on commit 14ecaf6 took 1230 s and 8159 CPU-seconds on 8 cores

@@ -129,13 +129,13 @@ Either may come first. Every make target that simulates builds what it needs: th
 
 `make test` builds the drawn loop core (build/gds/fold_core.gds, from layout/fold_core.py with KLayout), runs the unit tests (pytest), prints the project's own LU.b and wide-metal spacing figures of the core (`make layout_rules`), and then runs `signoff run` on every configuration in signoff/: megrim.toml for the whole IP and fold_core.toml for the drawn core (DRC, LVS and the composite map on its extraction). It ends by printing signoff/pending, the list of what is not met or not built yet. `make layout_png` draws doc/fold_core_layout.png from the GDS. `make BENCH CORNER=ss_cold` runs one bench at one corner (map, loop_fast, loop_slow, startup, startup_vdda_first, startup_vcore_first, level_shifter, strongarm, slicer, slicer_slow, fold_settling, buffer_step, bias_skew). `make seq_tb` compiles and runs the sequencer's testbench in Icarus, which compares every output in every cycle with its own model of the phases and prints failures and unknown_outputs. `make seq_flow` runs the sequencer through the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, ihp-sg13g2, corners slow and fast with a 5% derate) in build/seq_flow and prints setup_slack_ns, hold_slack_ns and route_violations; the flow's own `make lvs` fails as installed and is not run.
 
-The model bench (`signoff sim signoff/megrim.toml model --corner tt`) builds the map's model from the blocks at one corner or mismatch sample: f from the loop core's DC sweep, a residue for charge injection, droop and buffer error from short loop transients, hold noise from .noise (kT/C where .noise reads below it, an estimate either way) and the trip point from strobes of the slicer against the break replica's threshold in loop windows. It iterates the model 10^6 times and prints lyapunov, ones_fraction, min_entropy (the most-common-value estimate) and nist_min_entropy, the estimate of NIST's SP 800-90B non-IID assessment (`ea_non_iid`, Debian package sp800-90b-entropy-assessment, which .ci/run installs) on the same bits. The predict bench runs megrim_fold free at 1 MS/s at tt and prints the rms of the model's one-step prediction of x(n+1).
+The model bench (`signoff sim signoff/megrim.toml model --corner tt`) builds the map's model from the blocks at one corner or mismatch sample: f from the loop core's DC sweep, a residue for charge injection, droop and buffer error from short loop transients, hold noise from .noise (kT/C where .noise reads below it, an estimate either way) and the trip point from strobes of the slicer against the break replica's threshold in loop windows. It iterates the model 10^6 times and prints lyapunov, ones_fraction, min_entropy (the most-common-value estimate) and nist_min_entropy, the estimate of NIST's SP 800-90B non-IID assessment (`ea_non_iid`, Debian package sp800-90b-entropy-assessment, which .ci/run installs) on the same bits. In a mismatch sample, where only the exponent is judged, it skips the trip search and prints the exponent and the noiseless period alone. The predict bench runs megrim_fold free at 1 MS/s at tt and prints the rms of the model's one-step prediction of x(n+1).
 
 Longer runs stay off CI, and each writes its table into doc/ with every miss: `make map_grid` sweeps the map over the processes tt, ss, ff, sf and fs, vdda 3.0, 3.3 and 3.6 V and -40, 27 and 85 C (doc/map_grid.rst), `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (doc/crossings.rst), `make model_crossings` runs the model there (doc/model_crossings.rst), and `make bifurcation` runs the map at every fold code 0 to 15 at the three corners (doc/bifurcation.rst and its plot). Their configurations are in sweeps/, outside signoff/, so that CI does not run them. `make datasheet RESULTS=...` draws the datasheet's curves from the spec folder of a whole run of megrim.toml.
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout with the kit's PCell library and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` prints its wall time, its CPU time (bash's `times` for make, signoff and every simulation under them) and the time of each bench and fault, summed from the run folders. On a clean clone of commit c787af1 it took 1368 s of wall time and 9582 CPU-seconds on this machine's 8 cores, alone on the machine; the spec check of megrim.toml took 1186 s of it, and loop_fast (13 runs, about 5 minutes each), the model (33 runs) and the slicer (30 samples) the most CPU. The same run under `taskset -c 0,1 bash .ci/run`, on two of the cores, took 4538 s of wall time and 8812 CPU-seconds and passed as well, with the same figures in every row. Clean-clone runs on 8 cores of commits c9f480a and b5ed0d3 took 1482 s and 10238 CPU-seconds, over the aim of 10,000, and 1404 s and 9779 CPU-seconds: the CPU time of the same run moves by about 7% here, and the margin is still to be found (design notes, CI run time; signoff/pending, ci_cpu_time).
+`.ci/run` prints its wall time, its CPU time (bash's `times` for make, signoff and every simulation under them) and the time of each bench and fault, summed from the run folders. On a clean clone of commit 14ecaf6 it took 1230 s of wall time and 8159 CPU-seconds on this machine's 8 cores, alone on the machine, against an aim of 10,000; loop_fast (13 runs, about 5 minutes each) took 3683 s of it, the slicer (30 samples) 1358 s and the model (33 runs) 1034 s. The CPU time of one and the same run moves by about 7% here. Commit c787af1, before the model's samples were shortened, took 9582 CPU-seconds on 8 cores and, under `taskset -c 0,1 bash .ci/run` on two of the cores, 4538 s of wall time and 8812 CPU-seconds, with the same figures in every row (design notes, CI run time).
 
 ## Layout of the repository
 
