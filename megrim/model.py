@@ -540,6 +540,20 @@ def trip_search(directory, header, netlist, vthr):
     return trip
 
 
+def bit_figures(directory, header, netlist, orbit, vbrk, vthr):
+    """The slicer's trip point and the bits of the orbit against it."""
+    trip = trip_search(directory, header, netlist, vthr)
+    bits = dynamics.settled(orbit, dynamics.DISCARDED) > trip
+    return {
+        "trip_v": trip,
+        "trip_minus_vbrk_mv": 1e3 * (trip - vbrk),
+        "trip_minus_vthr_mv": 1e3 * (trip - vthr),
+        "ones_fraction": dynamics.ones_fraction(orbit, trip),
+        "min_entropy": most_common_value(bits),
+        "nist_min_entropy": assess(directory, bits),
+    }
+
+
 def model_figures(directory, header, netlist, temperature, bits_figures=True):
     figures = {}
     notes = []
@@ -569,12 +583,6 @@ def model_figures(directory, header, netlist, temperature, bits_figures=True):
         figures[f"{hold}_ktc_uv"] = 1e6 * dynamics.hold_noise_rms(temperature, [capacitance])
         figures[f"{hold}_noise_estimate_uv"] = 1e6 * noise[hold]
 
-    if bits_figures:
-        trip = trip_search(directory, header, netlist, vthr)
-        figures["trip_v"] = trip
-        figures["trip_minus_vbrk_mv"] = 1e3 * (trip - vbrk)
-        figures["trip_minus_vthr_mv"] = 1e3 * (trip - vthr)
-
     # residue of the held x against f, from iterations of the loop
     residue_of, misfit = loop_residue(directory, header, netlist, swept, vbrk, orbit_low, orbit_high)
     span = np.linspace(orbit_low, orbit_high, 200)
@@ -590,12 +598,9 @@ def model_figures(directory, header, netlist, temperature, bits_figures=True):
     noiseless = iterate(model, start, 4 * dynamics.PERIOD_WINDOW + dynamics.DISCARDED, 0.0, 0.0)
     figures["buffer_gain"] = gain
     figures["lyapunov"] = dynamics.lyapunov(model, orbit)
-    if bits_figures:
-        bits = dynamics.settled(orbit, dynamics.DISCARDED) > trip
-        figures["ones_fraction"] = dynamics.ones_fraction(orbit, trip)
-        figures["min_entropy"] = most_common_value(bits)
-        figures["nist_min_entropy"] = assess(directory, bits)
     figures["noiseless_period"] = dynamics.shortest_period(noiseless)
+    if bits_figures:
+        figures.update(bit_figures(directory, header, netlist, orbit, vbrk, vthr))
     return figures, notes
 
 
