@@ -87,12 +87,12 @@ seq_tb:
 # off CI: the DC map over every process, supply and temperature
 GRID_CORNERS := grid_tt,grid_ss,grid_ff,grid_sf,grid_fs
 map_grid: gds packages
-	-$(SIGNOFF) sim sweeps/grid.toml map --corner $(GRID_CORNERS) --at vdd=3.0,3.3,3.6 --at temp=-40,27,85 \
+	-$(SIGNOFF) sim sweeps/grid.toml map --corner $(GRID_CORNERS) --at vdd=3.0,3.3,3.6 --at temp=-40,27,85 -j $(JOBS) \
 		--samples 0 --out build/sweeps/grid
 	$(PYTHON) -m megrim.tables build/sweeps/grid/spec --title "DC map over the operating range" \
 		--command "make map_grid" \
 		--text "Each row is one sweep of the map bench at a process, analog supply and temperature, with typical passives and a 1.2 V core supply. Misses name the figures outside the project's rows (exponent at least 0.2, ones fraction 0.45 to 0.55, span at least 400 mV)." \
-		--table map:lyapunov,ones_fraction,fold_span_mv,peak_height_mv,rise_slope,fall_slope_orbit,top_width_mv,orbit_margin_mv,vbrk_minus_peak_mv,peak_per_vdda \
+		--table map:lyapunov,ones_fraction,fold_span_mv,peak_height_mv,top_width_mv,rise_slope,fall_slope_orbit,fold_product,fall_slope_image,third_below_peak_widths,m1_margin_min_mv,m3_margin_min_mv,m5_margin_min_mv,orbit_margin_mv,vbrk_minus_peak_mv,peak_per_vdda \
 		--bound lyapunov:0.2: --bound ones_fraction:0.45:0.55 --bound fold_span_mv:400: > doc/map_grid.rst.new && mv doc/map_grid.rst.new doc/map_grid.rst
 
 # off CI: the shortest bench of each block at the crossings of the ranges

@@ -50,17 +50,30 @@ eprobe_gate probe_gate 0 vfold 0 1
 eprobe_source probe_source 0 xdut.xmap.rail 0 1
 xprobe_m3 probe_drain probe_gate probe_source probe_source sg13_hv_pmos w=1.98u l=1u ng=6
 
+* M1 and M5 saturation probes, the same way
+eprobe_m1_drain probe_m1_drain 0 xdut.y 0 1
+eprobe_m1_gate probe_m1_gate 0 x 0 1
+eprobe_m1_source probe_m1_source 0 xdut.xmap.source 0 1
+xprobe_m1 probe_m1_drain probe_m1_gate probe_m1_source 0 sg13_hv_nmos w=5.022u l=1u ng=6
+eprobe_m5_drain probe_m5_drain 0 xdut.xbuffer.sink 0 1
+eprobe_m5_gate probe_m5_gate 0 vbn 0 1
+xprobe_m5 probe_m5_drain probe_m5_gate 0 0 sg13_hv_nmos w=4.55u l=2u
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save x xfb xdut.y xdut.xmap.rail vbrk vthr vdda @n.xprobe_m3.nsg13_hv_pmos[vdss]
+save x xfb xdut.y xdut.xmap.rail xdut.xmap.source xdut.xbuffer.sink vbrk vthr vdda @n.xprobe_m3.nsg13_hv_pmos[vdss] @n.xprobe_m1.nsg13_hv_nmos[vdss] @n.xprobe_m5.nsg13_hv_nmos[vdss]
 dc vinput 0 2.2 1m
 let f = v(xfb)
 let y = v(xdut.y)
 let m3_vsd = v(xdut.xmap.rail) - v(xdut.y)
 let m3_vsd_sat = @n.xprobe_m3.nsg13_hv_pmos[vdss]
-wrdata map.txt x f y m3_vsd m3_vsd_sat vbrk vdda vthr
+let m1_vds = v(xdut.y) - v(xdut.xmap.source)
+let m1_vds_sat = @n.xprobe_m1.nsg13_hv_nmos[vdss]
+let m5_vds = v(xdut.xbuffer.sink)
+let m5_vds_sat = @n.xprobe_m5.nsg13_hv_nmos[vdss]
+wrdata map.txt x f y m3_vsd m3_vsd_sat m1_vds m1_vds_sat m5_vds m5_vds_sat vbrk vdda vthr
 
 * the same sweep with vdda and the reference supply 100 mV higher
 let supply_high = v(vdda)[0] + 0.1

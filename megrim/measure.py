@@ -16,6 +16,7 @@ NO_PERIOD = 60
 DEFAULT_ITERATIONS = 60
 FLAT_SLOPE = 0.5
 FOLD_REACH = 0.45
+IMAGE_REACH = 0.050
 CHORD = 0.010
 MAP_ITERATIONS = 1_000_000
 MAP_SEED = 1
@@ -208,17 +209,25 @@ def smallest_between(x, values, low, high):
     return float(np.min(values[inside]))
 
 
-def flat_top_width(x, f, top):
-    """Width of x around the peak over which |df/dx| stays under 0.5, in V."""
+def flat_top(x, f, top):
+    """Edges of the x range around the peak over which |df/dx| stays under 0.5, in V."""
     flat = np.abs(np.diff(f) / np.diff(x)) < FLAT_SLOPE
     left = right = min(top, len(flat) - 1)
     if not flat[left]:
-        return 0.0
+        return float(x[top]), float(x[top])
     while left > 0 and flat[left - 1]:
         left -= 1
     while right < len(flat) - 1 and flat[right + 1]:
         right += 1
-    return float(x[right + 1] - x[left])
+    return float(x[left]), float(x[right + 1])
+
+
+def steep_onset(x, f, top):
+    """First x past the peak where the map falls at -2 or steeper, the end of the rounded top's shoulder."""
+    steep = np.nonzero(np.diff(f[top:]) / np.diff(x[top:]) <= STEEP_SLOPE)[0]
+    if len(steep) == 0:
+        raise MeasureError("the map never falls at -2 or steeper past its peak")
+    return float(x[top + steep[0]])
 
 
 def shallowest_fall(x, f, start, end):
@@ -229,7 +238,8 @@ def shallowest_fall(x, f, start, end):
     return max(mean_slope(x, f, low, low + CHORD) for low in chords)
 
 
-def map_figures(x, f, y, margin):
+def map_figures(x, f, y, margins):
+    """Shape of the DC map; margins holds each probed device's saturation margin along the sweep, in V."""
     require_increasing(x, "x")
     top = int(np.argmax(f))
     peak_x, peak_f = float(x[top]), float(f[top])
@@ -238,7 +248,13 @@ def map_figures(x, f, y, margin):
     below = x < peak_x
     if not np.any(below):
         raise MeasureError(f"the peak lies at the start of the sweep, {peak_x:.6g} V")
-    return {
+    top_left, top_right = flat_top(x, f, top)
+    top_width = top_right - top_left
+    rise = mean_slope(x, f, orbit_low, peak_x - SLOPE_GUARD)
+    fall = mean_slope(x, f, peak_x + SLOPE_GUARD, peak_f)
+    image_end = min(peak_f + IMAGE_REACH, float(x[-1]))
+    third = interpolate(x, f, orbit_low)
+    figures = {
         "fold_span_mv": 1e3 * fold_span(x, f),
         "peak_x_v": peak_x,
         "peak_f_v": peak_f,
@@ -247,13 +263,21 @@ def map_figures(x, f, y, margin):
         "floor_v": floor,
         "orbit_margin_mv": 1e3 * (orbit_low - floor),
         "peak_y_v": float(y[top]),
-        "m3_margin_min_mv": 1e3 * smallest_between(x, margin, orbit_low, peak_f),
-        "rise_slope": mean_slope(x, f, orbit_low, peak_x - SLOPE_GUARD),
-        "fall_slope_orbit": mean_slope(x, f, peak_x + SLOPE_GUARD, peak_f),
-        "fall_slope_worst": shallowest_fall(x, f, peak_x + SLOPE_GUARD, peak_x + FOLD_REACH),
-        "rise_margin_min_mv": 1e3 * float(np.min(f[below] - x[below])),
-        "top_width_mv": 1e3 * flat_top_width(x, f, top),
     }
+    for name, margin in margins.items():
+        figures[f"{name}_margin_min_mv"] = 1e3 * smallest_between(x, margin, orbit_low, peak_f)
+    figures.update({
+        "rise_slope": rise,
+        "fall_slope_orbit": fall,
+        "fold_product": rise * (-fall - 1),
+        "fall_slope_worst": shallowest_fall(x, f, peak_x + SLOPE_GUARD, peak_x + FOLD_REACH),
+        "fall_slope_image": shallowest_fall(x, f, steep_onset(x, f, top), image_end),
+        "rise_margin_min_mv": 1e3 * float(np.min(f[below] - x[below])),
+        "top_width_mv": 1e3 * top_width,
+        "third_below_peak_mv": 1e3 * (peak_x - third),
+        "third_below_peak_widths": (peak_x - third) / max(top_width, float(np.max(np.diff(x)))),
+    })
+    return figures
 
 
 def chaos_figures(x, f, threshold, noise_rms, iterations=MAP_ITERATIONS, seed=MAP_SEED, slicer_threshold=None):
@@ -284,10 +308,13 @@ def constant_column(values, name, tolerance=1e-4):
 def measure_map(directory, temperature):
     path = os.path.join(directory, "map.txt")
     supply_path = os.path.join(directory, "map_supply.txt")
-    table = read_table(path, ["v-sweep", "x", "f", "y", "m3_vsd", "m3_vsd_sat", "vbrk", "vdda", "vthr"])
+    table = read_table(path, ["v-sweep", "x", "f", "y", "m3_vsd", "m3_vsd_sat", "m1_vds", "m1_vds_sat", "m5_vds",
+                              "m5_vds_sat", "vbrk", "vdda", "vthr"])
     supply = read_table(supply_path, ["v-sweep", "x", "f", "vdda"])
+    margins = {device: table[f"{device}_{drop}"] - table[f"{device}_{drop}_sat"]
+               for device, drop in (("m1", "vds"), ("m3", "vsd"), ("m5", "vds"))}
     try:
-        figures = map_figures(table["x"], table["f"], table["y"], table["m3_vsd"] - table["m3_vsd_sat"])
+        figures = map_figures(table["x"], table["f"], table["y"], margins)
         vbrk = constant_column(table["vbrk"], "vbrk")
         vthr = constant_column(table["vthr"], "vthr")
         noise = dynamics.hold_noise_rms(temperature, HOLD_CAPACITANCES)

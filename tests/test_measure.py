@@ -10,7 +10,8 @@ from megrim import measure
 from megrim.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-MAP_COLUMNS = ["v-sweep", "x", "f", "y", "m3_vsd", "m3_vsd_sat", "vbrk", "vdda", "vthr"]
+MAP_COLUMNS = ["v-sweep", "x", "f", "y", "m3_vsd", "m3_vsd_sat", "m1_vds", "m1_vds_sat", "m5_vds", "m5_vds_sat", "vbrk",
+               "vdda", "vthr"]
 SUPPLY_COLUMNS = ["v-sweep", "x", "f", "vdda"]
 LOOP_COLUMNS = ["time", "x", "c2", "p1", "p1sw", "p2", "strobe", "m3_drive", "bit", "bit_valid"]
 VDD = 3.3
@@ -46,7 +47,8 @@ def write_map(directory, f=None, margin=None, vbrk=1.0, peak_shift=0.004, step=0
     f = np.maximum(tent(x), 0.2) if f is None else f
     margin = np.full_like(x, 0.5) if margin is None else margin
     write_table(directory / "map.txt", MAP_COLUMNS,
-                [x, x, f, f + 1.0, margin + 0.2, np.full_like(x, 0.2), np.full_like(x, vbrk), np.full_like(x, VDD),
+                [x, x, f, f + 1.0, margin + 0.2, np.full_like(x, 0.2), margin + 0.3, np.full_like(x, 0.3),
+                 margin + 0.4, np.full_like(x, 0.4), np.full_like(x, vbrk), np.full_like(x, VDD),
                  np.full_like(x, vbrk + step)])
     write_table(directory / "map_supply.txt", SUPPLY_COLUMNS,
                 [x, x, f + peak_shift, np.full_like(x, VDD + 0.1)])
@@ -139,7 +141,7 @@ def test_fold_span_is_contiguous():
 def test_map_figures_of_known_tent():
     x = sweep_grid()
     f = np.maximum(tent(x), 0.2)
-    figures = measure.map_figures(x, f, f + 1.0, np.full_like(x, 0.5))
+    figures = measure.map_figures(x, f, f + 1.0, {"m3": np.full_like(x, 0.5)})
     assert figures["fold_span_mv"] == pytest.approx(366.7, abs=1.0)
     assert figures["peak_x_v"] == pytest.approx(1.0)
     assert figures["peak_f_v"] == pytest.approx(1.3)
@@ -150,6 +152,19 @@ def test_map_figures_of_known_tent():
     assert figures["peak_y_v"] == pytest.approx(2.3)
     assert figures["rise_slope"] == pytest.approx(0.85)
     assert figures["fall_slope_orbit"] == pytest.approx(-3.0)
+    assert figures["fold_product"] == pytest.approx(1.7)
+    assert figures["fall_slope_image"] == pytest.approx(-3.0)
+    # third iterate c - h(a(b - 1) - 1), and a sharp top counted as one sweep step wide
+    assert figures["third_below_peak_mv"] == pytest.approx(210, abs=1e-3)
+    assert figures["third_below_peak_widths"] == pytest.approx(210, rel=1e-3)
+
+
+def test_flat_place_past_the_image():
+    x = sweep_grid()
+    f = piecewise(x, [(0, 0.45), (1.0, 1.3), (1.25, 0.55), (1.33, 0.5), (2, -1.5)])
+    figures = measure.map_figures(x, f, f, {"m3": np.full_like(x, 0.5)})
+    assert figures["fall_slope_image"] == pytest.approx(-0.625, abs=1e-6)
+    assert figures["fall_slope_worst"] == pytest.approx(-0.625, abs=1e-6)
 
 
 @pytest.mark.parametrize("lowest", [0.41, 1.29])
@@ -157,15 +172,16 @@ def test_m3_margin_only_over_orbit(lowest):
     x = sweep_grid()
     margin = 0.2 + 0.1 * np.abs(x - lowest)
     margin[(x < 0.3995) | (x > 1.3005)] = 0.01
-    figures = measure.map_figures(x, np.maximum(tent(x), 0.2), x, margin)
-    assert figures["m3_margin_min_mv"] == pytest.approx(200)
+    figures = measure.map_figures(x, np.maximum(tent(x), 0.2), x, {"m1": margin, "m3": margin + 0.1})
+    assert figures["m1_margin_min_mv"] == pytest.approx(200)
+    assert figures["m3_margin_min_mv"] == pytest.approx(300)
 
 
 def test_slopes_use_their_own_intervals():
     x = sweep_grid()
     # rising branch bends 30 mV below the peak, inside the 50 mV guard
     f = piecewise(x, [(0, 0.515), (0.97, 1.291), (1.0, 1.3), (1.02, 1.25), (1.3, 0.41), (2, 0.3)])
-    figures = measure.map_figures(x, f, f, np.full_like(x, 0.5))
+    figures = measure.map_figures(x, f, f, {"m3": np.full_like(x, 0.5)})
     assert figures["rise_slope"] == pytest.approx(0.8)
     assert figures["fall_slope_orbit"] == pytest.approx(-3.0)
 
@@ -376,8 +392,9 @@ def test_map_command(tmp_path):
     figures = figures_of(result.stdout)
     assert list(figures) == [
         "fold_span_mv", "peak_x_v", "peak_f_v", "peak_height_mv", "orbit_low_v", "floor_v",
-        "orbit_margin_mv", "peak_y_v", "m3_margin_min_mv", "rise_slope", "fall_slope_orbit",
-        "fall_slope_worst", "rise_margin_min_mv", "top_width_mv", "lyapunov", "ones_fraction",
+        "orbit_margin_mv", "peak_y_v", "m1_margin_min_mv", "m3_margin_min_mv", "m5_margin_min_mv", "rise_slope",
+        "fall_slope_orbit", "fold_product", "fall_slope_worst", "fall_slope_image", "rise_margin_min_mv",
+        "top_width_mv", "third_below_peak_mv", "third_below_peak_widths", "lyapunov", "ones_fraction",
         "ones_fraction_peak", "noiseless_period", "noise_estimate_uv", "ones_fraction_vthr", "vbrk_v",
         "vbrk_minus_peak_mv", "vthr_minus_vbrk_mv", "peak_per_vdda"]
     assert figures["vbrk_minus_peak_mv"] == pytest.approx(-20, abs=1e-3)
@@ -657,12 +674,12 @@ def test_shallowest_fall_in_both_orders(slopes):
     assert measure.shallowest_fall(x, f, 1.0, 1.4) == pytest.approx(-1.5, abs=1e-6)
 
 
-def test_flat_top_width():
+def test_flat_top_edges():
     x = sweep_grid()
     rounded = piecewise(x, [(0, 0.3), (0.99, 1.09), (1.0, 1.093), (1.02, 1.095), (1.03, 1.092), (1.5, -0.3)])
-    assert measure.flat_top_width(x, rounded, int(np.argmax(rounded))) == pytest.approx(0.040, abs=1e-6)
+    assert measure.flat_top(x, rounded, int(np.argmax(rounded))) == pytest.approx((0.99, 1.03), abs=1e-6)
     sharp = np.maximum(tent(x), 0.2)
-    assert measure.flat_top_width(x, sharp, int(np.argmax(sharp))) == 0.0
+    assert measure.flat_top(x, sharp, int(np.argmax(sharp))) == pytest.approx((1.0, 1.0))
 
 
 def test_map_of_rising_supply(tmp_path):
@@ -707,3 +724,10 @@ def test_map_with_moving_vthr_fails(tmp_path):
     (tmp_path / "map.txt").write_text("\n".join(table) + "\n")
     with pytest.raises(MeasureError, match="vthr moves"):
         measure.measure_map(tmp_path, 27)
+
+
+def test_map_without_steep_fall_fails():
+    x = sweep_grid()
+    f = piecewise(x, [(0, 0.45), (1.0, 1.3), (2, 0.0)])
+    with pytest.raises(measure.MeasureError, match="never falls at -2"):
+        measure.map_figures(x, f, f, {"m3": np.full_like(x, 0.5)})
