@@ -7,7 +7,7 @@ BENCHES := map loop_fast loop_slow startup startup_vdda_first startup_vcore_firs
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all cosim gds packages assessment layout_png test loop $(BENCHES) seq_tb seq_flow map_grid bifurcation crossings model_crossings layout_rules datasheet clean
+.PHONY: all cosim gds packages assessment layout_png test loop $(BENCHES) seq_tb seq_flow map_grid bifurcation crossings model_crossings layout_rules datasheet clean charge
 
 all: cosim gds
 
@@ -134,3 +134,11 @@ seq_flow:
 
 clean:
 	rm -rf build
+
+# off CI: vdda charge per iteration by block and cycle at tt, at both rates, beside loop_slow's power
+CHARGE_RUNS := build/charge
+charge: cosim gds packages
+	rm -rf $(CHARGE_RUNS)
+	-$(SIGNOFF) sim signoff/megrim.toml loop_slow --corner tt --samples 0 -j 1 --out $(CHARGE_RUNS)/loop_slow
+	$(PYTHON) -m megrim.charge $(CHARGE_RUNS) --loop-slow $(CHARGE_RUNS)/loop_slow/spec/loop_slow/tt/levels.txt \
+		--command "make charge" --table doc/charge.rst

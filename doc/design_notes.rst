@@ -160,6 +160,90 @@ The first cut's map was retuned within its own topology towards a falling slope 
 
 A second round tried three changes of structure inside the technique, screened on the map bench at tt and its supply and temperature ends, and some of them at ss_cold and ff_hot (hand runs). With Ry returned to vss and M3 carrying the whole window current, f(c) moved only 0.05 to 0.1 V per volt of vdda. y sits near 2 V at the peak, so Ry alone then draws about 50 uA there on top of the fold current, which leaves no room under the 5 uW row at 50 kS/s, and M3's output resistance at that current, beside Ry, cut the falling slope to -1.8 to -2.0. A PMOS diode with its well on y in place of Md lowered the peak height to about 0.42 V at tt, but it lost Md's body-effect gain, and the rising slope over the orbit fell to 0.45 to 0.6. In the third change M1's source resistor and M2's drain return to vss through one shared resistor, so M1 turns on only near the break, because the two branches together carry nearly constant current there. With the NMOS Md this gave rising slopes of 0.78 to 0.84 and tops 95 to 160 mV wide. The peak height still fell from about 0.44 V at -40 C to 0.26 V at 85 C while the rounded top widened with temperature, so at 85 C the top took half the orbit and the falling slope over the orbit dropped to -2.4, and a period-3 window remained at 27 C (lyapunov -0.42 with a = 0.79 and b = 2.78). Random searches over about 230 sizings of these maps, scored at tt, ss_cold, ff_hot and their ends, found none that met the exponent and ones-fraction rows at all 15 points. For one sizing to hold from -40 to 85 C, the peak height would have to grow with temperature as the rounded top does.
 
+Map redesign attempts
+---------------------
+
+The map bench also prints M1's and M5's smallest saturation margins over the orbit beside M3's, a(b - 1) from the slopes over the orbit, the shallowest 10 mV chord of the falling branch from the first point past the peak where the map falls at -2 or steeper to f(c) + 50 mV (fall_slope_image), and the peak's third iterate f(f(f(c))) below the peak, in millivolts and in top widths. On the extracted core at tt, ss_cold and ff_hot a(b - 1) is 1.03, 1.08 and 0.77, the third iterate lies 0.49, 0.36 and 0.89 top widths above the peak, fall_slope_image is -1.33, -0.46 and -2.00, and M5's margin is 105, -98 and 392 mV (map bench, hand run on commit 2cdc318's cells). The sweep at tt shows where a is lost: the rising slope is 0.85 at 0.5 V below the peak and 0.48 at 0.1 V below it, so the rounding covers most of the rising branch, while the falling side turns from -0.27 to -2.3 within 75 mV. M1 turns on through Rs from about 0.6 V, so the follower's current fades over the whole branch and its gate voltage sags with the logarithm of that current.
+
+Five attempts aimed at the rounded top, at the peak's image landing past saturation and at the peak height's temperature coefficient were screened on copies of the project with the schematic core: ``make map_grid``'s 45 points, the three corners with their 12 supply and temperature ends, 30 mismatch samples at tt, and buffer_step at ff_hot. The replica was not redrawn for them, so their ones fractions are counted against the peak. Each starts from the shared return of the plan's probes (megrim-fold design review, Probes of the map's levers): M2's drain goes to M1's source, so that the two branches share Rs, with M1 15 um and M2 59 um wide in six fingers unless the table says otherwise. A body-tied device was simulated with its body on its source, as the kit's isolbox allows, without the isolbox's junctions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Grid points met
+     - Samples met
+     - Span at tt, ss_cold, ff_hot (mV)
+     - Peak height over the grid (mV)
+     - Top width over the grid (mV)
+     - a(b - 1) over the grid
+     - C1 error at the end of phase 2, ff_hot (mV)
+   * - today
+     - none
+     - 0 of 45
+     - 0 of 30
+     - 510, 544, 435
+     - 468 to 729
+     - 146 to 219
+     - 0.69 to 1.27
+     - 1.3 to 1.8
+   * - 1
+     - Rs 14.1 kOhm of rhigh, so that b rises with temperature as a falls, Ry 105 kOhm, M4 4 by 2 um to give back the height that the shared return adds
+     - 34 of 45
+     - 28 of 30
+     - 366, 467, 263
+     - 229 to 498
+     - 65 to 96
+     - 1.55 to 2.09
+     - -5.6 to -17.7
+   * - 2
+     - as 1 with M4 1 by 3 um body-tied, so that a4 is near 1, and Ry 85 kOhm
+     - 38 of 45
+     - 28 of 30
+     - 361, 475, 246
+     - 153 to 588
+     - 58 to 84
+     - 1.51 to 2.50
+     - -11 to -221
+   * - 3
+     - body-tied M4 1.5 by 2 um, Rs 14.1 kOhm of rppd, Ry 74 kOhm, so that b is lower at ff_hot and the span returns
+     - 34 of 45
+     - 26 of 30
+     - 455, 487, 416
+     - 366 to 757
+     - 60 to 89
+     - 1.51 to 2.15
+     - -29 to -101
+   * - 4
+     - Md body-tied, which lowers y at the peak by Md's body effect for the same f(c), M4 as today, Rs 20 kOhm half of rhigh, Ry 150 kOhm
+     - 34 of 45
+     - 28 of 30
+     - 351, 432, 278
+     - 281 to 498
+     - 68 to 101
+     - 1.75 to 2.05
+     - 1.3 to 1.8
+   * - 5
+     - no Md or bleed, M2 3 um wide so that its Vsg alone gives the shift, the wide M4 body-tied, Rs 20 kOhm a quarter of rhigh, Ry 130 kOhm, so that the height is M2's strong-inversion Vsg less M4's weak-inversion Vgs and rises with temperature
+     - 34 of 45
+     - 30 of 30
+     - 323, 369, 282
+     - 234 to 474
+     - 76 to 111
+     - 1.43 to 2.22
+     - 1.0 to 1.9
+
+The shared return narrowed the top to about a third of today's, and every attempt met the exponent and the balance at 34 to 38 of the 45 points, where today's map meets none. In attempt 5 the peak height rises with temperature (314, 333 and 351 mV at tt, 3.0 V, -40, 27 and 85 C), as the top width does, and all 30 samples pass. None was taken, because none holds the locked span at all three corners together with the buffer's settling and the floor at ss_cold. The causes, from the runs:
+
+- The span at ff_hot follows f(c), which is 1.16 to 1.36 V there in attempts 1, 2 and 4, while a(b - 1) near 1.9 with a near 0.8 needs a steep branch. In attempt 4 at ff_hot the branch falls at -4.2 from x = 1.15 V until M1 leaves saturation at x = 1.40 V, y = 0.75 V.
+- A higher f(c) at ff_hot raises y at the peak at ss_cold by about as much, because the break and the level shift carry two or three thresholds whose spread from ff_hot to ss_cold is about 0.45 V (y at the peak 2.06 V at ff_hot and 2.53 V at ss_cold in attempt 4), and M3 keeps its 100 mV margin only up to about 2.55 V at ss_cold.
+- Attempt 3 restores the span, but its peak height is 707 mV at ss_cold against 415 mV at ff_hot, so at ss_cold the orbit reaches the buffer's floor (7.7 mV above it, M5 167 mV into triode) and locks into period 6.
+- A follower narrow enough to take back the height (attempts 1 to 3) leaves C1 6 to 221 mV from its level at the end of phase 2, because its transconductance at 4.6 uA is a fraction of the wide follower's, and in strong inversion it grows only with the square root of the sink current.
+- Without Md (attempt 5) the level shift from x to y at the peak is M2's Vsg alone, about 0.87 V at ff_hot, and M1 leaves saturation where y falls below x less its threshold, so the falling branch ends 282 mV past its steep edge.
+
+The peak height's spread over the corners and the span at ff_hot pull against each other as the probes' headroom analysis predicts, so the map keeps its sizing, and the rows stay on the pending list with these attempts.
+
 Comparator turned on with TG2
 -----------------------------
 

@@ -191,7 +191,7 @@ A fourth review, run separately from the design work, read the sequencer, the ce
 Review of the drawn core and the model
 --------------------------------------
 
-A fifth review read the drawn core, the model and a clean-clone CI run on commit 93e91e7, and found D1 to D10 (megrim-fold design review, section Review of the drawn core and the model). D1 to D8 and D10 are the map's, the slicer's, the model's and the drawing's, and are not yet taken up: the map's and the model's items stand in signoff/pending under the rows that they bear on. D9 is the CI run's time.
+A fifth review read the drawn core, the model and a clean-clone CI run on commit 93e91e7, and found D1 to D10 (megrim-fold design review, section Review of the drawn core and the model). D1 to D3, D7 and D8 are the map's and were taken up by five attempts at its redesign, none of which was kept (design notes, Map redesign attempts), so their rows stand in signoff/pending. D4 to D6 are the model's and D10 the drawing's, and are not yet taken up. D9 is the CI run's time.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +202,53 @@ A fifth review read the drawn core, the model and a clean-clone CI run on commit
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - D1
+     - The map locks into period 3 at tt, -40 C at every supply, because the peak's image f(c) lands where M1 and M5 have left saturation, and the falling slope there is only -0.9.
+     - blocks fast_period, model_lyapunov and the entropy at legal operating points
+     - Not fixed. The map bench prints what the case needs: a(b - 1) over the orbit (1.03, 1.08 and 0.77 at tt, ss_cold and ff_hot), the peak's third iterate in top widths below the peak (-0.49, -0.36 and -0.89, so above it), the shallowest fall from the steep edge to f(c) + 50 mV (-1.33, -0.46 and -2.00) and M1's and M5's margins over the orbit (down to -6 and -98 mV at ss_cold) (map bench, hand run on commit 2cdc318's cells). Five attempts met the exponent and balance at 34 to 38 of 45 grid points but lost the span at ff_hot, the floor at ss_cold or the buffer's settling on C1 (design notes, Map redesign attempts).
+     - map bench (fold_product, third_below_peak_widths, fall_slope_image, m1_margin_min_mv, m5_margin_min_mv); make map_grid; map_lyapunov_mismatch and map_ones_mismatch; fast_period_mismatch
+   * - D2
+     - The peak height falls 0.9 mV/K while the rounded top widens, so the cold overflows the steep branch and the heat leaves a(b - 1) at 0.70 to 0.89, biasing the bit.
+     - blocks every map row over the range
+     - Not fixed. The shared return of M2's drain through Rs narrowed the top from 146 to 219 mV to 58 to 111 mV over the grid, Rs in rhigh held a(b - 1) within 1.55 to 2.09, and without Md the peak height rose with temperature as the top width does, but each of these maps lost the locked span at ff_hot or the buffer's settling (design notes, Map redesign attempts).
+     - make map_grid (peak_height_mv, top_width_mv, fold_product at -40, 27 and 85 C)
+   * - D3
+     - slow_power is 4.92 uW against 5 uW, and the map's window current is most of the energy per iteration.
+     - the map's repair has no power to spend
+     - The map is unchanged, so its window charge is today's. The charge by block and cycle is tabled in doc/charge.rst (make charge).
+     - loop_slow and loop_fast (power_uw); make charge
+   * - D4
+     - The model's trip search leaves x floating on the map's gates and the comparator, with ideal phases, so its trip at ff_hot lies -5.7 mV from vthr against +12.1 mV on the slicer bench.
+     - model_ones judged against a trip the loop does not have
+     - Not yet taken up.
+     - the model's trip_minus_vthr_mv beside the slicer bench's
+   * - D5
+     - The model's mismatch samples draw their own devices, so they cannot say whether the loop's sample 10, which runs period 13, is chaotic in the model.
+     - the model is never checked where the map fails
+     - Not yet taken up.
+     - model_lyapunov_mismatch and fast_period_mismatch, each on its own draw
+   * - D6
+     - The stretch row's min_entropy is the most-common-value estimate, which scores the bias alone.
+     - a false "met" in the datasheet
+     - Not yet taken up as a row. The model prints nist_min_entropy, the non-IID assessment, beside it, and the datasheet gives both (Entropy).
+     - model bench (min_entropy, nist_min_entropy)
+   * - D7
+     - doc/map_grid.rst came from commit b483ab3, before the six-finger map and the resistor changes.
+     - documents out of date with the design
+     - The grid was made again with the extracted core, and its table names the commit.
+     - make map_grid (doc/map_grid.rst)
+   * - D8
+     - The comparator slices against vthr, 134 to 168 mV above the break, where the specification slices at the break point from the replica.
+     - departure from the specified technique
+     - Not fixed. The stage stays until the map is balanced at its break, and signoff/pending lists it (slicing_at_break).
+     - map_ones against vbrk; slicer rows
    * - D9
      - CI took 3000 s on 8 cores and its benches about 21,250 s of single-thread run time, 11,967 s of it in 13 runs of loop_fast, each of which carried an open-loop copy of the extracted core swept by a 55 us staircase. On 2 cores that is about 3 hours against CI's 2-hour limit.
      - no landing on a 2-core machine
      - The loop benches take f from a DC sweep of the copy in a deck of its own, the loop and start-up decks keep ngspice's truncation-error tolerance of 7 where an XSPICE device had cut it to 1, the model's first trip pass is narrower, the skew bench's copy is powered only in its DC sweep, and the model's mismatch samples, which judge only the exponent, skip the trip search; no row, corner, sample or fault was dropped (design notes, CI run time).
      - .ci/run prints its wall and CPU time and each bench's time; one run on two cores under taskset, recorded in the design notes (CI run time); the clean-clone run on commit 14ecaf6 took 1230 s and 8159 CPU-seconds on 8 cores
+   * - D10
+     - The drawn core places its devices in one row under a channel of long horizontal wires, and the held nets needed shields against that wiring.
+     - area and coupling; no row fails
+     - Not yet taken up. The core is to be drawn again with a compact floorplan when the map changes.
+     - the extracted loop rows

@@ -131,7 +131,7 @@ Either may come first. Every make target that simulates builds what it needs: th
 
 The model bench (`signoff sim signoff/megrim.toml model --corner tt`) builds the map's model from the blocks at one corner or mismatch sample: f from the loop core's DC sweep, a residue for charge injection, droop and buffer error from short loop transients, hold noise from .noise (kT/C where .noise reads below it, an estimate either way) and the trip point from strobes of the slicer against the break replica's threshold in loop windows. It iterates the model 10^6 times and prints lyapunov, ones_fraction, min_entropy (the most-common-value estimate) and nist_min_entropy, the estimate of NIST's SP 800-90B non-IID assessment (`ea_non_iid`, Debian package sp800-90b-entropy-assessment, which .ci/run installs) on the same bits. In a mismatch sample, where only the exponent is judged, it skips the trip search and prints the exponent and the noiseless period alone. The predict bench runs megrim_fold free at 1 MS/s at tt and prints the rms of the model's one-step prediction of x(n+1).
 
-Longer runs stay off CI, and each writes its table into doc/ with every miss: `make map_grid` sweeps the map over the processes tt, ss, ff, sf and fs, vdda 3.0, 3.3 and 3.6 V and -40, 27 and 85 C (doc/map_grid.rst), `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (doc/crossings.rst), `make model_crossings` runs the model there (doc/model_crossings.rst), and `make bifurcation` runs the map at every fold code 0 to 15 at the three corners (doc/bifurcation.rst and its plot). Their configurations are in sweeps/, outside signoff/, so that CI does not run them. `make datasheet RESULTS=...` draws the datasheet's curves from the spec folder of a whole run of megrim.toml.
+Longer runs stay off CI, and each writes its table into doc/ with every miss: `make map_grid` sweeps the map over the processes tt, ss, ff, sf and fs, vdda 3.0, 3.3 and 3.6 V and -40, 27 and 85 C (doc/map_grid.rst), `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (doc/crossings.rst), `make model_crossings` runs the model there (doc/model_crossings.rst), `make bifurcation` runs the map at every fold code 0 to 15 at the three corners (doc/bifurcation.rst and its plot), and `make charge` tables the vdda charge of each block in each cycle of the iteration at tt at both rates (doc/charge.rst). Their configurations are in sweeps/, outside signoff/, so that CI does not run them. `make datasheet RESULTS=...` draws the datasheet's curves from the spec folder of a whole run of megrim.toml.
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout with the kit's PCell library and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

@@ -134,7 +134,7 @@ The figures here come from the model (model bench, CI run on commit 1115645): 10
 
 The most-common-value estimate reads only the bias of the bit. The bits of a chaotic map are also correlated from one iteration to the next, and the non-IID assessment, whose predictors see that, gives a far lower figure. A conditioning stage should therefore be sized on the non-IID figure: at 0.020 bit per raw bit (ff_hot), 1 MS/s yields about 20 kbit of min-entropy per second and 50 kS/s about 1 kbit per second. Against the break point vbrk the bit would be biased towards one, because the map's rising slope a and falling slope -b satisfy a(b - 1) < 1 over most of the orbit, so most zeros are followed by a one (ones fractions of 0.648 to 0.661 on the DC maps). The comparator therefore slices against vthr, which the break replica holds 134 to 168 mV above vbrk, near the level that divides the orbit into equal halves.
 
-The map is not chaotic over the whole operating range. At -40 C its DC map falls into a stable period-3 cycle with vdda at 3.6 V at tt, ss and ff, and has a negative exponent with vdda at 3.0 V at tt and ff (map bench, CI run on commit 1115645). At ff, 85 C and 3.0 V the exponent is 0.16. The record "Model at the crossings" (make model_crossings on commit 1115645) shows the same: ss at -40 C with 3.6 V gives a period-3 orbit and no entropy, and at ff, 85 C, 3.0 V the non-IID assessment gives 0 with a ones fraction of 0.500. Where the map is periodic the raw bits repeat, so the integrator's health tests (repetition count and adaptive proportion) must run on every bit and must be able to stop the source.
+The map is not chaotic over the whole operating range. At -40 C its DC map falls into a stable period-3 cycle with vdda at 3.6 V at tt, ss and ff, and has a negative exponent with vdda at 3.0 V at tt and ff (map bench, CI run on commit 1115645). At ff, 85 C and 3.0 V the exponent is 0.16. The record "Model at the crossings" (make model_crossings on commit 1115645) shows the same: ss at -40 C with 3.6 V gives a period-3 orbit and no entropy, and at ff, 85 C, 3.0 V the non-IID assessment gives 0 with a ones fraction of 0.500. Over the 45 points of the grid of processes tt, ss, ff, sf and fs, vdda 3.0, 3.3 and 3.6 V and -40, 27 and 85 C (make map_grid on commit 2cdc318, extracted core), the DC map's exponent is at least 0.2 at 29 points, 14 points are periodic, and the ones fraction against vbrk is 0.33 to 0.70. Where the map is periodic the raw bits repeat, so the integrator's health tests (repetition count and adaptive proportion) must run on every bit and must be able to stop the source.
 
 ![Composite map at the three corners](map_corners.png)
 
