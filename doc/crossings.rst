@@ -3,7 +3,7 @@ Crossings
 
 Each block's shortest bench at the crossings of the specification's ranges: ss at -40 C with vdda 3.6 V and vcore 1.08 V (ss_cold_high), ff at 85 C with vdda 3.0 V and vcore 1.08 V (ff_hot_low), ss transistors with bcs passives and ff transistors with wcs passives, and the skewed processes sf and fs at 3.3 V and 27 C. The map rows are also run at the supply and temperature ends of each crossing.
 
-The figures below are from transistors, with the loop core extracted from its drawing and every other block from its schematic, made by ``make crossings`` on commit 1115645 with uncommitted changes. This file is written by megrim/tables.py from that run's logs.
+The figures below are from transistors, with the loop core extracted from its drawing and every other block from its schematic, made by ``make crossings`` on commit 2cdc318. This file is written by megrim/tables.py from that run's logs.
 
 Bench map
 ---------
@@ -24,8 +24,8 @@ Bench map
      - Misses
    * - ff_hot_low
      - 419
-     - 0.1665
-     - 0.5879
+     - 0.1659
+     - 0.5881
      - 0.5
      - 481.8
      - 0.587
@@ -57,8 +57,8 @@ Bench map
      - lyapunov
    * - ff_hot_low, 85 C, 3.0 V
      - 419
-     - 0.1665
-     - 0.5879
+     - 0.1659
+     - 0.5881
      - 0.5
      - 481.8
      - 0.587
@@ -68,8 +68,8 @@ Bench map
      - lyapunov, ones_fraction
    * - ff_hot_low, 85 C, 3.6 V
      - 435
-     - 0.2895
-     - 0.6584
+     - 0.2891
+     - 0.6579
      - 0.5207
      - 501.1
      - 0.5898
@@ -79,7 +79,7 @@ Bench map
      - ones_fraction
    * - ff_wcs
      - 429
-     - -0.1338
+     - -0.1339
      - 0.6
      - 0.4
      - 486.2
@@ -112,8 +112,8 @@ Bench map
      - lyapunov, ones_fraction
    * - ff_wcs, 85 C, 3.0 V
      - 416
-     - 0.3346
-     - 0.6971
+     - 0.3347
+     - 0.6972
      - 0.5664
      - 468.3
      - 0.6108
@@ -123,7 +123,7 @@ Bench map
      - ones_fraction
    * - ff_wcs, 85 C, 3.6 V
      - 429
-     - -0.1338
+     - -0.1339
      - 0.6
      - 0.4
      - 486.2
@@ -134,9 +134,9 @@ Bench map
      - lyapunov, ones_fraction
    * - fs
      - 503
-     - 0.3568
-     - 0.633
-     - 0.5026
+     - 0.3569
+     - 0.6332
+     - 0.5024
      - 641.8
      - 0.7285
      - -2.381
@@ -145,9 +145,9 @@ Bench map
      - ones_fraction
    * - fs, -40 C, 3.0 V
      - 517
-     - 0.3782
-     - 0.6622
-     - 0.5298
+     - 0.3768
+     - 0.6623
+     - 0.5293
      - 693.7
      - 0.7828
      - -2.344
@@ -167,9 +167,9 @@ Bench map
      - lyapunov, ones_fraction
    * - fs, 85 C, 3.0 V
      - 458
-     - 0.3332
-     - 0.6924
-     - 0.5853
+     - 0.3326
+     - 0.6923
+     - 0.5852
      - 568.9
      - 0.6537
      - -2.205
@@ -180,7 +180,7 @@ Bench map
      - 475
      - 0.118
      - 0.659
-     - 0.5521
+     - 0.5518
      - 589.2
      - 0.6478
      - -2.319
@@ -189,9 +189,9 @@ Bench map
      - lyapunov, ones_fraction
    * - sf
      - 516
-     - 0.3119
+     - 0.3121
      - 0.6262
-     - 0.4842
+     - 0.4844
      - 570.5
      - 0.7121
      - -2.421
@@ -222,8 +222,8 @@ Bench map
      - lyapunov, ones_fraction
    * - sf, 85 C, 3.0 V
      - 465
-     - 0.1998
-     - 0.6253
+     - 0.1994
+     - 0.6255
      - 0.5
      - 498.5
      - 0.6079
@@ -233,9 +233,9 @@ Bench map
      - lyapunov, ones_fraction
    * - sf, 85 C, 3.6 V
      - 488
-     - 0.3306
-     - 0.6875
-     - 0.549
+     - 0.3308
+     - 0.688
+     - 0.5488
      - 517.9
      - 0.6112
      - -2.296
@@ -244,9 +244,9 @@ Bench map
      - ones_fraction
    * - ss_bcs
      - 557
-     - 0.3789
-     - 0.6439
-     - 0.5566
+     - 0.3793
+     - 0.6435
+     - 0.5563
      - 723.2
      - 0.7869
      - -2.318
@@ -255,9 +255,9 @@ Bench map
      - ones_fraction
    * - ss_bcs, -40 C, 3.0 V
      - 557
-     - 0.3789
-     - 0.6439
-     - 0.5566
+     - 0.3793
+     - 0.6435
+     - 0.5563
      - 723.2
      - 0.7869
      - -2.318
@@ -277,9 +277,9 @@ Bench map
      - lyapunov, ones_fraction
    * - ss_bcs, 85 C, 3.0 V
      - 484
-     - 0.2178
-     - 0.6327
-     - 0.5414
+     - 0.2175
+     - 0.6325
+     - 0.5415
      - 597.4
      - 0.6441
      - -2.065
@@ -288,9 +288,9 @@ Bench map
      - ones_fraction
    * - ss_bcs, 85 C, 3.6 V
      - 531
-     - 0.3335
-     - 0.6659
-     - 0.5629
+     - 0.3338
+     - 0.6661
+     - 0.5632
      - 620.6
      - 0.6479
      - -2.229
@@ -310,9 +310,9 @@ Bench map
      - lyapunov, ones_fraction
    * - ss_cold_high, -40 C, 3.0 V
      - 544
-     - 0.3052
-     - 0.6516
-     - 0.4976
+     - 0.3066
+     - 0.6515
+     - 0.4975
      - 714.7
      - 0.7976
      - -2.354
@@ -332,9 +332,9 @@ Bench map
      - lyapunov, ones_fraction
    * - ss_cold_high, 85 C, 3.0 V
      - 493
-     - 0.3354
-     - 0.7021
-     - 0.6041
+     - 0.3351
+     - 0.7026
+     - 0.6047
      - 586
      - 0.6702
      - -2.162
@@ -343,9 +343,9 @@ Bench map
      - ones_fraction
    * - ss_cold_high, 85 C, 3.6 V
      - 525
-     - 0.3466
-     - 0.6624
-     - 0.5343
+     - 0.3464
+     - 0.6626
+     - 0.5342
      - 607.2
      - 0.6726
      - -2.326
@@ -452,7 +452,7 @@ Bench bias_skew
      - 7.221
      - none
    * - ff_hot_low, -40 C, 3.0 V
-     - 1.175
+     - 1.164
      - 4.538
      - c2_skew_error_mv
    * - ff_hot_low, -40 C, 3.6 V
@@ -473,7 +473,7 @@ Bench bias_skew
      - none
    * - ff_wcs, -40 C, 3.0 V
      - 0.958
-     - 4.685
+     - 4.69
      - none
    * - ff_wcs, -40 C, 3.6 V
      - 1.542
@@ -497,11 +497,11 @@ Bench bias_skew
      - none
    * - fs, -40 C, 3.6 V
      - 1.104
-     - 4.091
+     - 4.09
      - c2_skew_error_mv
    * - fs, 85 C, 3.0 V
      - 0.341
-     - 7.842
+     - 7.839
      - none
    * - fs, 85 C, 3.6 V
      - 0.285

@@ -43,6 +43,8 @@ Power at 50 kS/s
 
 With a 12 uA buffer sink and 22 uA in M3 the 50 kS/s loop drew 5.02 uW at tt, just over the limit (run: signoff sim signoff/megrim.toml loop_slow --corner tt). Almost all of it is spent in the 375 ns window, and the idle power between windows is under 1 nW. The map was sized again with the window current as a third goal beside the span and the Lyapunov exponent, which brought M3 to 16 uA and the sink to 4.6 uA. The same run then gave 4.38 uW.
 
+The charge table (doc/charge.rst, make charge on commit 794cc27) names where the energy of an iteration goes. At 50 kS/s map_cell takes 61.8% of the vdda charge, fold_buffer 15.3% and break_replica 11.3%, and Ry alone 39.7%, more than M3 (21.6%), because it returns to the switched rail beside M3 and carries more current as y falls. The charge deck simulates every cell from its schematic and gives 4.749 uW, 3.6% under loop_slow's 4.927 uW on the extracted core, which leaves 0.073 uW under the 5 uW row. The map was not changed (Map redesign attempts), so its window charge is today's, and no saving was made elsewhere.
+
 vfold turned off with TG1
 -------------------------
 

@@ -215,7 +215,7 @@ A fifth review read the drawn core, the model and a clean-clone CI run on commit
    * - D3
      - slow_power is 4.92 uW against 5 uW, and the map's window current is most of the energy per iteration.
      - the map's repair has no power to spend
-     - The map is unchanged, so its window charge is today's. The charge by block and cycle is tabled in doc/charge.rst (make charge).
+     - The map is unchanged, so its window charge is today's. The charge by block and cycle is tabled in doc/charge.rst (make charge on commit 794cc27): at 50 kS/s map_cell takes 61.8% of it and Ry alone 39.7%, and loop_slow's 4.927 uW leaves 0.073 uW under the row.
      - loop_slow and loop_fast (power_uw); make charge
    * - D4
      - The model's trip search leaves x floating on the map's gates and the comparator, with ideal phases, so its trip at ff_hot lies -5.7 mV from vthr against +12.1 mV on the slicer bench.

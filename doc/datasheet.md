@@ -152,7 +152,8 @@ signoff/pending lists everything not met, with its best figure and the attempts 
 
 - map_ones: against vbrk the DC map's ones fraction is 0.648 to 0.661; the bit is balanced against vthr instead (model_ones is met).
 - map_lyapunov_ends and map_ones_ends: six of the twelve supply and temperature ends have an exponent below 0.2, all at -40 C or at ff, 85 C and 3.0 V, and no end has a ones fraction inside 0.45 to 0.55.
+- map_ones_mismatch: in 30 mismatch samples at tt the ones fraction against vbrk is 0.616 to 0.663 (map bench, hand run on commit 2cdc318's cells); map_lyapunov_mismatch is met (0.319 to 0.403).
 - skew_c2_ends: with bias_c 1 ns early, C2 moves by 1.174 mV at tt, -40 C, 3.6 V, 1.18 mV at ff, -40 C, 3.0 V and 1.918 mV at ff, -40 C, 3.6 V, against 1 mV.
 - The stretch row fast_power is missed: 101.9 uW at 1 MS/s against 30 uW. The other stretch row, the model's most-common-value min-entropy, is met (0.915 to 0.962 against 0.8); the non-IID figure above is far lower.
 
-Budgets of the plan that are not met, with no row failing on them: the map's shape box (peak height, slopes), M3's headroom and the orbit margin at ss_cold, the replica's offset from the peak (up to 24 mV against 10 mV), the supply dependence of the peak (0.27 to 0.31 V/V against 0.05), the settling, TG1 injection and comparator kick budgets, and the level shifter's charge per edge.
+Budgets of the plan that are not met, with no row failing on them: the map's shape box (peak height, slopes, a(b - 1), the third iterate of the peak, and M1's and M5's saturation over the orbit), M3's headroom and the orbit margin at ss_cold, the replica's offset from the peak (up to 24 mV against 10 mV), the supply dependence of the peak (0.27 to 0.31 V/V against 0.05), the settling, TG1 injection and comparator kick budgets, and the level shifter's charge per edge. The comparator slices against vthr above the break, not at the break as specified, until the map is balanced there. Five redesigns of the map were screened and none kept (design notes, Map redesign attempts).
