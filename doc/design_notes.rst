@@ -165,7 +165,7 @@ A second round tried three changes of structure inside the technique, screened o
 Map redesign attempts
 ---------------------
 
-The map bench also prints M1's and M5's smallest saturation margins over the orbit beside M3's, a(b - 1) from the slopes over the orbit, the shallowest 10 mV chord of the falling branch from the first point past the peak where the map falls at -2 or steeper to f(c) + 50 mV (fall_slope_image), and the peak's third iterate f(f(f(c))) below the peak, in millivolts and in top widths. On the extracted core at tt, ss_cold and ff_hot a(b - 1) is 1.03, 1.08 and 0.77, the third iterate lies 0.49, 0.36 and 0.89 top widths above the peak, fall_slope_image is -1.33, -0.46 and -2.00, and M5's margin is 105, -98 and 392 mV (map bench, hand run on commit 2cdc318's cells). The sweep at tt shows where a is lost: the rising slope is 0.85 at 0.5 V below the peak and 0.48 at 0.1 V below it, so the rounding covers most of the rising branch, while the falling side turns from -0.27 to -2.3 within 75 mV. M1 turns on through Rs from about 0.6 V, so the follower's current fades over the whole branch and its gate voltage sags with the logarithm of that current.
+The map bench also prints M1's and M5's smallest saturation margins over the orbit beside M3's, a(b - 1) from the slopes over the orbit, the shallowest 10 mV chord of the falling branch from the first point past the peak where the map falls at -2 or steeper to f(c) + 50 mV (fall_slope_image), and the peak's third iterate f(f(f(c))) below the peak, in millivolts and in top widths. On the extracted core at tt, ss_cold and ff_hot a(b - 1) is 1.03, 1.08 and 0.77, the third iterate lies 0.49, 0.36 and 0.89 top widths above the peak, fall_slope_image is -1.33, -0.46 and -2.00, and M5's margin is 105, -98 and 392 mV (map bench, hand run on commit 2cdc318's cells). The schematic's sweep at tt (the same cells) shows where a is lost: the rising slope is 0.85 at 0.5 V below the peak and 0.42 at 0.1 V below it, so the rounding covers most of the rising branch, while the falling side turns from -0.27 to -2.3 within 75 mV. M1 turns on through Rs from about 0.6 V, so the follower's current fades over the whole branch and its gate voltage sags with the logarithm of that current.
 
 Five attempts aimed at the rounded top, at the peak's image landing past saturation and at the peak height's temperature coefficient were screened on copies of the project with the schematic core: ``make map_grid``'s 45 points, the three corners with their 12 supply and temperature ends, 30 mismatch samples at tt, and buffer_step at ff_hot. The replica was not redrawn for them, so their ones fractions are counted against the peak. Each starts from the shared return of the plan's probes (megrim-fold design review, Probes of the map's levers): M2's drain goes to M1's source, so that the two branches share Rs, with M1 15 um and M2 59 um wide in six fingers unless the table says otherwise. A body-tied device was simulated with its body on its source, as the kit's isolbox allows, without the isolbox's junctions.
 
@@ -390,4 +390,6 @@ A third clean-clone run on 8 cores, of commit b5ed0d3 (documents and the pending
 The margin came from the model's mismatch samples. Only model_lyapunov_mismatch is judged in the 30 samples, and the model's orbit, and so its exponent, does not depend on the slicer's trip point, which only turns the orbit into bits. A sample (signoff sets SIGNOFF_SEED in samples only) now runs the DC deck and the iteration deck and prints the exponent and the noiseless period, without the trip search's three to five slicer decks and the bits' figures (ones_fraction, min_entropy, nist_min_entropy and the trip offsets), which the corners still print. ``signoff sim signoff/megrim.toml model --corner tt --samples 2`` gave the same exponents as the CI run on commit c787af1 to the last digit (0.397185 and 0.397177 in samples 1 and 2), with each sample taking 19 s of wall time against about 60 s.
 
 The clean-clone CI run of that change (commit 14ecaf6) on 8 cores, with an empty HOME and alone on the machine, passed with SIGNOFF PASS for fold_core.toml and SIGNOFF OPEN for megrim.toml. It printed a wall time of 1230 s and a CPU time of 8159 s (children's user 8081 s, system 79 s). The model's 33 runs took 1034 s against 2207 s, and the other benches' times were within the run-to-run spread above (loop_fast 3683 s, the slicer 1358 s, bias_skew 647 s, loop_slow 407 s, the start-up benches 599 s, predict 174 s). Every value of every row in spec/values.csv, the 30 samples of model_lyapunov_mismatch among them (0.249 to 0.401), is the same as in the run on commit c787af1. With the run-to-run spread of about 7% seen here, the CPU time stays under 8,800 s, which leaves at least 12% of margin under the aim of 10,000 s.
+
+The map bench then took 30 mismatch samples for the rows map_lyapunov_mismatch and map_ones_mismatch, 30 runs of about 7 s. The clean-clone CI run on commit e7f7774, which has them, on 8 cores with an empty HOME and alone on the machine, passed with the same verdicts and printed 1337 s of wall time and 8871 CPU-seconds (children's user 8780 s, system 91 s). The map bench took 260 s in 45 runs, and loop_fast took 4392 s against 3683 s on commit 14ecaf6, with the same decks and the same values in every loop row, which is more than the 7% spread seen before. That leaves 11% of margin under 10,000 s.
 

@@ -235,7 +235,7 @@ A fifth review read the drawn core, the model and a clean-clone CI run on commit
    * - D7
      - doc/map_grid.rst came from commit b483ab3, before the six-finger map and the resistor changes.
      - documents out of date with the design
-     - The grid was made again with the extracted core, and its table names the commit.
+     - The grid was made again with the extracted core on commit 2cdc318, and its table names that commit: the exponent is at least 0.2 at 29 of the 45 points, 14 points are periodic, and no point has a ones fraction against vbrk inside 0.45 to 0.55.
      - make map_grid (doc/map_grid.rst)
    * - D8
      - The comparator slices against vthr, 134 to 168 mV above the break, where the specification slices at the break point from the replica.

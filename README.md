@@ -55,7 +55,7 @@ The bit is registered at the end of cycle 3 and bit_valid is high in cycle 4.
 
 ## Results
 
-The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. The model rows are judged on the Python model of the map, built from simulations of those blocks. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on a clean clone of commit c787af1, which ended SIGNOFF PASS for fold_core.toml and SIGNOFF OPEN for megrim.toml (everything that failed is on the pending list). doc/datasheet.md gives the same figures as a reference manual. Against the CI run on commit 1115645, which this table gave before, the loop rows moved, because the loop benches changed (design notes, CI run time): the bits, track_mv and the power are those of another orbit of the same chaotic map, and the leads moved by a few ps (at most 9 ps at tt) with ngspice's truncation-error tolerance; fast_period_mismatch, with a period-13 cycle in sample 10 there, is met in all ten samples here (design notes, Period-13 cycle in a mismatch sample). map_lyapunov at ss_cold and ff_hot reads 0.305 and 0.291 where the table gave 0.306 and 0.290; the map bench did not change, and a run of commit 93e91e7 gives 0.305 and 0.291 as well. Every other figure is the same to its printed digits.
+The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. The model rows are judged on the Python model of the map, built from simulations of those blocks. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on a clean clone of commit c787af1, which ended SIGNOFF PASS for fold_core.toml and SIGNOFF OPEN for megrim.toml (everything that failed is on the pending list). doc/datasheet.md gives the same figures as a reference manual. Against the CI run on commit 1115645, which this table gave before, the loop rows moved, because the loop benches changed (design notes, CI run time): the bits, track_mv and the power are those of another orbit of the same chaotic map, and the leads moved by a few ps (at most 9 ps at tt) with ngspice's truncation-error tolerance; fast_period_mismatch, with a period-13 cycle in sample 10 there, is met in all ten samples here (design notes, Period-13 cycle in a mismatch sample). map_lyapunov at ss_cold and ff_hot reads 0.305 and 0.291 where the table gave 0.306 and 0.290; the map bench did not change, and a run of commit 93e91e7 gives 0.305 and 0.291 as well. Every other figure is the same to its printed digits. The CI run on commit e7f7774, whose map bench also carries probe copies of M1 and M5, gives every figure of the table to its printed digits except map_lyapunov at ss_cold (0.307) and map_ones at ss_cold and ff_hot (0.651 and 0.662).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -72,6 +72,7 @@ The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is
 | map_lyapunov: DC map exponent, kT/C noise estimate (map) | at least 0.2 | 0.386 | 0.305 | 0.291 |
 | map_lyapunov_ends: the same at vdda 3.0 and 3.6 V with -40 and 85 C | at least 0.2 | -1.33 to 0.35 over the 12 ends, six unmet (period 3 at -40 C) | | |
 | map_ones, map_ones_ends: DC map ones fraction against vbrk (map) | 0.45 to 0.55 | 0.648, unmet | 0.652, unmet | 0.661, unmet; 0.33 to 0.70 at the ends |
+| map_lyapunov_mismatch, map_ones_mismatch: the same in 30 samples at tt (map, CI run on commit e7f7774) | at least 0.2; 0.45 to 0.55 | 0.319 to 0.403; 0.616 to 0.663, unmet | | |
 | vfold_lead, vfold_lead_ends: TG1 opening to vfold's turn-off, bias_c 1 ns early (bias_skew) | at least 2 ns | 4.65 ns | 4.37 ns | 4.98 ns; 2.78 ns at the worst end |
 | skew_c2, skew_c2_ends: C2 error with bias_c 1 ns early or late (bias_skew) | at most 1 mV | 0.326 mV | 0.265 mV | 0.273 mV; 1.918 mV at the worst end, three ends unmet |
 | startup_vdda_first, startup_vcore_first: escape with the supplies 10 us apart | at most 8 | 3 and 3 | 2 and 2 | 3 and 3 |
@@ -90,7 +91,7 @@ The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is
 
 The tracking and skew rows, lost on the first drawing of the core through wiring couplings onto the floating holds, are met at the three corners on the second drawing, whose shields cover x, xfb and hold (design notes, Shields on the held nets). skew_c2_ends stays open at three cold ends. The drawn core passes DRC with no error and matches LVS, on 10134 um2 (doc/fold_core_layout.png).
 
-The map bench also prints the shape of the composite map, from the same CI run on the extracted core.
+The map bench also prints the shape of the composite map, from the same CI run on the extracted core. The rows for M1 and M5, a(b - 1), the top width, the third iterate and the shallowest chord are from the CI run on commit e7f7774, which gives the other rows unchanged.
 
 | Map figure (map bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -98,7 +99,12 @@ The map bench also prints the shape of the composite map, from the same CI run o
 | lowest orbit point f(f(c)), floor | 0.309, 0.095 V | 0.078, 0.005 V | 0.619, 0.239 V |
 | y at the peak | 2.53 V | 2.64 V | 2.41 V |
 | smallest Vsd margin of M3 over the orbit | 318 mV | -12 mV | 671 mV |
+| smallest Vds margins of M1 and M5 over the orbit | 95, 105 mV | -6, -98 mV | 288, 392 mV |
 | mean slope, rising and falling over the orbit | 0.72, -2.42 | 0.80, -2.35 | 0.59, -2.30 |
+| a(b - 1) from those slopes | 1.03 | 1.08 | 0.77 |
+| rounded top width, where abs(f') < 0.5 | 183 mV | 143 mV | 226 mV |
+| peak's third iterate below the peak, in top widths | -0.49 | -0.36 | -0.89 |
+| shallowest 10 mV chord from the steep edge to f(c) + 50 mV | -1.33 | -0.46 | -2.00 |
 | vbrk minus the peak | -0.3 mV | -21.1 mV | 19.8 mV |
 | vthr minus vbrk, the slicer's threshold step | 151.9 mV | 134.4 mV | 167.7 mV |
 | ones fraction against vthr | 0.517 | 0.498 | 0.523 |
@@ -135,7 +141,7 @@ Longer runs stay off CI, and each writes its table into doc/ with every miss: `m
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout with the kit's PCell library and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` prints its wall time, its CPU time (bash's `times` for make, signoff and every simulation under them) and the time of each bench and fault, summed from the run folders. On a clean clone of commit 14ecaf6 it took 1230 s of wall time and 8159 CPU-seconds on this machine's 8 cores, alone on the machine, against an aim of 10,000; loop_fast (13 runs, about 5 minutes each) took 3683 s of it, the slicer (30 samples) 1358 s and the model (33 runs) 1034 s. The CPU time of one and the same run moves by about 7% here. Commit c787af1, before the model's samples were shortened, took 9582 CPU-seconds on 8 cores and, under `taskset -c 0,1 bash .ci/run` on two of the cores, 4538 s of wall time and 8812 CPU-seconds, with the same figures in every row (design notes, CI run time).
+`.ci/run` prints its wall time, its CPU time (bash's `times` for make, signoff and every simulation under them) and the time of each bench and fault, summed from the run folders. On a clean clone of commit 14ecaf6 it took 1230 s of wall time and 8159 CPU-seconds on this machine's 8 cores, alone on the machine, against an aim of 10,000; loop_fast (13 runs, about 5 minutes each) took 3683 s of it, the slicer (30 samples) 1358 s and the model (33 runs) 1034 s. The CPU time of one and the same run moves by about 7% here. The map bench's 30 mismatch samples, added for map_lyapunov_mismatch and map_ones_mismatch, take about 200 s more; on a clean clone of commit e7f7774, which has them, CI took 1337 s of wall time and 8871 CPU-seconds, loop_fast 4392 s of it. Commit c787af1, before the model's samples were shortened, took 9582 CPU-seconds on 8 cores and, under `taskset -c 0,1 bash .ci/run` on two of the cores, 4538 s of wall time and 8812 CPU-seconds, with the same figures in every row (design notes, CI run time).
 
 ## Layout of the repository
 
