@@ -7,6 +7,9 @@ import sys
 
 import numpy as np
 
+from megrim import measure
+from megrim.measure import MeasureError
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = "benches/charge.sp"
 COSIM = "build/cosim"
@@ -176,21 +179,11 @@ def read_record(path):
 
 
 def read_values(path, names):
-    values = {}
     try:
-        with open(path) as handle:
-            for line in handle:
-                fields = line.split()
-                if len(fields) == 3 and fields[1] == "=":
-                    values[fields[0]] = fields[2]
-    except FileNotFoundError:
-        raise ChargeError(f"{path}: missing") from None
-    try:
-        return [float(values[name]) for name in names]
-    except KeyError as error:
-        raise ChargeError(f"{path}: no line for {error}") from None
-    except ValueError as error:
-        raise ChargeError(f"{path}: {error}") from None
+        levels = measure.read_levels(path, names)
+    except MeasureError as error:
+        raise ChargeError(str(error)) from None
+    return [levels[name] for name in names]
 
 
 def rising_edges(time, signal, level):

@@ -139,3 +139,10 @@ def test_missing_column_names_the_file(tmp_path):
     (tmp_path / "charge.txt").write_text("time supply\n0 0\n")
     with pytest.raises(ChargeError, match=r"charge.txt: no column"):
         charge.read_record(str(tmp_path / "charge.txt"))
+
+
+def test_window_with_an_unparsed_line_fails(tmp_path):
+    path = tmp_path / "window.txt"
+    path.write_text("power_from = 2.2E-05\npower_to 0.000162\n")
+    with pytest.raises(ChargeError, match="line 2 is not 'name = value'"):
+        charge.read_values(str(path), ["power_from", "power_to"])
