@@ -75,7 +75,7 @@ The fold code sets the current of M3 through vfold and with it the peak and the 
 - The 1 uA reference must be present whenever bias_c is high. It is not drawn from vdda.
 - vdda and vcore may come up in either order with 10 us between them. With vdda alone the level shifters hold every analog switch off.
 - The fold code pins are meant to be static. No bench changes them while the loop runs, so change them only while en is low and no iteration runs.
-- The raw bits must pass through the integrator's health tests (repetition count and adaptive proportion, as in NIST SP 800-90B section 4.4) and a conditioning stage sized on the non-IID entropy figure under Entropy. At -40 C the map can lock into a periodic orbit (see Entropy and Not met), and only the health tests can see that.
+- The raw bits must pass through the integrator's health tests (repetition count and adaptive proportion, as in NIST SP 800-90B section 4.4) and a conditioning stage sized on the non-IID entropy figure under Entropy. Over the cold part of the range, well above -40 C and at the nominal 3.3 V too, the map can lock into a periodic orbit (see Entropy and Not met), and only the health tests can see that.
 
 ## Electrical characteristics
 
@@ -134,7 +134,7 @@ The figures here come from the model (model bench, CI run on commit 1115645): 10
 
 The most-common-value estimate reads only the bias of the bit. The bits of a chaotic map are also correlated from one iteration to the next, and the non-IID assessment, whose predictors see that, gives a far lower figure. A conditioning stage should therefore be sized on the non-IID figure: at 0.020 bit per raw bit (ff_hot), 1 MS/s yields about 20 kbit of min-entropy per second and 50 kS/s about 1 kbit per second. Against the break point vbrk the bit would be biased towards one, because the map's rising slope a and falling slope -b satisfy a(b - 1) < 1 over most of the orbit, so most zeros are followed by a one (ones fractions of 0.648 to 0.661 on the DC maps). The comparator therefore slices against vthr, which the break replica holds 134 to 168 mV above vbrk, near the level that divides the orbit into equal halves.
 
-The map is not chaotic over the whole operating range. At -40 C its DC map falls into a stable period-3 cycle with vdda at 3.6 V at tt, ss and ff, and has a negative exponent with vdda at 3.0 V at tt and ff (map bench, CI run on commit 1115645). At ff, 85 C and 3.0 V the exponent is 0.16. The record "Model at the crossings" (make model_crossings on commit 1115645) shows the same: ss at -40 C with 3.6 V gives a period-3 orbit and no entropy, and at ff, 85 C, 3.0 V the non-IID assessment gives 0 with a ones fraction of 0.500. Over the 45 points of the grid of processes tt, ss, ff, sf and fs, vdda 3.0, 3.3 and 3.6 V and -40, 27 and 85 C (make map_grid on commit 2cdc318, extracted core), the DC map's exponent is at least 0.2 at 29 points, 14 points are periodic, and the ones fraction against vbrk is 0.33 to 0.70. Where the map is periodic the raw bits repeat, so the integrator's health tests (repetition count and adaptive proportion) must run on every bit and must be able to stop the source.
+The map is not chaotic over the whole operating range. At -40 C its DC map falls into a stable period-3 cycle with vdda at 3.6 V at tt, ss and ff, and has a negative exponent with vdda at 3.0 V at tt and ff (map bench, CI run on commit 1115645). The period-3 cycle is not confined to -40 C. The whole loop on transistors also locks into it at tt, 3.3 V, -20 C and at ss, 3.6 V, 0 C, between the grid's temperatures. At ff, 85 C and 3.0 V the exponent is 0.16. The record "Model at the crossings" (make model_crossings on commit 1115645) shows the same: ss at -40 C with 3.6 V gives a period-3 orbit and no entropy, and at ff, 85 C, 3.0 V the non-IID assessment gives 0 with a ones fraction of 0.500. Over the 45 points of the grid of processes tt, ss, ff, sf and fs, vdda 3.0, 3.3 and 3.6 V and -40, 27 and 85 C (make map_grid on commit 2cdc318, extracted core), the DC map's exponent is at least 0.2 at 29 points, 14 points are periodic, and the ones fraction against vbrk is 0.33 to 0.70. Where the map is periodic the raw bits repeat, so the integrator's health tests (repetition count and adaptive proportion) must run on every bit and must be able to stop the source.
 
 ![Composite map at the three corners](map_corners.png)
 
@@ -151,7 +151,7 @@ The composite map, the loop's stretch and the power are drawn by `make datasheet
 signoff/pending lists everything not met, with its best figure and the attempts made. Of the specification's rows:
 
 - map_ones: against vbrk the DC map's ones fraction is 0.648 to 0.661; the bit is balanced against vthr instead (model_ones is met).
-- map_lyapunov_ends and map_ones_ends: six of the twelve supply and temperature ends have an exponent below 0.2, all at -40 C or at ff, 85 C and 3.0 V, and no end has a ones fraction inside 0.45 to 0.55.
+- map_lyapunov_ends and map_ones_ends: six of the twelve supply and temperature ends have an exponent below 0.2, all at -40 C or at ff, 85 C and 3.0 V, and no end has a ones fraction inside 0.45 to 0.55. Between the ends the map is also periodic over part of the cold range, for example at tt, 3.3 V, -20 C.
 - map_ones_mismatch: in 30 mismatch samples at tt the ones fraction against vbrk is 0.616 to 0.663 (map bench, hand run on commit 2cdc318's cells); map_lyapunov_mismatch is met (0.319 to 0.403).
 - skew_c2_ends: with bias_c 1 ns early, C2 moves by 1.174 mV at tt, -40 C, 3.6 V, 1.18 mV at ff, -40 C, 3.0 V and 1.918 mV at ff, -40 C, 3.6 V, against 1 mV.
 - The stretch row fast_power is missed: 101.9 uW at 1 MS/s against 30 uW. The other stretch row, the model's most-common-value min-entropy, is met (0.915 to 0.962 against 0.8); the non-IID figure above is far lower.
