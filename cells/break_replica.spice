@@ -63,13 +63,16 @@ XChold vbrk vss cap_cmim w=11.5u l=11.5u $ 0.2 pF holds the break between window
 
 * threshold above the break
 * The map's bit is biased towards 1 (a(b - 1) < 1 over most of the orbit), so the slicer compares x
-* with vthr, which sits a designed step above vbrk. vthr is the output of a follower whose input pair
-* is unequal: the NMOS pair shares one tail and the PMOS mirror gives each side half of it, so
-* vthr - vbrk = Vgs(Mthr_b) - Vgs(Mthr_a) at equal currents, with no current subtracted.
-* The narrow, long Mthr_b runs in strong inversion and the wide Mthr_a at a low current density, and
-* the step grows with temperature, as the orbit's median above vbrk does (design notes, Threshold above the break).
-XMthr_a mirror vbrk common vss sg13_hv_nmos w=16u l=4u $ wide side at a low current density, 64 um2 for matching; its gate on vbrk draws no current
-XMthr_b out vthr common vss sg13_hv_nmos w=4.8u l=8u $ narrow side in strong inversion, W/L 0.6 sets the step: 152, 134 and 168 mV at tt, ss_cold and ff_hot (slicer, hand runs); 38 um2 for matching
+* with vthr, which sits a step above vbrk near the median of the orbit. vthr is the output of a follower
+* whose input pair is unequal: the NMOS pair shares one tail and the PMOS mirror gives each side half
+* of it, so vthr - vbrk = Vgs(Mthr_b) - Vgs(Mthr_a) at equal currents, with no current subtracted.
+* The median climbs further above vbrk as the temperature rises and as vdda falls, and the step follows
+* it both ways. Mthr_a runs deep in weak inversion, so the step grows with temperature. Mthr_b sits on
+* its own source in an isolated p-well, so only Mthr_a has body effect, and as the common source rises
+* with vbrk and vdda the step falls by about 45 mV per volt of vdda (design notes, Threshold above the break).
+XMthr_a mirror vbrk common vss sg13_hv_nmos w=100u l=0.8u $ deep weak inversion for the step's temperature slope; its gate on vbrk draws no current; 80 um2 for matching
+XMthr_b out vthr common common sg13_hv_nmos w=2.9u l=8u $ moderate inversion, W/L 0.36 sets the step: 189, 198 and 181 mV at tt, ss_cold and ff_hot (slicer, hand runs); 8 um long so vthr settles by the strobe, where 12 um left it 6 mV high
+XMthr_box common vdda vss isolbox w=7.1u l=12.2u $ Mthr_b's p-well over a buried n-layer on vdda, 2.1 um beyond the gate on each side
 XMthr_tail common vbn vss vss sg13_hv_nmos w=2u l=2u $ 2 uA, twice the reference diode, 1 uA to each side: at 1 uA vthr settled 13.6 mV short of its DC level by the strobe at ss_cold; no switch, since the rail is off between windows
 XMthr_load mirror mirror rail rail sg13_hv_pmos w=4u l=4u $ mirror diode, long for matching
 XMthr_mirror out mirror rail rail sg13_hv_pmos w=4u l=4u $ matches XMthr_load
