@@ -55,6 +55,8 @@ RESIDUE_DEGREE = 3
 TRIP_LEAD_STROBES = 2
 TRIP_PASSES = ((0.005, 0.015), (0.001, 0.003), (0.0002, 0.0006))
 TRIP_MOVES = 14
+# a comparator strobed on its own trip can decide either way over a fraction of a mV
+TRIP_BAND = 0.001
 
 CIRCUIT = "benches/model_circuit.inc"
 HOLD_NODES = {"c1": "xfb", "c2": "hold"}
@@ -367,17 +369,23 @@ def trip_outside(decisions):
 
 
 def trip_point(levels, decisions):
-    """Midpoint between the two forced levels at which the decision changes, the decision being high below the trip."""
+    """Middle of the band of forced levels over which the decision changes, the decision being high below it.
+
+    The band runs from the midpoint of the first change to that of the last, and may hold mixed
+    decisions where it is at most TRIP_BAND wide."""
     levels = np.asarray(levels, dtype=float)
     decisions = np.asarray(decisions, dtype=bool)
     if np.any(np.diff(levels) <= 0):
         raise ModelError("the trip levels do not increase")
     changes = np.flatnonzero(decisions[1:] != decisions[:-1])
     shown = " ".join(f"{level:.4f}:{int(decision)}" for level, decision in zip(levels, decisions))
-    if len(changes) != 1 or not decisions[0]:
+    if len(changes) == 0 or not decisions[0] or decisions[-1]:
         raise ModelError(f"the decisions are not high below one trip and low above it ({shown})")
-    index = changes[0]
-    return float((levels[index] + levels[index + 1]) / 2)
+    low = (levels[changes[0]] + levels[changes[0] + 1]) / 2
+    high = (levels[changes[-1]] + levels[changes[-1] + 1]) / 2
+    if high - low > TRIP_BAND:
+        raise ModelError(f"the decisions are not high below one trip and low above it ({shown})")
+    return float((low + high) / 2)
 
 
 def fit_residue(x, residue, degree=RESIDUE_DEGREE):

@@ -165,6 +165,18 @@ def test_trip_fails_without_one_falling_change(decisions):
         model.trip_point([1.00, 1.01, 1.02, 1.03], decisions)
 
 
+def test_trip_is_the_middle_of_a_narrow_mixed_band():
+    levels = [1.7750, 1.7752, 1.7754, 1.7756, 1.7758, 1.7760, 1.7762]
+    assert model.trip_point(levels, [1, 1, 1, 1, 0, 1, 0]) == pytest.approx(1.7759)
+    assert model.trip_point(levels, [1, 1, 0, 1, 0, 0, 0]) == pytest.approx(1.7755)
+
+
+def test_trip_fails_on_a_mixed_band_wider_than_a_millivolt():
+    levels = [1.7750, 1.7752, 1.7754, 1.7756, 1.7758, 1.7760, 1.7762, 1.7764]
+    with pytest.raises(ModelError, match="decisions"):
+        model.trip_point(levels, [1, 0, 1, 1, 1, 1, 1, 0])
+
+
 @pytest.mark.parametrize("decisions, side", [([1, 1, 1], 1), ([0, 0, 0], -1), ([1, 0, 0], 0), ([0, 1, 0], 0)])
 def test_trip_outside_the_levels_names_its_side(decisions, side):
     assert model.trip_outside(decisions) == side
