@@ -282,11 +282,32 @@ The replica's hold bleed cannot make the step, because vbrk falls as the bleed g
 - A switch in the tail, to let the common source float between windows, left ngspice without an operating point at tt, with the mirror on the rail and on vdda alike. Not kept. The follower's output is now parked at vss between windows by a weak NMOS, without which the operating point also failed at ss_cold, and a switch carries no DC current between that output and vthr, so no PMOS drain hangs on vthr.
 - A 0.1 pF hold on vthr in place of 0.2 pF settled closer (-2.8 mV at tt) but let the comparator's kick move the trip 5.4 mV from vthr's DC level against 1.4 mV. Not kept.
 
-Screened at the supply and temperature ends of the three corners, the slicer bench lost its operating point with the bias off at ss, -40 C, 3.6 V, because the replica's rail, the mirror and both holds all float between windows. A weak NMOS now parks the replica's rail at vss between windows; the bench then runs at all 12 ends, and the trips at the three corners did not move (slicer, hand runs). Over the 12 ends the step is 130 to 175 mV and the trip lies 129 to 180 mV above vbrk (slicer, hand runs on commit 1115645). At the 85 C ends the DC maps give ones fractions against vthr of 0.500 to 0.604, the highest at ss, 85 C, 3.0 V, where the orbit's median lies 235 mV above vbrk; at the -40 C ends the map is periodic (map, hand runs).
+Screened at the supply and temperature ends of the three corners, the slicer bench lost its operating point with the bias off at ss, -40 C, 3.6 V, because the replica's rail, the mirror and both holds all float between windows. A weak NMOS now parks the replica's rail at vss between windows; the bench then runs at all 12 ends, and the trips at the three corners did not move (slicer, hand runs). With the first stage the step was 130 to 175 mV over the 12 ends and the trip 129 to 180 mV above vbrk (slicer, hand runs on commit 1115645), and at the 85 C ends the DC maps gave ones fractions against vthr of 0.500 to 0.604, the highest at ss, 85 C, 3.0 V, where the orbit's median lies 235 mV above vbrk; at the -40 C ends the map is periodic (map, hand runs).
 
-With a 2 uA tail (1 uA to each side) the step vthr - vbrk is 151.9, 134.4 and 167.7 mV at tt, ss_cold and ff_hot, and the slicer trips 154.3, 129.0 and 179.8 mV above vbrk (slicer, hand runs). Over 30 mismatch samples at tt the step runs from 146.4 to 156.7 mV (sigma 3.11 mV), the trip minus vthr from -1.6 to +7.3 mV (sigma 2.11 mV) and the trip minus vbrk from 145.1 to 163.5 mV (sigma 3.99 mV). The project's row slicer_offset_mismatch now holds the comparator against vthr, its reference, at 10 mV either way, and the new row slicer_threshold_mismatch holds the trip minus vbrk inside the tt model's span of 120 to 210 mV. The DC maps of the map bench give ones fractions against vthr of 0.517, 0.497 and 0.523 at the three corners, and 0.500 to 0.604 at the 85 C ends (0.604 at ss, 85 C, 3.0 V); against vbrk they stay at 0.648 to 0.662 (map, hand runs). The model gives ones fractions of 0.512, 0.519 and 0.529 (model, hand runs). loop_fast at tt gives 29 ones and 31 zeros in 60 bits. The stage adds about 2 uA to each window: loop_slow draws 4.92 uW at tt against 4.76 uW before, and loop_fast 102.6 uW against 98.7 uW (hand runs).
+The first stage had a 16 by 4 um wide side and a 4.8 by 8 um narrow side, both with their bodies on vss, and a 2 uA tail (1 uA to each side). Its step was 151.9, 134.4 and 167.7 mV at tt, ss_cold and ff_hot, and the slicer tripped 154.3, 129.0 and 179.8 mV above vbrk (slicer, hand runs). Over 30 mismatch samples at tt the step ran from 146.4 to 156.7 mV (sigma 3.11 mV), the trip minus vthr from -1.6 to +7.3 mV (sigma 2.11 mV) and the trip minus vbrk from 145.1 to 163.5 mV (sigma 3.99 mV). The project's row slicer_offset_mismatch holds the comparator against vthr, its reference, at 10 mV either way, and slicer_threshold_mismatch holds the trip minus vbrk inside the tt model's span of 120 to 210 mV. The stage adds about 2 uA to each window: loop_slow drew 4.92 uW at tt against 4.76 uW without it, and loop_fast 102.6 uW against 98.7 uW (hand runs). That stage followed the medians at tt, ss_cold and ff_hot but not at the 85 C ends (Threshold behind the median at 85 C, below).
 
-The comparator's offset grows with its input level: on the strongarm bench with the reference at 1.0, 1.2 and 1.37 V it is -0.5, +2.0 and +8.3 mV at tt and -1.7, +0.9 and +7.4 mV at ff_hot (hand runs), and vthr sits 134 to 168 mV higher than vbrk did. On the slicer bench the trip lies +2.4, -5.4 and +12.1 mV from vthr's DC level at tt, ss_cold and ff_hot; the model's trip search, which strobes the slicer against the same replica in loop windows but on the loop core's own C1, reads +0.9, -1.1 and -5.7 mV. Ideal drives for bias and strobe in place of the level shifters moved the slicer bench's figure at ff_hot by under 1 mV (scratch decks), so the two benches differ on the x side, which this work did not trace further. Both sets of trips lie inside the model's spans above.
+The comparator's offset grows with its input level: on the strongarm bench with the reference at 1.0, 1.2 and 1.37 V it is -0.5, +2.0 and +8.3 mV at tt and -1.7, +0.9 and +7.4 mV at ff_hot (hand runs), and vthr sits 154 to 233 mV higher than vbrk does over the supply and temperature ends. On the slicer bench the trip lies +0.5, -3.1 and +6.1 mV from vthr's DC level at tt, ss_cold and ff_hot (+2.4, -5.4 and +12.1 mV with the first stage); the model's trip search, which strobes the slicer against the same replica in loop windows but on the loop core's own C1, reads -1.7, +3.7 and -11.5 mV (+0.9, -1.1 and -5.7 mV with the first stage) (slicer and model in the run of megrim.toml on commit 1b31b9c, below). Ideal drives for bias and strobe in place of the level shifters moved the slicer bench's figure at ff_hot by under 1 mV (scratch decks), so the two benches differ on the x side, which this work did not trace further. The model's own trips are the ones that its ones fraction counts against.
+
+Threshold behind the median at 85 C
+-----------------------------------
+
+The model bench ran only at tt, ss_cold and ff_hot, and the map bench's end rows count against vbrk, so the first stage's bits were never judged at the hot ends. Run there on commit a203d91 (model bench, hand runs), the model gave ones fractions of 0.550 and 0.564 at tt, 0.613 and 0.580 at ss_cold and 0.500 and 0.529 at ff_hot, at 85 C with vdda at 3.0 and 3.6 V. The stage held vthr 165 to 175 mV above vbrk there, while the orbit's median lay 166 to 238 mV above it. The project's row model_ones_hot_ends now holds the model at those six ends.
+
+The DC maps of the map bench at tt, ss_cold and ff_hot, at -40, 0, 27, 55 and 85 C and at 3.0, 3.3 and 3.6 V, iterated 10^5 times with kT/C noise (a throwaway script on the run folders), show how the median moves. It climbs about 0.5 mV/K above vbrk as the temperature rises and falls about 60 mV per volt of vdda, and a step of 180 mV at tt with those two slopes puts the DC map's bit within 0.046 of balance at the eight points of the model's rows and within 0.085 at every chaotic point of the 45 (a fit on the same orbits). The first stage's step rose 0.3 mV/K and 5 mV per volt. A process term adds little once the supply term is there, because the two narrowest spans of balanced trips in the model, at ss, 85 C, 3.0 V (228 to 255 mV above vbrk) and at ff_hot (141 to 198 mV), differ in vdda as well.
+
+The stage now has both slopes. Mthr_a is 100 by 0.8 um, deep in weak inversion, which steepens the step's temperature slope, and Mthr_b (2.9 by 8 um) sits on its own source in an isolbox, so only Mthr_a carries body effect. The common source follows vbrk up by about 0.28 V per volt of vdda, Mthr_a's threshold rises with it, and the step falls about 45 mV per volt. The tail, the mirror, the switches and the hold are unchanged, and so is the stage's current. In the run of ``signoff run signoff/megrim.toml`` on commit 1b31b9c (hand run, the command that CI runs) the step is 189, 198 and 181 mV at tt, ss_cold and ff_hot and 154 to 233 mV over the 12 supply and temperature ends (map), and the model gives ones fractions of 0.473, 0.456 and 0.517 at tt, ss_cold and ff_hot, and at 85 C with 3.0 and 3.6 V 0.500 and 0.524 at tt, 0.546 and 0.503 at ss_cold and 0.500 and 0.517 at ff_hot. The margins are small at ss_cold (0.006) and at ss, 85 C, 3.0 V (0.004), and the temperature slope that both need is as much as this stage gives. Over the 30 mismatch samples at tt the slicer trips -5.7 to +5.1 mV from vthr and 171.4 to 207.9 mV above vbrk (3 sigma about the mean), so slicer_threshold_mismatch holds with 2.1 mV to spare. loop_slow draws 4.94 uW at tt.
+
+Three attempts came before the kept sizing (model, slicer and loop_slow hand runs on scratch copies):
+
+- A narrow side of 4.6 by 16 um on its own source and a wide side of 40 by 2 um met the six hot ends (0.479 to 0.509), but the long narrow side left vthr 9 mV above its DC level at the strobe, and ss_cold fell to 0.441.
+- A degenerated tail, 80 by 2 um on vbn over 69 kOhm of rppd, made the stage's current grow with temperature, but its gate kicked vbn by 65 mV in each window against 9 mV, so loop_slow tracked to 30.7 mV and drew 5.33 uW at tt. Smaller degenerated tails still kicked vbn by 10 to 21 mV and were not taken further.
+- A narrow side of 4.43 by 12 um met all nine model points (0.458 to 0.547), but vthr reached the strobe 2.6 mV above its DC level and the slicer tripped 6.4 mV above vthr at tt, too close to slicer_offset_mismatch's 10 mV for its samples. At 8 um the narrow side settles vthr from below again.
+
+DC screens of the stage alone, each point an operating point at the map bench's conditions, also tried a PMOS pair whose narrow side had its well on the rail (the step fell about 240 mV per volt) or on a tap of the replica's Ry (the step came out larger at ff than at ss), and a resistor tail (the same reversal). The wide side is one finger: ten fingers of 10 um raised the step by 11 mV and cut its rise from ss_cold to ss, 85 C, 3.0 V by 2 to 4 mV (stage operating points and trip decks), and that rise is what both margins above share.
+
+The balanced bit costs entropy. On the model's orbits of the same run, NIST's non-IID assessment gives 0.110, 0.162 and 0.012 bit per raw bit at tt, ss_cold and ff_hot against the present trips, 0.142, 0.195 and 0.020 against the first stage's trips and 0.165, 0.145 and 0.072 against vbrk. At 85 C with 3.0 V at tt and ff the orbit alternates between two bands and the trip now lies in the gap between them, so the bit alternates: the ones fraction is 0.500 and the assessment gives 0 (0.024 at tt against the first stage's trip and 0.074 against vbrk). Slicing at the break keeps more of the map's entropy at three of these four points, and signoff/pending keeps that item open (slicing_at_break).
+
+The planted fault fold_bias_diode_length moves vbrk to 1.77 V and vthr to 1.84 V at ff_hot, where the slicer decided either way over 0.4 mV of its finest pass, and the model's trip search stopped with an error, so the fault was not counted as caught (run of megrim.toml on commit 8d5f1cc). The trip search now takes the middle of a band of mixed decisions up to 1 mV wide and fails on a wider one.
 
 Period-13 cycle in a mismatch sample
 ------------------------------------

@@ -17,7 +17,7 @@ megrim-fold is an analog entropy source for a microcontroller's random-number pe
  phi1_c, phi2_c, clr_c, strobe_c --LS--> 3.3 V gate nets    fold_core = map, buffer, TG1, TG2, clear, C1, C2
 ```
 
-bit_c is 1 when x(n) is above the threshold vthr, which the break replica holds 134 to 168 mV above the break point vbrk, near the level that divides the map's orbit into equal halves (design notes, Threshold above the break).
+bit_c is 1 when x(n) is above the threshold vthr, which the break replica holds above the break point vbrk near the level that divides the map's orbit into equal halves: 181 to 198 mV above it at the three corners and 154 to 233 mV over their supply and temperature ends, rising with temperature and falling with vdda as that level does (design notes, Threshold behind the median at 85 C).
 
 | Port of megrim_fold | Domain | Function |
 |---|---|---|
@@ -55,43 +55,44 @@ The bit is registered at the end of cycle 3 and bit_valid is high in cycle 4.
 
 ## Results
 
-The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. The model rows are judged on the Python model of the map, built from simulations of those blocks. Unless a row says otherwise, the figures are from the CI run of `.ci/run` on a clean clone of commit c787af1, which ended SIGNOFF PASS for fold_core.toml and SIGNOFF OPEN for megrim.toml (everything that failed is on the pending list). doc/datasheet.md gives the same figures as a reference manual. Against the CI run on commit 1115645, which this table gave before, the loop rows moved, because the loop benches changed (design notes, CI run time): the bits, track_mv and the power are those of another orbit of the same chaotic map, and the leads moved by a few ps (at most 9 ps at tt) with ngspice's truncation-error tolerance; fast_period_mismatch, with a period-13 cycle in sample 10 there, is met in all ten samples here (design notes, Period-13 cycle in a mismatch sample). map_lyapunov at ss_cold and ff_hot reads 0.305 and 0.291 where the table gave 0.306 and 0.290; the map bench did not change, and a run of commit 93e91e7 gives 0.305 and 0.291 as well. Every other figure is the same to its printed digits. The CI run on commit e7f7774, whose map bench also carries probe copies of M1 and M5, gives every figure of the table to its printed digits except map_lyapunov at ss_cold (0.307) and map_ones at ss_cold and ff_hot (0.651 and 0.662).
+The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. The model rows are judged on the Python model of the map, built from simulations of those blocks. Unless a row says otherwise, the figures of megrim.toml's rows are from a hand run of `signoff run signoff/megrim.toml` on commit 1b31b9c, the command that CI runs, which failed only on the items of the pending list and on the pending row of model_ones_hot_ends, which it met and which signoff/pending no longer holds; the figures of fold_core.toml (core_fold_span, DRC and LVS) are from the CI run of `.ci/run` on a clean clone of commit c787af1, which ended SIGNOFF PASS for it, and the drawn core has not changed since. Against the figures this table gave before (CI runs on commits c787af1 and e7f7774) the threshold stage of the break replica changed (design notes, Threshold behind the median at 85 C), which moved the slicer and model rows, the loop's bits and, by a few hundredths of a mV, its tracking; every other figure is the same to its printed digits. doc/datasheet.md gives the same figures as a reference manual.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | map_fold_span, core_fold_span: span of df/dx <= -2 (map, extracted core) | at least 400 mV | 510 mV | 544 mV | 435 mV |
 | chaos_typical, fast_period: shortest period in 60 iterations at 1 MS/s (loop_fast) | at least 17 | 60 (none found) | 60 | 60 |
-| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 34 and 26 | 27 and 33 | 29 and 31 |
-| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 6.78 mV | 5.73 mV | 7.78 mV |
-| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 6.42 mV | 5.38 mV | 7.68 mV |
-| strobe_lead_fast, strobe_lead_slow: comparator tail after TG2 opens (loop benches) | at least 2 ns | 4.55 ns | 4.00 ns | 4.74 ns |
+| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 29 and 31 | 22 and 38 | 29 and 31 |
+| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 6.71 mV | 5.70 mV | 7.68 mV |
+| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 6.33 mV | 5.30 mV | 7.57 mV |
+| strobe_lead_fast, strobe_lead_slow: comparator tail after TG2 opens (loop benches) | at least 2 ns | 4.56 ns | 4.01 ns | 4.74 ns |
 | startup: iterations to the first x(n) above the break (startup) | at most 8 | 3 | 2 | 3 |
-| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in all ten samples; ones 30 to 33, zeros 27 to 30 | | |
-| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.93 uW | | |
-| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 101.9 uW, unmet | | |
+| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in all ten samples; ones 26 to 31, zeros 29 to 34 | | |
+| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.94 uW | | |
+| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 102.4 uW, unmet | | |
 | map_lyapunov: DC map exponent, kT/C noise estimate (map) | at least 0.2 | 0.386 | 0.305 | 0.291 |
 | map_lyapunov_ends: the same at vdda 3.0 and 3.6 V with -40 and 85 C | at least 0.2 | -1.33 to 0.35 over the 12 ends, six unmet (period 3 at -40 C) | | |
 | map_ones, map_ones_ends: DC map ones fraction against vbrk (map) | 0.45 to 0.55 | 0.648, unmet | 0.652, unmet | 0.661, unmet; 0.33 to 0.70 at the ends |
-| map_lyapunov_mismatch, map_ones_mismatch: the same in 30 samples at tt (map, CI run on commit e7f7774) | at least 0.2; 0.45 to 0.55 | 0.319 to 0.403; 0.616 to 0.663, unmet | | |
+| map_lyapunov_mismatch, map_ones_mismatch: the same in 30 samples at tt (map) | at least 0.2; 0.45 to 0.55 | 0.319 to 0.402; 0.616 to 0.663, unmet | | |
 | vfold_lead, vfold_lead_ends: TG1 opening to vfold's turn-off, bias_c 1 ns early (bias_skew) | at least 2 ns | 4.65 ns | 4.37 ns | 4.98 ns; 2.78 ns at the worst end |
 | skew_c2, skew_c2_ends: C2 error with bias_c 1 ns early or late (bias_skew) | at most 1 mV | 0.326 mV | 0.265 mV | 0.273 mV; 1.918 mV at the worst end, three ends unmet |
 | startup_vdda_first, startup_vcore_first: escape with the supplies 10 us apart | at most 8 | 3 and 3 | 2 and 2 | 3 and 3 |
-| idle currents: vdda only, and between windows after start-up | at most 10 and 150 nA | 0.16 to 2.3 nA and 2.1 to 4.6 nA over the corners | | |
+| idle currents: vdda only, and between windows after start-up | at most 10 and 150 nA | 0.19 to 2.3 nA and 2.1 to 4.6 nA over the corners | | |
 | shifter_unpowered: vdda current of a level shifter without vcore | at most 10 nA | 0.036 nA | 0.012 nA | 0.19 nA |
-| slicer_offset_mismatch: trip point minus vthr, 30 samples at tt (slicer) | -10 to +10 mV, 3 sigma | -3.16 to +7.82 mV (3 sigma about the mean) | | |
-| slicer_threshold_mismatch: trip point minus vbrk, 30 samples at tt (slicer) | 120 to 210 mV, 3 sigma | 142.9 to 166.8 mV (3 sigma about the mean) | | |
-| model_lyapunov: the model's exponent (model) | at least 0.2 | 0.371 | 0.349 | 0.283 |
-| model_lyapunov_mismatch: the same in 30 samples at tt (model) | at least 0.2 | 0.249 to 0.401 | | |
-| model_ones: the model's ones fraction (model) | 0.45 to 0.55 | 0.512 | 0.520 | 0.529 |
-| model_min_entropy: most-common-value estimate (model), stretch | at least 0.8 | 0.962 | 0.940 | 0.915 |
-| nist_min_entropy: ea_non_iid on the same bits (model), a figure without a row | | 0.142 | 0.196 | 0.020 |
-| predict_rms: the model's one-step prediction against the loop at 1 MS/s (predict, extracted core) | at most 5 mV | 1.52 mV | | |
+| slicer_offset_mismatch: trip point minus vthr, 30 samples at tt (slicer) | -10 to +10 mV, 3 sigma | -5.68 to +5.10 mV (3 sigma about the mean) | | |
+| slicer_threshold_mismatch: trip point minus vbrk, 30 samples at tt (slicer) | 120 to 210 mV, 3 sigma | 171.4 to 207.9 mV (3 sigma about the mean) | | |
+| model_lyapunov: the model's exponent (model) | at least 0.2 | 0.370 | 0.348 | 0.283 |
+| model_lyapunov_mismatch: the same in 30 samples at tt (model) | at least 0.2 | 0.247 to 0.402 | | |
+| model_ones: the model's ones fraction (model) | 0.45 to 0.55 | 0.473 | 0.456 | 0.517 |
+| model_ones_hot_ends: the same at 85 C with vdda at 3.0 and 3.6 V (model) | 0.45 to 0.55 | 0.500 and 0.524 | 0.546 and 0.503 | 0.500 and 0.517 |
+| model_min_entropy: most-common-value estimate (model), stretch | at least 0.8 | 0.922 | 0.875 | 0.947 |
+| nist_min_entropy: ea_non_iid on the same bits (model), a figure without a row | | 0.110 | 0.162 | 0.012; 0 at 85 C, 3.0 V at tt and ff |
+| predict_rms: the model's one-step prediction against the loop at 1 MS/s (predict, extracted core) | at most 5 mV | 1.57 mV | | |
 | seq_bench, seq_reset: failures and unknown outputs (seq_tb, Icarus) | 0 | 0 and 0 | | |
 | flow_setup, flow_hold, flow_route: after ORFS routing, slow and fast with a 5% derate (seq_flow) | slack at least 0, no violations | 99.24 ns, 0.124 ns, 0 | | |
 
 The tracking and skew rows, lost on the first drawing of the core through wiring couplings onto the floating holds, are met at the three corners on the second drawing, whose shields cover x, xfb and hold (design notes, Shields on the held nets). skew_c2_ends stays open at three cold ends. The drawn core passes DRC with no error and matches LVS, on 10134 um2 (doc/fold_core_layout.png).
 
-The map bench also prints the shape of the composite map, from the same CI run on the extracted core. The rows for M1 and M5, a(b - 1), the top width, the third iterate and the shallowest chord are from the CI run on commit e7f7774, which gives the other rows unchanged.
+The map bench also prints the shape of the composite map, on the extracted core, from the same run of megrim.toml on commit 1b31b9c. Only the last rows but one, the threshold's step and the ones fraction against it, differ from the CI runs on commits c787af1 and e7f7774.
 
 | Map figure (map bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -106,15 +107,15 @@ The map bench also prints the shape of the composite map, from the same CI run o
 | peak's third iterate below the peak, in top widths | -0.49 | -0.36 | -0.89 |
 | shallowest 10 mV chord from the steep edge to f(c) + 50 mV | -1.33 | -0.46 | -2.00 |
 | vbrk minus the peak | -0.3 mV | -21.1 mV | 19.8 mV |
-| vthr minus vbrk, the slicer's threshold step | 151.9 mV | 134.4 mV | 167.7 mV |
-| ones fraction against vthr | 0.517 | 0.498 | 0.523 |
+| vthr minus vbrk, the slicer's threshold step | 189.1 mV | 198.4 mV | 181.2 mV |
+| ones fraction of the DC map against vthr (the model's rows count against its measured trip) | 0.481 | 0.433 | 0.500 |
 | change of f(c) per volt of vdda | 0.27 V/V | 0.31 V/V | 0.27 V/V |
 
 Block benches, run one at a time with `signoff sim signoff/megrim.toml BENCH --corner tt` (hand runs). The level shifter was run on commit de678b2 and has not changed since; the comparator, with its turn-on delay, was run on commit ee95a80. `make crossings` records the same benches at the crossings of the operating range in doc/crossings.rst.
 
 | Bench | Figure | tt |
 |---|---|---|
-| slicer | trip point minus DC vthr; trip point minus DC vbrk; vthr at the strobe against DC (commit 1115645, extracted core) | 2.38 mV; 154.3 mV; 1.2124 against 1.2146 V |
+| slicer | trip point minus DC vthr; trip point minus DC vbrk; vthr at the strobe against DC (commit 1b31b9c, extracted core) | 0.48 mV; 189.6 mV; 1.2468 against 1.2518 V |
 | fold_settling | y on C2 at the end of phase 1 minus DC y, where df/dx is -2.0, -2.6 and -2.3 (commit f379d50, extracted core) | 6.6, 1.3 and 6.8 mV |
 | buffer_step | x on C1 at the end of phase 2 minus the buffer's DC output, for C2 at 1.2, 2.0 and 2.7 V (commit f379d50, schematic) | 1.3, 0.6 and 1.0 mV |
 | level_shifter | delay rising and falling; vdda charge per rising and falling edge, 30 fF on each output | 1.11 and 0.88 ns; 0.153 and 0.157 pC |
@@ -141,7 +142,7 @@ Longer runs stay off CI, and each writes its table into doc/ with every miss: `m
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout with the kit's PCell library and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` prints its wall time, its CPU time (bash's `times` for make, signoff and every simulation under them) and the time of each bench and fault, summed from the run folders. On a clean clone of commit 14ecaf6 it took 1230 s of wall time and 8159 CPU-seconds on this machine's 8 cores, alone on the machine, against an aim of 10,000; loop_fast (13 runs, about 5 minutes each) took 3683 s of it, the slicer (30 samples) 1358 s and the model (33 runs) 1034 s. The CPU time of one and the same run moves by about 7% here. The map bench's 30 mismatch samples, added for map_lyapunov_mismatch and map_ones_mismatch, take about 200 s more; on a clean clone of commit e7f7774, which has them, CI took 1337 s of wall time and 8871 CPU-seconds, loop_fast 4392 s of it. Commit c787af1, before the model's samples were shortened, took 9582 CPU-seconds on 8 cores and, under `taskset -c 0,1 bash .ci/run` on two of the cores, 4538 s of wall time and 8812 CPU-seconds, with the same figures in every row (design notes, CI run time).
+`.ci/run` prints its wall time, its CPU time (bash's `times` for make, signoff and every simulation under them) and the time of each bench and fault, summed from the run folders. On a clean clone of commit 14ecaf6 it took 1230 s of wall time and 8159 CPU-seconds on this machine's 8 cores, alone on the machine, against an aim of 10,000; loop_fast (13 runs, about 5 minutes each) took 3683 s of it, the slicer (30 samples) 1358 s and the model (33 runs) 1034 s. The CPU time of one and the same run moves by about 7% here. The map bench's 30 mismatch samples, added for map_lyapunov_mismatch and map_ones_mismatch, take about 200 s more; on a clean clone of commit e7f7774, which has them, CI took 1337 s of wall time and 8871 CPU-seconds, loop_fast 4392 s of it. Commit c787af1, before the model's samples were shortened, took 9582 CPU-seconds on 8 cores and, under `taskset -c 0,1 bash .ci/run` on two of the cores, 4538 s of wall time and 8812 CPU-seconds, with the same figures in every row (design notes, CI run time). The row model_ones_hot_ends adds six whole model runs at the 85 C ends, each about 75 s on one core (model bench, hand run on commit a203d91).
 
 ## Layout of the repository
 
