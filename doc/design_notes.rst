@@ -305,7 +305,7 @@ Three attempts came before the kept sizing (model, slicer and loop_slow hand run
 
 DC screens of the stage alone, each point an operating point at the map bench's conditions, also tried a PMOS pair whose narrow side had its well on the rail (the step fell about 240 mV per volt) or on a tap of the replica's Ry (the step came out larger at ff than at ss), and a resistor tail (the same reversal). The wide side is one finger: ten fingers of 10 um raised the step by 11 mV and cut its rise from ss_cold to ss, 85 C, 3.0 V by 2 to 4 mV (stage operating points and trip decks), and that rise is what both margins above share.
 
-The balanced bit costs entropy. On the model's orbits of the same run, NIST's non-IID assessment gives 0.110, 0.162 and 0.012 bit per raw bit at tt, ss_cold and ff_hot against the present trips, 0.142, 0.195 and 0.020 against the first stage's trips and 0.165, 0.145 and 0.072 against vbrk. At 85 C with 3.0 V at tt and ff the orbit alternates between two bands and the trip now lies in the gap between them, so the bit alternates: the ones fraction is 0.500 and the assessment gives 0 (0.024 at tt against the first stage's trip and 0.074 against vbrk). Slicing at the break keeps more of the map's entropy at three of these four points, and signoff/pending keeps that item open (slicing_at_break).
+The balanced bit costs entropy. On the model's orbits of the same run, NIST's non-IID assessment gives 0.110, 0.162 and 0.012 bit per raw bit at tt, ss_cold and ff_hot against the present trips, 0.142, 0.195 and 0.020 against the first stage's trips and 0.165, 0.145 and 0.072 against vbrk. At 85 C with 3.0 V at tt and ff the orbit alternates between two bands and the trip now lies in the gap between them, so the bit alternates: the ones fraction is 0.500 and the assessment gives 0 (0.024 at tt against the first stage's trip and 0.074 against vbrk). Slicing at the break keeps more of the map's entropy at three of these four points, and signoff/pending keeps that item open (slicing_at_break). At the crossings (make model_crossings on commit 1854885) ff_wcs gives 0.400 ones against 0.502 with the first stage. Its orbit is nearly periodic with five points, so only trips within a window 154 to 156 mV above vbrk balance it, and the trip moved from inside that window to 171 mV. signoff/pending lists it under model_crossings.
 
 The planted fault fold_bias_diode_length moves vbrk to 1.77 V and vthr to 1.84 V at ff_hot, where the slicer decided either way over 0.4 mV of its finest pass, and the model's trip search stopped with an error, so the fault was not counted as caught (run of megrim.toml on commit 8d5f1cc). The trip search now takes the middle of a band of mixed decisions up to 1 mV wide and fails on a wider one.
 
