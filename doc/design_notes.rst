@@ -286,14 +286,14 @@ Screened at the supply and temperature ends of the three corners, the slicer ben
 
 The first stage had a 16 by 4 um wide side and a 4.8 by 8 um narrow side, both with their bodies on vss, and a 2 uA tail (1 uA to each side). Its step was 151.9, 134.4 and 167.7 mV at tt, ss_cold and ff_hot, and the slicer tripped 154.3, 129.0 and 179.8 mV above vbrk (slicer, hand runs). Over 30 mismatch samples at tt the step ran from 146.4 to 156.7 mV (sigma 3.11 mV), the trip minus vthr from -1.6 to +7.3 mV (sigma 2.11 mV) and the trip minus vbrk from 145.1 to 163.5 mV (sigma 3.99 mV). The project's row slicer_offset_mismatch holds the comparator against vthr, its reference, at 10 mV either way, and slicer_threshold_mismatch holds the trip minus vbrk inside the tt model's span of 120 to 210 mV. The stage adds about 2 uA to each window: loop_slow drew 4.92 uW at tt against 4.76 uW without it, and loop_fast 102.6 uW against 98.7 uW (hand runs). That stage followed the medians at tt, ss_cold and ff_hot but not at the 85 C ends (Threshold behind the median at 85 C, below).
 
-The comparator's offset grows with its input level: on the strongarm bench with the reference at 1.0, 1.2 and 1.37 V it is -0.5, +2.0 and +8.3 mV at tt and -1.7, +0.9 and +7.4 mV at ff_hot (hand runs), and vthr sits 154 to 233 mV higher than vbrk does over the supply and temperature ends. On the slicer bench the trip lies +0.5, -3.1 and +6.1 mV from vthr's DC level at tt, ss_cold and ff_hot (+2.4, -5.4 and +12.1 mV with the first stage); the model's trip search, which strobes the slicer against the same replica in loop windows but on the loop core's own C1, reads -1.7, +3.7 and -11.5 mV (+0.9, -1.1 and -5.7 mV with the first stage) (slicer and model in the run of megrim.toml on commit 1b31b9c, below). Ideal drives for bias and strobe in place of the level shifters moved the slicer bench's figure at ff_hot by under 1 mV (scratch decks), so the two benches differ on the x side, which this work did not trace further. The model's own trips are the ones that its ones fraction counts against.
+The comparator's offset grows with its input level: on the strongarm bench with the reference at 1.0, 1.2 and 1.37 V it is -0.5, +2.0 and +8.3 mV at tt and -1.7, +0.9 and +7.4 mV at ff_hot (hand runs), and vthr sits 154 to 233 mV higher than vbrk does over the supply and temperature ends. On the slicer bench the trip lies +0.5, -3.1 and +6.1 mV from vthr's DC level at tt, ss_cold and ff_hot (+2.4, -5.4 and +12.1 mV with the first stage); the model's trip search, which strobes the slicer against the same replica in loop windows but on the loop core's own C1, reads -1.7, +3.7 and -11.5 mV (+0.9, -1.1 and -5.7 mV with the first stage) (slicer, hand runs on commit 1b31b9c, and model in the run of megrim.toml on that commit, below). Ideal drives for bias and strobe in place of the level shifters moved the slicer bench's figure at ff_hot by under 1 mV (scratch decks), so the two benches differ on the x side, which this work did not trace further. The model's own trips are the ones that its ones fraction counts against.
 
 Threshold behind the median at 85 C
 -----------------------------------
 
 The model bench ran only at tt, ss_cold and ff_hot, and the map bench's end rows count against vbrk, so the first stage's bits were never judged at the hot ends. Run there on commit a203d91 (model bench, hand runs), the model gave ones fractions of 0.550 and 0.564 at tt, 0.613 and 0.580 at ss_cold and 0.500 and 0.529 at ff_hot, at 85 C with vdda at 3.0 and 3.6 V. The stage held vthr 165 to 175 mV above vbrk there, while the orbit's median lay 166 to 238 mV above it. The project's row model_ones_hot_ends now holds the model at those six ends.
 
-The DC maps of the map bench at tt, ss_cold and ff_hot, at -40, 0, 27, 55 and 85 C and at 3.0, 3.3 and 3.6 V, iterated 10^5 times with kT/C noise (a throwaway script on the run folders), show how the median moves. It climbs about 0.5 mV/K above vbrk as the temperature rises and falls about 60 mV per volt of vdda, and a step of 180 mV at tt with those two slopes puts the DC map's bit within 0.046 of balance at the eight points of the model's rows and within 0.085 at every chaotic point of the 45 (a fit on the same orbits). The first stage's step rose 0.3 mV/K and 5 mV per volt. A process term adds little once the supply term is there, because the two narrowest spans of balanced trips in the model, at ss, 85 C, 3.0 V (228 to 255 mV above vbrk) and at ff_hot (141 to 198 mV), differ in vdda as well.
+The DC maps of the map bench at tt, ss_cold and ff_hot, at -40, 0, 27, 55 and 85 C and at 3.0, 3.3 and 3.6 V, iterated 10^5 times with kT/C noise (a throwaway script on the run folders), show how the median moves. It climbs about 0.5 mV/K above vbrk as the temperature rises and falls about 60 mV per volt of vdda, and a step of 180 mV at tt with those two slopes puts the DC map's bit within 0.046 of balance at the eight points of the model's rows and within 0.085 at every chaotic point of the 45 (a fit on the same orbits). The first stage's step rose 0.3 mV/K and 5 mV per volt. A process term adds little once the supply term is there, because the two spans of balanced trips in the model that lie furthest apart, at ss, 85 C, 3.0 V (228 to 255 mV above vbrk) and at ff_hot (141 to 198 mV), differ in vdda as well.
 
 The stage now has both slopes. Mthr_a is 100 by 0.8 um, deep in weak inversion, which steepens the step's temperature slope, and Mthr_b (2.9 by 8 um) sits on its own source in an isolbox, so only Mthr_a carries body effect. The common source follows vbrk up by about 0.28 V per volt of vdda, Mthr_a's threshold rises with it, and the step falls about 45 mV per volt. The tail, the mirror, the switches and the hold are unchanged, and so is the stage's current. In the run of ``signoff run signoff/megrim.toml`` on commit 1b31b9c (hand run, the command that CI runs) the step is 189, 198 and 181 mV at tt, ss_cold and ff_hot and 154 to 233 mV over the 12 supply and temperature ends (map), and the model gives ones fractions of 0.473, 0.456 and 0.517 at tt, ss_cold and ff_hot, and at 85 C with 3.0 and 3.6 V 0.500 and 0.524 at tt, 0.546 and 0.503 at ss_cold and 0.500 and 0.517 at ff_hot. The margins are small at ss_cold (0.006) and at ss, 85 C, 3.0 V (0.004), and the temperature slope that both need is as much as this stage gives. Over the 30 mismatch samples at tt the slicer trips -5.7 to +5.1 mV from vthr and 171.4 to 207.9 mV above vbrk (3 sigma about the mean), so slicer_threshold_mismatch holds with 2.1 mV to spare. loop_slow draws 4.94 uW at tt.
 
