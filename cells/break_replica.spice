@@ -69,7 +69,7 @@ XChold vbrk vss cap_cmim w=11.5u l=11.5u $ 0.2 pF holds the break between window
 * The median climbs further above vbrk as the temperature rises and as vdda falls, and the step follows
 * it both ways. Mthr_a runs deep in weak inversion, so the step grows with temperature. Mthr_b sits on
 * its own source in an isolated p-well, so only Mthr_a has body effect, and as the common source rises
-* with vbrk and vdda the step falls by about 45 mV per volt of vdda (design notes, Threshold above the break).
+* with vbrk and vdda the step falls by about 45 mV per volt of vdda (design notes, Threshold behind the median at 85 C).
 XMthr_a mirror vbrk common vss sg13_hv_nmos w=100u l=0.8u $ deep weak inversion for the step's temperature slope; its gate on vbrk draws no current; 80 um2 for matching
 XMthr_b out vthr common common sg13_hv_nmos w=2.9u l=8u $ moderate inversion, W/L 0.36 sets the step: 189, 198 and 181 mV at tt, ss_cold and ff_hot (slicer, hand runs); 8 um long so vthr settles by the strobe, where 12 um left it 6 mV high
 XMthr_box common vdda vss isolbox w=7.1u l=12.2u $ Mthr_b's p-well over a buried n-layer on vdda, 2.1 um beyond the gate on each side

@@ -379,7 +379,7 @@ def trip_point(levels, decisions):
         raise ModelError("the trip levels do not increase")
     changes = np.flatnonzero(decisions[1:] != decisions[:-1])
     shown = " ".join(f"{level:.4f}:{int(decision)}" for level, decision in zip(levels, decisions))
-    if len(changes) == 0 or not decisions[0] or decisions[-1]:
+    if not decisions[0] or decisions[-1]:
         raise ModelError(f"the decisions are not high below one trip and low above it ({shown})")
     low = (levels[changes[0]] + levels[changes[0] + 1]) / 2
     high = (levels[changes[-1]] + levels[changes[-1] + 1]) / 2
