@@ -75,7 +75,7 @@ The fold code sets the current of M3 through vfold and with it the peak and the 
 - The 1 uA reference must be present whenever bias_c is high. It is not drawn from vdda.
 - vdda and vcore may come up in either order with 10 us between them. With vdda alone the level shifters hold every analog switch off.
 - The fold code pins are meant to be static. No bench changes them while the loop runs, so change them only while en is low and no iteration runs.
-- The raw bits must pass through the integrator's health tests (repetition count and adaptive proportion, as in NIST SP 800-90B section 4.4) and a conditioning stage sized on the non-IID entropy figure under Entropy. Over the cold part of the range, well above -40 C and at the nominal 3.3 V too, the map can lock into a periodic orbit (see Entropy and Not met), and only the health tests can see that. At 85 C with vdda at 3.0 V the bit can alternate strictly, which neither of those two tests sees (see Entropy).
+- The raw bits must pass through the integrator's health tests (repetition count and adaptive proportion, as in NIST SP 800-90B section 4.4) and a conditioning stage sized on the non-IID entropy figure under Entropy. Over the cold part of the range, well above -40 C and at the nominal 3.3 V too, the map can lock into a periodic orbit (see Entropy and Not met), and neither health test of NIST SP 800-90B section 4.4, with cutoffs set from the non-IID figure, fires on it, so an integrator who runs the source there needs a test of its own. At 85 C with vdda at 3.0 V the bit can alternate strictly, which neither of those two tests sees (see Entropy).
 
 ## Electrical characteristics
 
@@ -144,7 +144,7 @@ The most-common-value estimate reads only the bias of the bit. The bits of a cha
 
 Against the break point vbrk the bit would be biased towards one, because the map's rising slope a and falling slope -b satisfy a(b - 1) < 1 over most of the orbit, so most zeros are followed by a one (ones fractions of 0.648 to 0.661 on the DC maps). The comparator therefore slices against vthr, which the break replica holds near the level that divides the orbit into equal halves: 181 to 198 mV above vbrk at the three corners and 154 to 233 mV over their supply and temperature ends, rising with temperature and falling with vdda as that level does. The balance costs entropy. On the same orbits sliced at vbrk the non-IID assessment gives 0.165, 0.145 and 0.072 at tt, ss_cold and ff_hot, and 0.074 at tt, 85 C, 3.0 V (design notes, Threshold behind the median at 85 C).
 
-The map is not chaotic over the whole operating range. At -40 C its DC map falls into a stable period-3 cycle with vdda at 3.6 V at tt, ss and ff, and has a negative exponent with vdda at 3.0 V at tt and ff (map bench, CI run on commit 1115645). The period-3 cycle is not confined to -40 C. The whole loop on transistors also locks into it at tt, 3.3 V, -20 C and at ss, 3.6 V, 0 C, between the grid's temperatures. At ff, 85 C and 3.0 V the exponent is 0.16. The record "Model at the crossings" (make model_crossings on commit 1854885) shows the same: ss at -40 C with 3.6 V gives a period-3 orbit and no entropy, and at ff, 85 C, 3.0 V the non-IID assessment gives 0 with a ones fraction of 0.500. Over the 45 points of the grid of processes tt, ss, ff, sf and fs, vdda 3.0, 3.3 and 3.6 V and -40, 27 and 85 C (make map_grid on commit 2cdc318, extracted core), the DC map's exponent is at least 0.2 at 29 points, 14 points are periodic, and the ones fraction against vbrk is 0.33 to 0.70. Where the map is periodic the raw bits repeat, so the integrator's health tests (repetition count and adaptive proportion) must run on every bit and must be able to stop the source.
+The map is not chaotic over the whole operating range. At -40 C its DC map falls into a stable period-3 cycle with vdda at 3.6 V at tt, ss and ff, and has a negative exponent with vdda at 3.0 V at tt and ff (map bench, CI run on commit 1115645). The period-3 cycle is not confined to -40 C. The whole loop on transistors also locks into it at tt, 3.3 V, -20 C and at ss, 3.6 V, 0 C, between the grid's temperatures. At ff, 85 C and 3.0 V the exponent is 0.16. The record "Model at the crossings" (make model_crossings on commit 1854885) shows the same: ss at -40 C with 3.6 V gives a period-3 orbit and no entropy, and at ff, 85 C, 3.0 V the non-IID assessment gives 0 with a ones fraction of 0.500. Over the 45 points of the grid of processes tt, ss, ff, sf and fs, vdda 3.0, 3.3 and 3.6 V and -40, 27 and 85 C (make map_grid on commit 2cdc318, extracted core), the DC map's exponent is at least 0.2 at 29 points, 14 points are periodic, and the ones fraction against vbrk is 0.33 to 0.70. Where the map is periodic the raw bits repeat, and the repetition count and adaptive proportion tests, at cutoffs set from the non-IID figure, do not fire on the period-3 cycle (bits 1, 0, 0), so the integrator needs a test of its own that can stop the source.
 
 ![Composite map at the three corners](map_corners.png)
 
