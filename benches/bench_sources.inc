@@ -1,7 +1,9 @@
-* 1 uA reference sunk from its own supply through a 20 MOhm source resistance
+* 1 uA reference from its own supply with a 20 MOhm output resistance
+* The resistance returns to 0.75 V, near the pin's level, so that 1 uA reaches iref within about 1%.
 .subckt bench_reference supply iref
 ireference supply source 1u
-rreference supply source 20meg
+rreference source level 20meg
+vlevel level 0 0.75
 rseries source iref 1k
 * pad, protection and wire capacitance of the bench pin, without which the integrator can stall on the source node
 cpad source 0 1p

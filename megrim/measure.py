@@ -403,6 +403,7 @@ def loop_figures(table, sweep_x, sweep_f, vdd, vcore, iterations):
     figures = {
         "track_mv": 1e3 * float(np.max(np.abs(errors))),
         "min_period": shortest_period(samples),
+        "bit_period": shortest_period(bits),
         "ones": ones,
         "zeros": zeros,
         "c1_float_max_mv": 1e3 * float(np.max(np.abs(c1_float))),

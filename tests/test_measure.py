@@ -526,10 +526,11 @@ def test_loop_command(tmp_path, worst_last):
     assert result.stderr == ""
     figures = figures_of(result.stdout)
     assert list(figures) == [
-        "track_mv", "min_period", "ones", "zeros", "c1_float_max_mv", "c2_float_max_mv",
+        "track_mv", "min_period", "bit_period", "ones", "zeros", "c1_float_max_mv", "c2_float_max_mv",
         "tg1_lead_min_ns", "tg2_lead_min_ns", "vfold_lead_min_ns"]
     assert figures["track_mv"] == pytest.approx(6, abs=1e-3)
     assert figures["min_period"] == 60
+    assert figures["bit_period"] == 60
     assert figures["ones"] == sum(bits[:60])
     assert figures["zeros"] == 60 - sum(bits[:60])
     assert 15 < figures["ones"] < 45
@@ -555,6 +556,19 @@ def test_loop_command(tmp_path, worst_last):
     assert float(row[3]) == pytest.approx(1e3 * (samples[1] - tent(samples[0])), abs=1e-3)
     assert float(lines[-1].split()[3]) == pytest.approx(1e3 * (samples[59] - tent(samples[58])), abs=1e-3)
     assert [int(line.split()[4]) for line in lines[1:]] == bits[:60]
+
+
+@pytest.mark.parametrize("pattern, period", [([1, 0], 2), ([1, 0, 0], 3)])
+def test_loop_bits_in_bands_are_periodic(tmp_path, pattern, period):
+    # x has no period, but it alternates between bands that lie on either side of the slicer
+    samples, _, *rest = loop_case()
+    bits = list(np.resize(pattern, 60))
+    write_loop(tmp_path, samples, bits, *rest)
+    result = run("loop", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["min_period"] == 60
+    assert figures["bit_period"] == period
 
 
 def test_loop_iteration_count(tmp_path, capsys):
