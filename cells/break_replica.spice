@@ -57,23 +57,32 @@ XMd top top stack vss sg13_hv_nmos w=5.408u l=0.45u $ one finger of Md
 XM2 sense vbrk stack stack sg13_hv_pmos w=6.585u l=0.4u $ one finger of M2
 XMsense_switch vbrk en sense vss sg13_hv_nmos w=0.5u l=0.45u $ passes only the hold bleed, so a small switch drops under a millivolt
 XMstack_bleed stack vbn vss vss sg13_hv_nmos w=0.99u l=2u $ one finger of the map's diode bleed
-XMbleed hold_bleed vbn vss vss sg13_hv_nmos w=0.7u l=2.5u $ about 0.67 uA puts vbrk within 4 mV of the map peak at tt
-XMbleed_switch vbrk en hold_bleed vss sg13_hv_nmos w=0.5u l=0.45u $ opens the bleed between windows, so vbrk holds on its capacitor instead of draining
+XMbleed hold_bleed vbn vss vss sg13_hv_nmos w=0.7u l=2.5u $ about 0.56 uA puts vbrk within 4 mV of the map peak at tt
+XRtap1 vbrk tap1 vss rhigh w=0.5u l=10u $ five rhigh segments, about 160 kOhm at 27 C, carry the hold bleed and set vbrk - tap for the threshold below
+XRtap2 tap1 tap2 vss rhigh w=0.5u l=10u
+XRtap3 tap2 tap3 vss rhigh w=0.5u l=10u
+XRtap4 tap3 tap4 vss rhigh w=0.5u l=10u
+XRtap5 tap4 tap vss rhigh w=0.5u l=10u
+XMbleed_switch tap en hold_bleed vss sg13_hv_nmos w=0.5u l=0.45u $ opens the bleed between windows, so vbrk holds on its capacitor instead of draining and tap rests at vbrk
 XChold vbrk vss cap_cmim w=11.5u l=11.5u $ 0.2 pF holds the break between windows, so that it starts each window near its level
 
 * threshold above the break
 * The map's bit is biased towards 1 (a(b - 1) < 1 over most of the orbit), so the slicer compares x
-* with vthr, which sits a step above vbrk near the median of the orbit. vthr is the output of a follower
-* whose input pair is unequal: the NMOS pair shares one tail and the PMOS mirror gives each side half
-* of it, so vthr - vbrk = Vgs(Mthr_b) - Vgs(Mthr_a) at equal currents, with no current subtracted.
-* The median climbs further above vbrk as the temperature rises and as vdda falls, and the step follows
-* it both ways. Mthr_a runs deep in weak inversion, so the step grows with temperature. Mthr_b sits on
-* its own source in an isolated p-well, so only Mthr_a has body effect, and as the common source rises
-* with vbrk and vdda the step falls by about 45 mV per volt of vdda (design notes, Threshold behind the median at 85 C).
-XMthr_a mirror vbrk common vss sg13_hv_nmos w=100u l=0.8u $ deep weak inversion for the step's temperature slope; its gate on vbrk draws no current; 80 um2 for matching
-XMthr_b out vthr common common sg13_hv_nmos w=2.9u l=8u $ moderate inversion, W/L 0.36 sets the step: 189, 198 and 181 mV at tt, ss_cold and ff_hot (slicer, hand runs); 8 um long so vthr settles by the strobe, where 12 um left it 6 mV high
+* with vthr, which sits a step above vbrk. vthr is the output of a follower whose input pair is
+* unequal: the NMOS pair shares one tail and the PMOS mirror gives each side half of it, and the wide
+* side's gate sits on tap, below vbrk by the hold bleed's drop across Rtap, so that
+* vthr - vbrk = Vgs(Mthr_b) - Vgs(Mthr_a) - Ibleed Rtap.
+* At 85 C with vdda near 3.0 V the orbit splits into two bands that it visits in turn, with the map's
+* fixed point in the gap between them, and a threshold in that gap gives a bit that strictly alternates.
+* The step therefore climbs steeply with temperature, so that at 85 C the trip lies in the foot of the
+* upper band and that it falls below the median in the cold. Three terms set that slope: Mthr_a deep in
+* weak inversion, the drop across rhigh, whose resistance falls about 0.23 %/K, and Mthr_b in moderate
+* inversion. Mthr_a alone has body effect, so the step also falls about 45 mV per volt of vdda
+* (design notes, Threshold in the upper band at 85 C).
+XMthr_a mirror tap common vss sg13_hv_nmos w=100u l=0.8u $ deep weak inversion for the step's temperature slope; its gate on tap draws no current; 80 um2 for matching
+XMthr_b out vthr common common sg13_hv_nmos w=2.2u l=8u $ moderate inversion, W sets the step: 0.1 um more lowers it about 8 mV; 8 um long so vthr settles by the strobe
 XMthr_box common vdda vss isolbox w=7.1u l=12.2u $ Mthr_b's p-well over a buried n-layer on vdda, 2.1 um beyond the gate on each side
-XMthr_tail common vbn vss vss sg13_hv_nmos w=2u l=2u $ 2 uA, twice the reference diode, 1 uA to each side: at 1 uA vthr settled 13.6 mV short of its DC level by the strobe at ss_cold; no switch, since the rail is off between windows
+XMthr_tail common vbn vss vss sg13_hv_nmos w=2.75u l=2u $ 2.75 uA: the slicer trips within 2 mV of vthr's DC level at tt, where 2.5 uA left it 6.4 mV high; no switch, since the rail is off between windows
 XMthr_load mirror mirror rail rail sg13_hv_pmos w=4u l=4u $ mirror diode, long for matching
 XMthr_mirror out mirror rail rail sg13_hv_pmos w=4u l=4u $ matches XMthr_load
 XMthr_switch vthr en out vss sg13_hv_nmos w=0.5u l=0.45u $ carries no DC current; opens between windows, so vthr keeps its level and no PMOS drain hangs on it
@@ -84,6 +93,7 @@ XCthr vthr vss cap_cmim w=11.5u l=11.5u $ 0.2 pF takes the comparator's kickback
 XCtop top vss cparasitic c=3f
 XCstack stack vss cparasitic c=2f
 XCcommon common vss cparasitic c=2f
+XCtap tap vss cparasitic c=2f
 XCmirror mirror vss cparasitic c=2f
 XCout out vss cparasitic c=2f
 .ends
