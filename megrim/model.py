@@ -359,11 +359,17 @@ def hold_noise(hold, noise_text, capacitance, temperature):
 
 
 def trip_outside(decisions):
-    """+1 when every decision is high (the trip lies above the levels), -1 when every one is low, else 0."""
+    """+1 when the decision at the top level is high (the trip lies above the levels), -1 when the one at
+    the bottom level is low, else 0.
+
+    A comparator strobed near its trip can decide either way, so an end decision on the wrong side
+    places the trip beyond that end even where the decisions inside are mixed."""
     decisions = np.asarray(decisions, dtype=bool)
-    if np.all(decisions):
+    if decisions[-1] and not decisions[0]:
+        raise ModelError("the decisions are low at the bottom level and high at the top one")
+    if decisions[-1]:
         return 1
-    if not np.any(decisions):
+    if not decisions[0]:
         return -1
     return 0
 
@@ -495,15 +501,6 @@ def read_decisions(path, count):
         raise ModelError(f"{path}: {error}") from None
 
 
-def read_trip(path, count):
-    """The trip point from the strobes of one pass."""
-    sliced, decisions = read_decisions(path, count)
-    try:
-        return trip_point(sliced, decisions)
-    except ModelError as error:
-        raise ModelError(f"{path}: {error}") from None
-
-
 def loop_residue(directory, header, netlist, swept, vbrk, orbit_low, orbit_high):
     """r(x), the held x(n + 1) less f(x(n)), fitted over the orbit from iterations of the closed loop."""
     plan = schedule(np.linspace(orbit_low, orbit_high, RESIDUE_STARTS + 2)[1:-1])
@@ -519,32 +516,41 @@ def loop_residue(directory, header, netlist, swept, vbrk, orbit_low, orbit_high)
 
 # the command
 
-def trip_search(directory, header, netlist, vthr):
-    """The slicer's trip point against the replica's DC threshold, in three passes, each finer than the last.
+def trip_in_window(run_pass, centre, step, reach, name, moves=TRIP_MOVES):
+    """The trip point from one pass of levels step apart, within reach of centre.
 
-    The first pass moves its window by its own span, at most TRIP_MOVES times, until it holds the trip.
-    """
-    trip = vthr
-    step, reach = TRIP_PASSES[0]
-    for move in range(TRIP_MOVES + 1):
-        name = "trip1" if move == 0 else f"trip1_move{move}"
-        levels = trip + np.arange(-reach, reach + step / 2, step)
-        simulate(directory, name, trip_deck(header, netlist, name, levels))
-        path = os.path.join(directory, f"{name}.txt")
+    run_pass(label, levels) strobes the slicer on the levels and returns x at each strobe, the
+    decisions and the record's path. Where every decision lies on one side, the window moves by its
+    own span towards the trip, at most moves times, because the trip can shift by more than a finer
+    pass's reach from one deck to the next. Each window starts on the last level of the one before,
+    so that a trip between the two cannot escape both."""
+    for move in range(moves + 1):
+        label = name if move == 0 else f"{name}_move{move}"
+        levels = centre + np.arange(-reach, reach + step / 2, step)
+        sliced, decisions, path = run_pass(label, levels)
+        try:
+            side = trip_outside(decisions)
+            if side == 0:
+                return trip_point(sliced, decisions)
+        except ModelError as error:
+            raise ModelError(f"{path}: {error}") from None
+        centre += side * 2 * reach
+    raise ModelError(f"{name}: the trip point lies more than {1e3 * (moves + 1) * 2 * reach:.0f} mV "
+                     f"from where the pass started")
+
+
+def trip_search(directory, header, netlist, vthr):
+    """The slicer's trip point against the replica's DC threshold, in three passes, each finer than the last."""
+
+    def run_pass(label, levels):
+        simulate(directory, label, trip_deck(header, netlist, label, levels))
+        path = os.path.join(directory, f"{label}.txt")
         sliced, decisions = read_decisions(path, len(levels))
-        side = trip_outside(decisions)
-        if side == 0:
-            trip = read_trip(path, len(levels))
-            break
-        trip += side * (2 * reach + step)
-    else:
-        raise ModelError(f"the trip point lies more than {1e3 * (TRIP_MOVES + 1) * (2 * reach + step):.0f} mV "
-                         f"from vthr ({vthr:.4f} V)")
-    for number_of_pass, (step, reach) in enumerate(TRIP_PASSES[1:], start=2):
-        name = f"trip{number_of_pass}"
-        levels = trip + np.arange(-reach, reach + step / 2, step)
-        simulate(directory, name, trip_deck(header, netlist, name, levels))
-        trip = read_trip(os.path.join(directory, f"{name}.txt"), len(levels))
+        return sliced, decisions, path
+
+    trip = vthr
+    for number_of_pass, (step, reach) in enumerate(TRIP_PASSES, start=1):
+        trip = trip_in_window(run_pass, trip, step, reach, f"trip{number_of_pass}")
     return trip
 
 

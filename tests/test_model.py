@@ -177,9 +177,63 @@ def test_trip_fails_on_a_mixed_band_wider_than_a_millivolt():
         model.trip_point(levels, [1, 0, 1, 1, 1, 1, 1, 0])
 
 
-@pytest.mark.parametrize("decisions, side", [([1, 1, 1], 1), ([0, 0, 0], -1), ([1, 0, 0], 0), ([0, 1, 0], 0)])
+@pytest.mark.parametrize("decisions, side", [([1, 1, 1], 1), ([0, 0, 0], -1), ([1, 0, 0], 0), ([1, 1, 0, 1, 0], 0),
+                                             ([0, 1, 0], -1), ([1, 0, 1], 1)])
 def test_trip_outside_the_levels_names_its_side(decisions, side):
     assert model.trip_outside(decisions) == side
+
+
+def strobed_at(trip, log):
+    """A slicer whose decision is high below trip, recording the windows it was run on."""
+    def run_pass(label, levels):
+        log.append((label, float(levels[0]), float(levels[-1])))
+        return levels, levels < trip, f"{label}.txt"
+    return run_pass
+
+
+def test_a_fine_pass_moves_its_window_to_the_trip():
+    # the trip lies 5 mV above the start, beyond the pass's reach of 3 mV
+    log = []
+    trip = model.trip_in_window(strobed_at(1.8385, log), 1.8332, 0.001, 0.003, "trip2")
+    assert trip == pytest.approx(1.8385, abs=0.0006)
+    assert [entry[0] for entry in log] == ["trip2", "trip2_move1"]
+    # the moved window starts on the last level of the first
+    assert log[1][1] == pytest.approx(log[0][2])
+
+
+def test_a_pass_moves_down_as_well():
+    log = []
+    trip = model.trip_in_window(strobed_at(1.8205, log), 1.8332, 0.001, 0.003, "trip2")
+    assert trip == pytest.approx(1.8205, abs=0.0006)
+    assert len(log) == 3
+
+
+def test_a_trip_between_two_windows_is_found():
+    # a trip between the top level of one window and the bottom level of the next
+    log = []
+    trip = model.trip_in_window(strobed_at(1.83665, log), 1.8332, 0.001, 0.003, "trip2")
+    assert trip == pytest.approx(1.8367, abs=0.0006)
+    assert len(log) == 2
+
+
+def test_a_trip_beyond_every_move_fails():
+    with pytest.raises(model.ModelError, match="trip2"):
+        model.trip_in_window(strobed_at(2.5, []), 1.8332, 0.001, 0.003, "trip2", moves=3)
+
+
+def test_trip_outside_fails_on_decisions_that_rise():
+    with pytest.raises(ModelError, match="bottom level"):
+        model.trip_outside([0, 0, 1, 1])
+
+
+def test_a_trip_just_under_the_window_with_a_stray_high_moves_it_down():
+    def run_pass(label, levels):
+        decisions = levels < 1.8360
+        if label == "trip3":
+            decisions[1] = True
+        return levels, decisions, f"{label}.txt"
+    trip = model.trip_in_window(run_pass, 1.8367, 0.0002, 0.0006, "trip3")
+    assert trip == pytest.approx(1.8360, abs=0.00015)
 
 
 def test_trip_levels_must_increase():
