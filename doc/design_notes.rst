@@ -276,7 +276,7 @@ Threshold above the break
 
 The plan puts the comparator's trip point within 10 mV of the threshold at which the tt model gives a ones fraction of 0.50 (megrim-fold architecture, Map shape), and the map's bias means that this threshold is not vbrk. Iterating the DC map sweeps of the CI run on commit 7fb24f6 2 x 10^5 times with 140 uV of noise (megrim.dynamics, from a throwaway script outside the project) puts the median of the orbit 168, 129 and 177 mV above vbrk at tt, ss_cold and ff_hot, and 164 to 235 mV above it at the 85 C ends. The same kind of script, run on the model files of the CI run on commit 2477f7f (each corner's DC sweep, residue and hold noise, 2 x 10^5 iterations), gives ones fractions inside 0.45 to 0.55 for trips 120 to 210, 120 to 200 and 140 to 190 mV above vbrk at tt, ss_cold and ff_hot; the three spans overlap from 140 to 190 mV. At the -40 C ends, where the map is periodic, no threshold helps.
 
-The replica's hold bleed cannot make the step, because vbrk falls as the bleed grows. A current from the reference through rppd does not follow the medians either: one rppd unit is 6.91, 7.52 and 6.29 kOhm at tt, ss_cold and ff_hot (a throwaway operating point), so such a step falls from ss_cold to ff_hot, where the medians rise. The difference of two gate-source voltages at equal currents rises with temperature as the medians do. For sg13_hv PMOS at 0.5 uA (0.5 by 2 um against 20 by 4 um) it came out at 0.84 and 1.14 times its tt value at ss_cold and ff_hot, and for NMOS pairs at 0.94 and 1.07 times (throwaway operating points), so the replica now ends in an NMOS follower with an unequal input pair: the pair shares one tail and a PMOS mirror gives each side half of it, and its output vthr feeds the comparator in place of vbrk. No current is subtracted, so only the pair's and the mirror's mismatch move the step. Three attempts came before the kept sizing (slicer bench, hand runs on the schematic of fold_bias and the replica with the extracted core):
+The replica's hold bleed cannot make the step, because vbrk falls as the bleed grows. A current from the reference through rppd does not follow the medians either: one rppd unit is 6.91, 7.52 and 6.29 kOhm at tt, ss_cold and ff_hot (a throwaway operating point), so such a step falls from ss_cold to ff_hot, where the medians rise. The difference of two gate-source voltages at equal currents rises with temperature as the medians do. For sg13_hv PMOS at 0.5 uA (0.5 by 2 um against 20 by 4 um) it came out at 0.84 and 1.14 times its tt value at ss_cold and ff_hot, and for NMOS pairs at 0.94 and 1.07 times (throwaway operating points), so the replica now ends in an NMOS follower with an unequal input pair: the pair shares one tail and a PMOS mirror gives each side half of it, and its output vthr feeds the comparator in place of vbrk. That stage subtracted no current, so only the pair's and the mirror's mismatch moved its step. Three attempts came before the kept sizing (slicer bench, hand runs on the schematic of fold_bias and the replica with the extracted core):
 
 - With a 1 uA tail and the mirror on the replica's switched rail, the tail pulls the pair's common source to vss between windows, and through the narrow side's gate that pulls vthr down by 37 to 110 mV; at 1 MS/s vthr reached the strobe 5.4 and 13.6 mV under its DC level at tt and ss_cold and 1.6 mV over it at ff_hot.
 - A switch in the tail, to let the common source float between windows, left ngspice without an operating point at tt, with the mirror on the rail and on vdda alike. Not kept. The follower's output is now parked at vss between windows by a weak NMOS, without which the operating point also failed at ss_cold, and a switch carries no DC current between that output and vthr, so no PMOS drain hangs on vthr.
@@ -286,7 +286,7 @@ Screened at the supply and temperature ends of the three corners, the slicer ben
 
 The first stage had a 16 by 4 um wide side and a 4.8 by 8 um narrow side, both with their bodies on vss, and a 2 uA tail (1 uA to each side). Its step was 151.9, 134.4 and 167.7 mV at tt, ss_cold and ff_hot, and the slicer tripped 154.3, 129.0 and 179.8 mV above vbrk (slicer, hand runs). Over 30 mismatch samples at tt the step ran from 146.4 to 156.7 mV (sigma 3.11 mV), the trip minus vthr from -1.6 to +7.3 mV (sigma 2.11 mV) and the trip minus vbrk from 145.1 to 163.5 mV (sigma 3.99 mV). The project's row slicer_offset_mismatch holds the comparator against vthr, its reference, at 10 mV either way, and slicer_threshold_mismatch holds the trip minus vbrk inside the tt model's span of 120 to 210 mV. The stage adds about 2 uA to each window: loop_slow drew 4.92 uW at tt against 4.76 uW without it, and loop_fast 102.6 uW against 98.7 uW (hand runs). That stage followed the medians at tt, ss_cold and ff_hot but not at the 85 C ends (Threshold behind the median at 85 C, below).
 
-The comparator's offset grows with its input level: on the strongarm bench with the reference at 1.0, 1.2 and 1.37 V it is -0.5, +2.0 and +8.3 mV at tt and -1.7, +0.9 and +7.4 mV at ff_hot (hand runs), and vthr sits 154 to 233 mV higher than vbrk does over the supply and temperature ends. On the slicer bench the trip lies +0.5, -3.1 and +6.1 mV from vthr's DC level at tt, ss_cold and ff_hot (+2.4, -5.4 and +12.1 mV with the first stage); the model's trip search, which strobes the slicer against the same replica in loop windows but on the loop core's own C1, reads -1.7, +3.7 and -11.5 mV (+0.9, -1.1 and -5.7 mV with the first stage) (slicer, hand runs on commit 1b31b9c, and model in the run of megrim.toml on that commit, below). Ideal drives for bias and strobe in place of the level shifters moved the slicer bench's figure at ff_hot by under 1 mV (scratch decks), so the two benches differ on the x side, which this work did not trace further. The model's own trips are the ones that its ones fraction counts against.
+The comparator's offset grows with its input level: on the strongarm bench with the reference at 1.0, 1.2 and 1.37 V it is -0.5, +2.0 and +8.3 mV at tt and -1.7, +0.9 and +7.4 mV at ff_hot (hand runs), and vthr sits 122 to 231 mV higher than vbrk does over the supply and temperature ends. On the slicer bench the trip lies +1.4, +13.0 and +4.1 mV from vthr's DC level at tt, ss_cold and ff_hot (+0.5, -3.1 and +6.1 mV with the second stage and +2.4, -5.4 and +12.1 mV with the first); the model's trip search, which strobes the slicer against the same replica in loop windows but on the loop core's own C1, reads -6.1, +10.1 and -21.3 mV (-1.7, +3.7 and -11.5 mV with the second stage and +0.9, -1.1 and -5.7 mV with the first) (slicer, hand runs, and model in the run of megrim.toml, on the sources of commit fc45197). Ideal drives for bias and strobe in place of the level shifters moved the slicer bench's figure at ff_hot by under 1 mV (scratch decks), so the two benches differ on the x side, which this work did not trace further. The model's own trips are the ones that its ones fraction counts against.
 
 Threshold behind the median at 85 C
 -----------------------------------
@@ -295,7 +295,7 @@ The model bench ran only at tt, ss_cold and ff_hot, and the map bench's end rows
 
 The DC maps of the map bench at tt, ss_cold and ff_hot, at -40, 0, 27, 55 and 85 C and at 3.0, 3.3 and 3.6 V, iterated 10^5 times with kT/C noise (a throwaway script on the run folders), show how the median moves. It climbs about 0.5 mV/K above vbrk as the temperature rises and falls about 60 mV per volt of vdda, and a step of 180 mV at tt with those two slopes puts the DC map's bit within 0.046 of balance at the eight points of the model's rows and within 0.085 at every chaotic point of the 45 (a fit on the same orbits). The first stage's step rose 0.3 mV/K and 5 mV per volt. A process term adds little once the supply term is there, because the two spans of balanced trips in the model that lie furthest apart, at ss, 85 C, 3.0 V (228 to 255 mV above vbrk) and at ff_hot (141 to 198 mV), differ in vdda as well.
 
-The stage now has both slopes. Mthr_a is 100 by 0.8 um, deep in weak inversion, which steepens the step's temperature slope, and Mthr_b (2.9 by 8 um) sits on its own source in an isolbox, so only Mthr_a carries body effect. The common source follows vbrk up by about 0.28 V per volt of vdda, Mthr_a's threshold rises with it, and the step falls about 45 mV per volt. The tail, the mirror, the switches and the hold are unchanged, and so is the stage's current. In the run of ``signoff run signoff/megrim.toml`` on commit 1b31b9c (hand run, the command that CI runs) the step is 189, 198 and 181 mV at tt, ss_cold and ff_hot and 154 to 233 mV over the 12 supply and temperature ends (map), and the model gives ones fractions of 0.473, 0.456 and 0.517 at tt, ss_cold and ff_hot, and at 85 C with 3.0 and 3.6 V 0.500 and 0.524 at tt, 0.546 and 0.503 at ss_cold and 0.500 and 0.517 at ff_hot. The margins are small at ss_cold (0.006) and at ss, 85 C, 3.0 V (0.004), and the temperature slope that both need is as much as this stage gives. Over the 30 mismatch samples at tt the slicer trips -5.7 to +5.1 mV from vthr and 171.4 to 207.9 mV above vbrk (3 sigma about the mean), so slicer_threshold_mismatch holds with 2.1 mV to spare. loop_slow draws 4.94 uW at tt.
+The second stage had both slopes. Mthr_a was 100 by 0.8 um, deep in weak inversion, which steepened the step's temperature slope, and Mthr_b (2.9 by 8 um) sat on its own source in an isolbox, so only Mthr_a carried body effect. The common source followed vbrk up by about 0.28 V per volt of vdda, Mthr_a's threshold rose with it, and the step fell about 45 mV per volt. The tail, the mirror, the switches and the hold were those of the first stage. In the run of ``signoff run signoff/megrim.toml`` on commit 1b31b9c (hand run, the command that CI runs) the step was 189, 198 and 181 mV at tt, ss_cold and ff_hot and 154 to 233 mV over the 12 supply and temperature ends (map), and the model gave ones fractions of 0.473, 0.456 and 0.517 at tt, ss_cold and ff_hot, and at 85 C with 3.0 and 3.6 V 0.500 and 0.524 at tt, 0.546 and 0.503 at ss_cold and 0.500 and 0.517 at ff_hot. The margins were small at ss_cold (0.006) and at ss, 85 C, 3.0 V (0.004), and the temperature slope that both needed was as much as that stage gave. Over the 30 mismatch samples at tt the slicer tripped -5.7 to +5.1 mV from vthr and 171.4 to 207.9 mV above vbrk (3 sigma about the mean), so slicer_threshold_mismatch held with 2.1 mV to spare, and loop_slow drew 4.94 uW at tt, all with the bench reference at 1.13 uA.
 
 Three attempts came before the kept sizing (model, slicer and loop_slow hand runs on scratch copies):
 
@@ -305,9 +305,28 @@ Three attempts came before the kept sizing (model, slicer and loop_slow hand run
 
 DC screens of the stage alone, each point an operating point at the map bench's conditions, also tried a PMOS pair whose narrow side had its well on the rail (the step fell about 240 mV per volt) or on a tap of the replica's Ry (the step came out larger at ff than at ss), and a resistor tail (the same reversal). The wide side is one finger: ten fingers of 10 um raised the step by 11 mV and cut its rise from ss_cold to ss, 85 C, 3.0 V by 2 to 4 mV (stage operating points and trip decks), and that rise is what both margins above share.
 
-The balanced bit costs entropy. On the model's orbits of the same run, NIST's non-IID assessment gives 0.110, 0.162 and 0.012 bit per raw bit at tt, ss_cold and ff_hot against the present trips, 0.142, 0.195 and 0.020 against the first stage's trips and 0.165, 0.145 and 0.072 against vbrk. At 85 C with 3.0 V at tt and ff the orbit alternates between two bands and the trip now lies in the gap between them, so the bit alternates: the ones fraction is 0.500 and the assessment gives 0 (0.024 at tt against the first stage's trip and 0.074 against vbrk). Slicing at the break keeps more of the map's entropy at three of these four points, and signoff/pending keeps that item open (slicing_at_break). At the crossings (make model_crossings on commit 1854885) ff_wcs gives 0.400 ones against 0.502 with the first stage. Its orbit is nearly periodic with five points, so only trips within a window 154 to 156 mV above vbrk balance it, and the trip moved from inside that window to 171 mV. signoff/pending lists it under model_crossings.
+The balanced bit costs entropy. On the model's orbits of the same run, NIST's non-IID assessment gives 0.110, 0.162 and 0.012 bit per raw bit at tt, ss_cold and ff_hot against that stage's trips, 0.142, 0.195 and 0.020 against the first stage's trips and 0.165, 0.145 and 0.072 against vbrk. At 85 C with 3.0 V at tt and ff the orbit alternates between two bands and that stage's trip lay in the gap between them, so the bit alternated: the ones fraction was 0.500 and the assessment gave 0 (0.024 at tt against the first stage's trip and 0.074 against vbrk). Slicing at the break keeps more of the map's entropy at three of these four points, and signoff/pending keeps that item open (slicing_at_break). At the crossings (make model_crossings on commit 1854885) ff_wcs gave 0.400 ones against 0.502 with the first stage. Its orbit is nearly periodic with five points, so only trips within a window 154 to 156 mV above vbrk balance it, and the trip moved from inside that window to 171 mV. signoff/pending lists it under model_crossings.
 
 The planted fault fold_bias_diode_length moves vbrk to 1.77 V and vthr to 1.84 V at ff_hot, where the slicer decided either way over 0.4 mV of its finest pass, and the model's trip search stopped with an error, so the fault was not counted as caught (run of megrim.toml on commit 8d5f1cc). The trip search now takes the middle of a band of mixed decisions up to 1 mV wide and fails on a wider one.
+
+Threshold in the upper band at 85 C
+-----------------------------------
+
+With the second stage the raw bits alternated 1, 0 throughout the 60 iterations of loop_fast at ff_hot and at tt and ff with 3.0 V and 85 C, while x itself had no period, and the model's non-IID figure was 0 at the latter two. At those points the orbit splits into two bands that it visits in turn, and the map's fixed point lies in the gap between them, near the orbit's median, where the second stage held vthr. The bit then only named the band. The bench reference also delivered 1.13 uA where the documents give 1 uA, because its 20 MOhm returned to its own supply. It now returns to 0.75 V, near the pin's level, and with 1 uA the second stage gave the model 0.4457 ones at ss, 3.0 V, -40 C with vcore at 1.32 V: its step rose only from 187 to 220 mV between -40 and 85 C at ss and 3.0 V. The project's rows fast_bit_period, fast_bit_period_hot_low, model_nist, model_nist_hot_ends and model_ones_vcore_ends hold these cases (loop_fast and model, hand runs on commit 66a97ce).
+
+The model's orbits of those runs, sliced at every trip from vbrk to 400 mV above it (a throwaway script on the run folders), show where a trip both balances the bit and reads the chaos. In the two-band orbits that is only the foot of the upper band, 216 to 230 mV above vbrk at tt, 3.0 V, 85 C, 215 to 233 mV at ff, 3.0 V, 85 C and 179 to 194 mV at ff_hot, where the non-IID figure reaches 0.02 to 0.03 at most. The trip at ss, 3.0 V, -40 C must lie at most 185 mV above vbrk. That takes about twice the second stage's temperature slope, with the supply slope kept.
+
+The wide side's gate now sits on a tap below vbrk by the hold bleed's drop across five rhigh segments, whose resistance falls about 0.23 %/K, and the narrow side is 2.2 by 8 um, further into moderate inversion, so that it makes up the drop. At tt and 3.3 V the step is 143, 180 and 215 mV at -40, 27 and 85 C (0.58 mV/K against 0.22 mV/K before). rhigh's process spread runs against the pair's, so at 85 C and 3.0 V the step is 230 to 231 mV at tt, ss and ff (operating points of the stage, hand runs). The tail went from 2 to 2.75 uA, because the slicer then trips 1.4 mV above vthr at tt, where 2.5 uA left it 6.4 mV above, too close to slicer_offset_mismatch's 10 mV for its samples. The slicer bench runs at all 12 supply and temperature ends of the corners (hand runs).
+
+Three attempts came before the kept sizing (trip decks of the model, loop_fast and the slicer, hand runs on scratch copies):
+
+- A PMOS mirror of 1:3, which ran the wide side at a third of the narrow side's current, with rhigh in the wide side's source. Its operating points met every point of the model in the sliced orbits, but vthr rang after each window opened and reached the strobe 170 mV above its DC level at tt, and loop_fast at ff, 3.0 V, 85 C gave a bit period of 8 with 6 ones.
+- The tap with a 2 uA tail and a narrow side of 1.5 to 1.9 um: vthr reached the strobe 21 to 27 mV above its DC level at tt.
+- The tap with a 2.5 uA tail and a narrow side of 2.02 um, which raises the trip at tt, 3.0 V, 85 C as far as the model's ones row leaves (0.4517): loop_fast at ff, 3.0 V, 85 C ran without a period, but at tt, 3.0 V, 85 C it gave a period of 2. At 2.08 um the two gave 18 and 16, but the slicer tripped 6.4 mV above vthr at tt.
+
+In the run of ``signoff run signoff/megrim.toml`` on the sources of commit fc45197 (hand run, the command that CI runs) the model gives ones fractions of 0.481, 0.493 and 0.483 at tt, ss_cold and ff_hot, 0.468 to 0.523 at the 85 C ends and 0.486 at ss, 3.0 V, -40 C with vcore at 1.32 V, and non-IID figures of 0.109, 0.177 and 0.012, and 0.012 to 0.123 at the 85 C ends. loop_fast's bits have no period at the three corners, 20 at ff, 3.0 V, 85 C and 2 at tt, 3.0 V, 85 C. Over the 30 mismatch samples at tt the slicer trips -4.65 to +8.92 mV from vthr and 161.9 to 198.2 mV above vbrk (3 sigma about the mean), and loop_slow draws 4.88 uW at tt. The 1 uA reference moved the map as well. One mismatch draw's DC map at tt now has an exponent of 0.168, against 0.339 to 0.404 in the other 29, and the planted fault fold_bias_leg_decimal leaves the map's exponent at 0.213 at ff_hot, above the row it was planted for. Both stand in signoff/pending. Under the planted fault fold_bias_diode_length the slicer's trip at ff_hot moved by more than a millivolt between two passes of the model's trip search, and the finer pass found every decision high. Every pass now moves its window by its own span until it holds the trip, as the first one did, and each moved window starts on the last level of the one before, so that a trip between two windows is not lost.
+
+What stays open is the loop's bit at tt, 3.0 V, 85 C (fast_bit_period_hot_low). In a two-band orbit a trip that keeps the model's ones fraction at 0.45 or more leaves at most a tenth of the upper band below it, so of the 15 visits to that band in the last 30 iterations, which the period search reads, about 1.5 differ from the alternation. Whether the record holds two of them in places that break every period up to 16 changes with a few mV of trip, as the attempts show. Only a map whose orbit stays in one band at 85 C and 3.0 V makes the bit robust there, which is the map's open work (map_lyapunov_ends).
 
 Period-13 cycle in a mismatch sample
 ------------------------------------

@@ -37,7 +37,7 @@ The iteration timing changed after the reviews (megrim-fold overview, section Bl
    * - R5
      - The map-shape box allowed ones fractions of 0.41 to 0.60.
      - blocks model_ones
-     - The slope box was narrowed in the plan. The map did not reach the box (C1 below), and with the slicer at vbrk the model carried the map's bias: ones fractions of 0.638 to 0.658 at the three corners (model bench, hand runs on commit ee95a80). The slicer now compares x with vthr, a threshold that the break replica sets 181 to 198 mV above vbrk, as the plan's comparator target allows, and the model gives 0.473, 0.456 and 0.517, and 0.500 to 0.546 at the 85 C ends (design notes, Threshold above the break, and Threshold behind the median at 85 C).
+     - The slope box was narrowed in the plan. The map did not reach the box (C1 below), and with the slicer at vbrk the model carried the map's bias: ones fractions of 0.638 to 0.658 at the three corners (model bench, hand runs on commit ee95a80). The slicer now compares x with vthr, a threshold that the break replica sets 139 to 204 mV above vbrk, as the plan's comparator target allows, and the model gives 0.481, 0.493 and 0.483, and 0.468 to 0.523 at the 85 C ends (design notes, Threshold above the break, and Threshold in the upper band at 85 C).
      - model bench (ones_fraction, min_entropy, nist_min_entropy), row model_ones; map bench (ones_fraction_vthr)
    * - R6
      - Gate coupling onto the floating holds added up to about 10 mV.
@@ -103,7 +103,7 @@ A third review read the first cut as built and ran short benches at single corne
    * - C1
      - The DC map iterated with noise gives ones fractions of 0.65 to 0.69, because with rising slope a and falling slope -b every x below the break maps above it when a(b - 1) < 1.
      - blocks model_ones
-     - Not fixed in the map. Three retunes within the specified technique, a second round of three structural changes within it, and one current-rectifier map were tried (design notes, Map retune and Current-rectifier map not taken). The first cut's map stays, with ones fractions against vbrk of 0.60 to 0.70, and the rows map_ones and map_ones_ends are open. The bit is balanced at the slicer instead: the break replica sets a threshold vthr 181 to 198 mV above vbrk, and the model gives ones fractions of 0.456 to 0.517 at the three corners and 0.500 to 0.546 at their 85 C ends (design notes, Threshold behind the median at 85 C).
+     - Not fixed in the map. Three retunes within the specified technique, a second round of three structural changes within it, and one current-rectifier map were tried (design notes, Map retune and Current-rectifier map not taken). The first cut's map stays, with ones fractions against vbrk of 0.60 to 0.70, and the rows map_ones and map_ones_ends are open. The bit is balanced at the slicer instead: the break replica sets a threshold vthr 139 to 204 mV above vbrk, and the model gives ones fractions of 0.481 to 0.493 at the three corners and 0.468 to 0.523 at their 85 C ends (design notes, Threshold in the upper band at 85 C).
      - map bench (lyapunov, ones_fraction against vbrk, ones_fraction_vthr, ones_fraction_peak); rows map_ones and map_ones_ends; make map_grid (doc/map_grid.rst); model bench, row model_ones
    * - C2
      - At -40 C with vdda at 3.3 or 3.6 V the map has a stable period-3 cycle, because the peak is 670 to 730 mV high and the orbit returns onto the rounded top.
@@ -123,7 +123,7 @@ A third review read the first cut as built and ran short benches at single corne
    * - C5
      - Between windows the replica's follower well is pulled to 0 V and forward-biases a junction on vbrk, which falls to 0.48 V within 20 us.
      - margin; a wrong statement in the notes
-     - M2's copy reaches vbrk through an NMOS switch on en, so its drain junction leaves vbrk between windows. vbrk ended the 50 kS/s idle 29 to 36 mV below its DC value at tt, ss_cold and ff_hot (design notes, Replica junction on vbrk). The note on the replica's bleed switch was corrected. vthr, which now feeds the comparator, reaches the threshold stage's output through an NMOS switch on en as well, so no PMOS drain hangs on it. It ends the 50 kS/s idle 122, 69 and 179 mV below its DC value, pulled down through the narrow side's gate when the rail turns off and the stage's tail pulls the common source to vss, and comes back to 6.5, 4.4 and 6.9 mV under it by the strobe at tt, ss_cold and ff_hot (slicer_slow, hand runs on commit 1b31b9c; design notes, Threshold above the break).
+     - M2's copy reaches vbrk through an NMOS switch on en, so its drain junction leaves vbrk between windows. vbrk ended the 50 kS/s idle 29 to 36 mV below its DC value at tt, ss_cold and ff_hot (design notes, Replica junction on vbrk). The note on the replica's bleed switch was corrected. vthr, which now feeds the comparator, reaches the threshold stage's output through an NMOS switch on en as well, so no PMOS drain hangs on it. It ends the 50 kS/s idle below its DC value, pulled down through the narrow side's gate when the rail turns off and the stage's tail pulls the common source to vss, and comes back by the strobe (design notes, Threshold above the break); slicer_slow was last run on commit 1b31b9c, with the second stage, and gave 122, 69 and 179 mV below DC at the end of the idle and 6.5, 4.4 and 6.9 mV under it at the strobe at tt, ss_cold and ff_hot.
      - slicer and slicer_slow benches (vthr_idle_end_slow_v, vthr_short_slow_mv, trip_minus_vthr_slow_mv)
    * - C6
      - With vdda up before vcore the cross-coupled level shifters come up in either state.
@@ -179,7 +179,7 @@ A fourth review, run separately from the design work, read the sequencer, the ce
    * - T5
      - In the break replica the rail switch and the hold switches turn off together on en and enb. vbrk falls 46 to 55 mV within about 30 ns of the bias edge and comes back to 2.2 to 2.3 mV below its level by the strobe.
      - margin
-     - Not fixed yet. The replica's rail switch could take a delayed gate as in map_cell. With the threshold stage vbrk reaches the strobe 3.3, 2.7 and 5.3 mV below its DC level at tt, ss_cold and ff_hot, and vthr, which now feeds the comparator, falls 67 to 177 mV between windows and comes back to 5.0, 3.1 and 6.3 mV below its DC level (slicer, hand runs on commit 1b31b9c). signoff/pending keeps the item.
+     - Not fixed yet. The replica's rail switch could take a delayed gate as in map_cell. With the present threshold stage vbrk reaches the strobe 0.4 mV under, 3.0 mV over and 4.6 mV under its DC level at tt, ss_cold and ff_hot, and vthr, which now feeds the comparator, falls 39 to 125 mV between windows and reaches the strobe 0.2 mV under, 17.9 mV over and 5.1 mV under its DC level (slicer, hand runs on the sources of commit fc45197). signoff/pending keeps the item.
      - slicer and slicer_slow (vthr_short_mv, vbrk_short_mv, trip_minus_vthr_mv)
    * - T6
      - An integrator may trip on the following: no busy output while an iteration runs on after en falls, en and rate taken without a synchroniser, bit_valid asserted from the first iteration, whose x comes from an empty C2, and a one-cycle en pulse running a whole iteration.
@@ -220,7 +220,7 @@ A fifth review read the drawn core, the model and a clean-clone CI run on commit
    * - D4
      - The model's trip search leaves x floating on the map's gates and the comparator, with ideal phases, so its trip at ff_hot lies -11.5 mV from vthr against +6.1 mV on the slicer bench.
      - model_ones judged against a trip the loop does not have
-     - Not yet taken up.
+     - Not yet taken up. With the present threshold stage the two read -21.3 and +4.1 mV at ff_hot and +10.1 and +13.0 mV at ss_cold (model, run; slicer, hand runs on the sources of commit fc45197).
      - the model's trip_minus_vthr_mv beside the slicer bench's
    * - D5
      - The model's mismatch samples draw their own devices, so they cannot say whether the loop's sample 10, which runs period 13, is chaotic in the model.
@@ -238,7 +238,7 @@ A fifth review read the drawn core, the model and a clean-clone CI run on commit
      - The grid was made again with the extracted core on commit 2cdc318, and its table names that commit: the exponent is at least 0.2 at 29 of the 45 points, 14 points are periodic, and no point has a ones fraction against vbrk inside 0.45 to 0.55.
      - make map_grid (doc/map_grid.rst)
    * - D8
-     - The comparator slices against vthr, 181 to 198 mV above the break, where the specification slices at the break point from the replica.
+     - The comparator slices against vthr, 139 to 204 mV above the break, where the specification slices at the break point from the replica.
      - departure from the specified technique
      - Not fixed. The stage stays until the map is balanced at its break, and signoff/pending lists it (slicing_at_break).
      - map_ones against vbrk; slicer rows
@@ -253,7 +253,7 @@ A fifth review read the drawn core, the model and a clean-clone CI run on commit
      - Not yet taken up. The core is to be drawn again with a compact floorplan when the map changes.
      - the extracted loop rows
 
-A later check of the model at the supply and temperature ends found H1.
+Later checks of the model and the loop at the supply and temperature ends found H1 to H3.
 
 .. list-table::
    :header-rows: 1
@@ -269,3 +269,13 @@ A later check of the model at the supply and temperature ends found H1.
      - blocks model_ones
      - The step now rises with temperature and falls with vdda (design notes, Threshold behind the median at 85 C).
      - model_ones_hot_ends
+   * - H2
+     - At 85 C, 3.0 V the bit named one of two orbit bands and alternated.
+     - no entropy there
+     - The step climbs with temperature, so the trip lies in the upper band's foot (design notes, Threshold in the upper band at 85 C).
+     - fast_bit_period_hot_low, model_nist_hot_ends
+   * - H3
+     - With 1 uA into iref the model gave 0.4457 ones at ss, 3.0 V, -40 C, vcore 1.32 V.
+     - blocks model_ones
+     - The bench delivers 1 uA, and the steeper step mends it.
+     - model_ones_vcore_ends

@@ -17,7 +17,7 @@ megrim-fold is an analog entropy source for a microcontroller's random-number pe
  phi1_c, phi2_c, clr_c, strobe_c --LS--> 3.3 V gate nets    fold_core = map, buffer, TG1, TG2, clear, C1, C2
 ```
 
-bit_c is 1 when x(n) is above the threshold vthr, which the break replica holds above the break point vbrk near the level that divides the map's orbit into equal halves: 181 to 198 mV above it at the three corners and 154 to 233 mV over their supply and temperature ends, rising with temperature and falling with vdda as that level does (design notes, Threshold behind the median at 85 C).
+bit_c is 1 when x(n) is above the threshold vthr, which the break replica holds above the break point vbrk: 139 to 204 mV above it at the three corners and 122 to 231 mV over their supply and temperature ends, near the level that divides the map's orbit into equal halves in the cold and in the foot of the orbit's upper band at 85 C, where the orbit splits into two bands, and falling with vdda (design notes, Threshold in the upper band at 85 C).
 
 | Port of megrim_fold | Domain | Function |
 |---|---|---|
@@ -55,67 +55,70 @@ The bit is registered at the end of cycle 3 and bit_valid is high in cycle 4.
 
 ## Results
 
-The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. The model rows are judged on the Python model of the map, built from simulations of those blocks. Unless a row says otherwise, the figures of megrim.toml's rows are from a hand run of `signoff run signoff/megrim.toml` on commit 1b31b9c, the command that CI runs, which failed only on the items of the pending list and on the pending row of model_ones_hot_ends, which it met and which signoff/pending no longer holds; the figures of fold_core.toml (core_fold_span, DRC and LVS) are from the CI run of `.ci/run` on a clean clone of commit c787af1, which ended SIGNOFF PASS for it, and the drawn core has not changed since. Against the figures this table gave before (CI runs on commits c787af1 and e7f7774) the threshold stage of the break replica changed (design notes, Threshold behind the median at 85 C), which moved the slicer and model rows, the loop's bits and, by a few hundredths of a mV, its tracking; every other figure is the same to its printed digits. doc/datasheet.md gives the same figures as a reference manual.
+The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. The model rows are judged on the Python model of the map, built from simulations of those blocks. Unless a row says otherwise, the figures of megrim.toml's rows are from a hand run of `signoff run signoff/megrim.toml` on the sources of commit fc45197, the command that CI runs, which failed only on the items of the pending list; the figures of fold_core.toml (core_fold_span, DRC and LVS) are from the CI run of `.ci/run` on a clean clone of commit c787af1, which ended SIGNOFF PASS for it, and the drawn core has not changed since. Against the figures this table gave before (run on commit 1b31b9c) two things changed: the bench reference now delivers the 1 uA that the documents give, where its 20 MOhm returned to its own supply and added 0.13 uA, which moved every figure a little, and the threshold stage of the break replica climbs more steeply with temperature (design notes, Threshold in the upper band at 85 C), which moved the slicer and model rows and the loop's bits. doc/datasheet.md gives the same figures as a reference manual.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| map_fold_span, core_fold_span: span of df/dx <= -2 (map, extracted core) | at least 400 mV | 510 mV | 544 mV | 435 mV |
+| map_fold_span, core_fold_span: span of df/dx <= -2 (map, extracted core) | at least 400 mV | 509 mV | 547 mV | 433 mV |
 | chaos_typical, fast_period: shortest period in 60 iterations at 1 MS/s (loop_fast) | at least 17 | 60 (none found) | 60 | 60 |
-| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 29 and 31 | 22 and 38 | 29 and 31 |
-| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 6.71 mV | 5.70 mV | 7.68 mV |
-| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 6.33 mV | 5.30 mV | 7.57 mV |
-| strobe_lead_fast, strobe_lead_slow: comparator tail after TG2 opens (loop benches) | at least 2 ns | 4.56 ns | 4.01 ns | 4.74 ns |
+| fast_ones, fast_zeros: bits of each value in 60 (loop_fast) | at least 15 each | 28 and 32 | 31 and 29 | 23 and 37 |
+| fast_bit_period: shortest period of the 60 raw bits (loop_fast) | at least 17 | 60 (none found) | 60 | 60 |
+| fast_bit_period_hot_low: the same at tt and ff with 3.0 V and 85 C | at least 17 | 2, unmet | | 20 (ff, 3.0 V, 85 C) |
+| fast_track: largest \|x(n+1) - f(x(n))\| at 1 MS/s (loop_fast) | at most 10 mV | 6.55 mV | 5.43 mV | 7.54 mV |
+| slow_track: the same over 8 iterations at 50 kS/s (loop_slow) | at most 10 mV | 6.20 mV | 5.24 mV | 7.41 mV |
+| strobe_lead_fast, strobe_lead_slow: comparator tail after TG2 opens (loop benches) | at least 2 ns | 4.55 ns | 4.00 ns | 4.74 ns |
 | startup: iterations to the first x(n) above the break (startup) | at most 8 | 3 | 2 | 3 |
-| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in all ten samples; ones 26 to 31, zeros 29 to 34 | | |
-| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.94 uW | | |
-| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 102.4 uW, unmet | | |
-| map_lyapunov: DC map exponent, kT/C noise estimate (map) | at least 0.2 | 0.386 | 0.305 | 0.291 |
-| map_lyapunov_ends: the same at vdda 3.0 and 3.6 V with -40 and 85 C | at least 0.2 | -1.33 to 0.35 over the 12 ends, six unmet (period 3 at -40 C) | | |
-| map_ones, map_ones_ends: DC map ones fraction against vbrk (map) | 0.45 to 0.55 | 0.648, unmet | 0.652, unmet | 0.661, unmet; 0.33 to 0.70 at the ends |
-| map_lyapunov_mismatch, map_ones_mismatch: the same in 30 samples at tt (map) | at least 0.2; 0.45 to 0.55 | 0.319 to 0.402; 0.616 to 0.663, unmet | | |
-| vfold_lead, vfold_lead_ends: TG1 opening to vfold's turn-off, bias_c 1 ns early (bias_skew) | at least 2 ns | 4.65 ns | 4.37 ns | 4.98 ns; 2.78 ns at the worst end |
-| skew_c2, skew_c2_ends: C2 error with bias_c 1 ns early or late (bias_skew) | at most 1 mV | 0.326 mV | 0.265 mV | 0.273 mV; 1.918 mV at the worst end, three ends unmet |
+| fast_period_mismatch, fast_ones_mismatch, fast_zeros_mismatch: 10 samples at tt (loop_fast) | at least 17, 15, 15 | period 60 in all ten samples; ones 25 to 33, zeros 27 to 35 | | |
+| slow_power: vdda power at 50 kS/s (loop_slow) | at most 5 uW, tt | 4.88 uW | | |
+| fast_power: vdda power at 1 MS/s (loop_fast), stretch | at most 30 uW, tt | 99.0 uW, unmet | | |
+| map_lyapunov: DC map exponent, kT/C noise estimate (map) | at least 0.2 | 0.370 | 0.346 | 0.275 |
+| map_lyapunov_ends: the same at vdda 3.0 and 3.6 V with -40 and 85 C | at least 0.2 | -1.13 to 0.35 over the 12 ends, six unmet (period 3 at -40 C) | | |
+| map_ones, map_ones_ends: DC map ones fraction against vbrk (map) | 0.45 to 0.55 | 0.635, unmet | 0.662, unmet | 0.644, unmet; 0.333 to 0.683 at the ends |
+| map_lyapunov_mismatch, map_ones_mismatch: the same in 30 samples at tt (map) | at least 0.2; 0.45 to 0.55 | 0.168 in one sample, unmet, 0.339 to 0.404 in the others; 0.609 to 0.662, unmet | | |
+| vfold_lead, vfold_lead_ends: TG1 opening to vfold's turn-off, bias_c 1 ns early (bias_skew) | at least 2 ns | 4.64 ns | 4.36 ns | 4.96 ns; 2.77 ns at the worst end |
+| skew_c2, skew_c2_ends: C2 error with bias_c 1 ns early or late (bias_skew) | at most 1 mV | 0.299 mV | 0.248 mV | 0.249 mV; 1.803 mV at the worst end, three ends unmet |
 | startup_vdda_first, startup_vcore_first: escape with the supplies 10 us apart | at most 8 | 3 and 3 | 2 and 2 | 3 and 3 |
-| idle currents: vdda only, and between windows after start-up | at most 10 and 150 nA | 0.19 to 2.3 nA and 2.1 to 4.6 nA over the corners | | |
+| idle currents: vdda only, and between windows after start-up | at most 10 and 150 nA | 0.19 to 2.3 nA and 2.2 to 4.6 nA over the corners | | |
 | shifter_unpowered: vdda current of a level shifter without vcore | at most 10 nA | 0.036 nA | 0.012 nA | 0.19 nA |
-| slicer_offset_mismatch: trip point minus vthr, 30 samples at tt (slicer) | -10 to +10 mV, 3 sigma | -5.68 to +5.10 mV (3 sigma about the mean) | | |
-| slicer_threshold_mismatch: trip point minus vbrk, 30 samples at tt (slicer) | 120 to 210 mV, 3 sigma | 171.4 to 207.9 mV (3 sigma about the mean) | | |
-| model_lyapunov: the model's exponent (model) | at least 0.2 | 0.370 | 0.348 | 0.283 |
-| model_lyapunov_mismatch: the same in 30 samples at tt (model) | at least 0.2 | 0.247 to 0.402 | | |
-| model_ones: the model's ones fraction (model) | 0.45 to 0.55 | 0.473 | 0.456 | 0.517 |
-| model_ones_hot_ends: the same at 85 C with vdda at 3.0 and 3.6 V (model) | 0.45 to 0.55 | 0.500 and 0.524 | 0.546 and 0.503 | 0.500 and 0.517 |
-| model_min_entropy: most-common-value estimate (model), stretch | at least 0.8 | 0.922 | 0.875 | 0.947 |
-| nist_min_entropy: ea_non_iid on the same bits (model), a figure without a row | | 0.110 | 0.162 | 0.012; 0 at 85 C, 3.0 V at tt and ff |
-| predict_rms: the model's one-step prediction against the loop at 1 MS/s (predict, extracted core) | at most 5 mV | 1.57 mV | | |
+| slicer_offset_mismatch: trip point minus vthr, 30 samples at tt (slicer) | -10 to +10 mV, 3 sigma | -4.65 to +8.92 mV (3 sigma about the mean) | | |
+| slicer_threshold_mismatch: trip point minus vbrk, 30 samples at tt (slicer) | 120 to 210 mV, 3 sigma | 161.9 to 198.2 mV (3 sigma about the mean) | | |
+| model_lyapunov: the model's exponent (model) | at least 0.2 | 0.370 | 0.349 | 0.268 |
+| model_lyapunov_mismatch: the same in 30 samples at tt (model) | at least 0.2 | 0.319 to 0.402 | | |
+| model_ones: the model's ones fraction (model) | 0.45 to 0.55 | 0.481 | 0.493 | 0.483 |
+| model_ones_hot_ends: the same at 85 C with vdda at 3.0 and 3.6 V (model) | 0.45 to 0.55 | 0.468 and 0.498 | 0.523 and 0.491 | 0.483 and 0.483 |
+| model_ones_vcore_ends: the same at the 12 ends with vcore at 1.08 and 1.32 V (model) | 0.45 to 0.55 | 0.467 to 0.524 at 14 of the 24 points; 0.333 at the eight period-3 points and 0.376 and 0.388 at ff, -40 C, 3.0 V, unmet | | |
+| model_min_entropy: most-common-value estimate (model), stretch | at least 0.8 | 0.942 | 0.976 | 0.949 |
+| model_nist, model_nist_hot_ends: ea_non_iid on the same bits (model) | above 0 (at least 0.001) | 0.109 | 0.177 | 0.012; 0.012 to 0.123 at the 85 C ends |
+| predict_rms: the model's one-step prediction against the loop at 1 MS/s (predict, extracted core) | at most 5 mV | 1.53 mV | | |
 | seq_bench, seq_reset: failures and unknown outputs (seq_tb, Icarus) | 0 | 0 and 0 | | |
 | flow_setup, flow_hold, flow_route: after ORFS routing, slow and fast with a 5% derate (seq_flow) | slack at least 0, no violations | 99.24 ns, 0.124 ns, 0 | | |
 
 The tracking and skew rows, lost on the first drawing of the core through wiring couplings onto the floating holds, are met at the three corners on the second drawing, whose shields cover x, xfb and hold (design notes, Shields on the held nets). skew_c2_ends stays open at three cold ends. The drawn core passes DRC with no error and matches LVS, on 10134 um2 (doc/fold_core_layout.png).
 
-The map bench also prints the shape of the composite map, on the extracted core, from the same run of megrim.toml on commit 1b31b9c. Only the last rows but one, the threshold's step and the ones fraction against it, differ from the CI runs on commits c787af1 and e7f7774.
+The map bench also prints the shape of the composite map, on the extracted core, from the same run of megrim.toml on the sources of commit fc45197.
 
 | Map figure (map bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| peak c, f(c) | 1.063, 1.669 V | 0.948, 1.663 V | 1.165, 1.666 V |
-| lowest orbit point f(f(c)), floor | 0.309, 0.095 V | 0.078, 0.005 V | 0.619, 0.239 V |
-| y at the peak | 2.53 V | 2.64 V | 2.41 V |
-| smallest Vsd margin of M3 over the orbit | 318 mV | -12 mV | 671 mV |
-| smallest Vds margins of M1 and M5 over the orbit | 95, 105 mV | -6, -98 mV | 288, 392 mV |
-| mean slope, rising and falling over the orbit | 0.72, -2.42 | 0.80, -2.35 | 0.59, -2.30 |
-| a(b - 1) from those slopes | 1.03 | 1.08 | 0.77 |
-| rounded top width, where abs(f') < 0.5 | 183 mV | 143 mV | 226 mV |
-| peak's third iterate below the peak, in top widths | -0.49 | -0.36 | -0.89 |
-| shallowest 10 mV chord from the steep edge to f(c) + 50 mV | -1.33 | -0.46 | -2.00 |
-| vbrk minus the peak | -0.3 mV | -21.1 mV | 19.8 mV |
-| vthr minus vbrk, the slicer's threshold step | 189.1 mV | 198.4 mV | 181.2 mV |
-| ones fraction of the DC map against vthr (the model's rows count against its measured trip) | 0.481 | 0.433 | 0.500 |
-| change of f(c) per volt of vdda | 0.27 V/V | 0.31 V/V | 0.27 V/V |
+| peak c, f(c) | 1.052, 1.661 V | 0.942, 1.658 V | 1.152, 1.657 V |
+| lowest orbit point f(f(c)), floor | 0.300, 0.091 V | 0.070, 0.004 V | 0.608, 0.235 V |
+| y at the peak | 2.52 V | 2.63 V | 2.40 V |
+| smallest Vsd margin of M3 over the orbit | 356 mV | 14 mV | 716 mV |
+| smallest Vds margins of M1 and M5 over the orbit | 88, 105 mV | -16, -100 mV | 276, 390 mV |
+| mean slope, rising and falling over the orbit | 0.72, -2.41 | 0.80, -2.35 | 0.59, -2.28 |
+| a(b - 1) from those slopes | 1.02 | 1.08 | 0.76 |
+| rounded top width, where abs(f') < 0.5 | 184 mV | 140 mV | 227 mV |
+| peak's third iterate below the peak, in top widths | -0.50 | -0.36 | -0.91 |
+| shallowest 10 mV chord from the steep edge to f(c) + 50 mV | -1.25 | -0.43 | -1.98 |
+| vbrk minus the peak | 7.3 mV | -14.4 mV | 28.7 mV |
+| vthr minus vbrk, the slicer's threshold step | 180.2 mV | 139.3 mV | 204.0 mV |
+| ones fraction of the DC map against vthr (the model's rows count against its measured trip) | 0.471 | 0.495 | 0.420 |
+| change of f(c) per volt of vdda | 0.27 V/V | 0.30 V/V | 0.27 V/V |
 
 Block benches, run one at a time with `signoff sim signoff/megrim.toml BENCH --corner tt` (hand runs). The level shifter was run on commit de678b2 and has not changed since; the comparator, with its turn-on delay, was run on commit ee95a80. `make crossings` records the same benches at the crossings of the operating range in doc/crossings.rst.
 
 | Bench | Figure | tt |
 |---|---|---|
-| slicer | trip point minus DC vthr; trip point minus DC vbrk; vthr at the strobe against DC (commit 1b31b9c, extracted core) | 0.48 mV; 189.6 mV; 1.2468 against 1.2518 V |
+| slicer | trip point minus DC vthr; trip point minus DC vbrk; vthr at the strobe against DC (sources of commit fc45197, extracted core) | 1.44 mV; 181.7 mV; 1.2393 against 1.2395 V |
 | fold_settling | y on C2 at the end of phase 1 minus DC y, where df/dx is -2.0, -2.6 and -2.3 (commit f379d50, extracted core) | 6.6, 1.3 and 6.8 mV |
 | buffer_step | x on C1 at the end of phase 2 minus the buffer's DC output, for C2 at 1.2, 2.0 and 2.7 V (commit f379d50, schematic) | 1.3, 0.6 and 1.0 mV |
 | level_shifter | delay rising and falling; vdda charge per rising and falling edge, 30 fF on each output | 1.11 and 0.88 ns; 0.153 and 0.157 pC |
@@ -157,5 +160,5 @@ The project needs the sign-off tool `signoff`, installed on the machine, as well
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
 | sweeps/ | configurations of the off-CI grid and crossings runs |
 | flow/ | the sequencer's ORFS configuration, constraints and timing scripts |
-| tests/ | unit tests of the measurement code and the model, and the planted faults: fold_bias_leg_decimal (map_lyapunov), fold_bias_diode_length (model_lyapunov), seq_slow_last (seq_bench) and, in fold_core.toml, c2_space_sign (the layout) |
+| tests/ | unit tests of the measurement code and the model, and the planted faults: fold_bias_leg_decimal (map_lyapunov, not caught at present, see signoff/pending), fold_bias_diode_length (model_lyapunov), seq_slow_last (seq_bench) and, in fold_core.toml, c2_space_sign (the layout) |
 | doc/ | design review table, design notes, the grid and crossings tables, and the picture of the drawn core |

@@ -75,74 +75,77 @@ The fold code sets the current of M3 through vfold and with it the peak and the 
 - The 1 uA reference must be present whenever bias_c is high. It is not drawn from vdda.
 - vdda and vcore may come up in either order with 10 us between them. With vdda alone the level shifters hold every analog switch off.
 - The fold code pins are meant to be static. No bench changes them while the loop runs, so change them only while en is low and no iteration runs.
-- The raw bits must pass through the integrator's health tests (repetition count and adaptive proportion, as in NIST SP 800-90B section 4.4) and a conditioning stage sized on the non-IID entropy figure under Entropy. Over the cold part of the range, well above -40 C and at the nominal 3.3 V too, the map can lock into a periodic orbit (see Entropy and Not met), and neither health test of NIST SP 800-90B section 4.4, with cutoffs set from the non-IID figure, fires on it, so an integrator who runs the source there needs a test of its own. At 85 C with vdda at 3.0 V the bit can alternate strictly, which neither of those two tests sees (see Entropy).
+- The raw bits must pass through the integrator's health tests (repetition count and adaptive proportion, as in NIST SP 800-90B section 4.4) and a conditioning stage sized on the non-IID entropy figure under Entropy. Over the cold part of the range, well above -40 C and at the nominal 3.3 V too, the map can lock into a periodic orbit (see Entropy and Not met), and neither health test of NIST SP 800-90B section 4.4, with cutoffs set from the non-IID figure, fires on it, so an integrator who runs the source there needs a test of its own. At ff_hot and at 85 C with vdda at 3.0 V the bit is close to a strict alternation and carries little entropy, and in the loop at tt, 3.0 V, 85 C none, which neither of those two tests sees (see Entropy).
 
 ## Electrical characteristics
 
 Conditions are the three corners of the specification: tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C) and ff_hot (3.6 V, 1.32 V, 85 C), with the loop core simulated from its extraction and every other block from its SPICE netlist. Min and max are over the three corners unless the row says otherwise. The run behind each figure is given in the last column.
 
-Sources: "run" is the whole sign-off of megrim.toml, `signoff run signoff/megrim.toml` as CI runs it, by hand on commit 1b31b9c; "hand" is `signoff sim signoff/megrim.toml BENCH --corner tt,ss_cold,ff_hot --samples 0` on the sources of commit ee95a80 for the comparator, whose cell has not changed since, and of commit 1b31b9c for the slicer, also run at the supply and temperature ends of each corner (`--at vdd=3.0,3.6 --at temp=-40,85`). "Extracted" means the loop core from its drawing with the other blocks as transistors from their netlists; "schematic" means transistor netlists with estimated wire loads; "model" means the Python model of the map, built from simulations of the blocks on the extracted core.
+Sources: "run" is the whole sign-off of megrim.toml, `signoff run signoff/megrim.toml` as CI runs it, by hand on the sources of commit fc45197; "hand" is `signoff sim signoff/megrim.toml BENCH --corner tt,ss_cold,ff_hot --samples 0` on the sources of commit ee95a80 for the comparator, whose cell has not changed since, and of commit fc45197 for the slicer, also run at the supply and temperature ends of each corner (`--at vdd=3.0,3.6 --at temp=-40,85`). "Extracted" means the loop core from its drawing with the other blocks as transistors from their netlists; "schematic" means transistor netlists with estimated wire loads; "model" means the Python model of the map, built from simulations of the blocks on the extracted core.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
-| vdda supply power at 1 MS/s, bench reference excluded | 74.8 (ss_cold) | 102.4 | 135.1 (ff_hot) | uW | loop_fast, extracted, run |
-| vdda supply power at 50 kS/s, bench reference excluded | 3.67 (ss_cold) | 4.94 | 6.67 (ff_hot) | uW | loop_slow, extracted, run |
-| vdda current between windows after start-up | 2.14 (tt) | 2.14 | 4.61 (ff_hot) | nA | startup_vdda_first and startup_vcore_first, extracted, run |
+| vdda supply power at 1 MS/s, bench reference excluded | 71.8 (ss_cold) | 99.0 | 130.8 (ff_hot) | uW | loop_fast, extracted, run |
+| vdda supply power at 50 kS/s, bench reference excluded | 3.56 (ss_cold) | 4.88 | 6.48 (ff_hot) | uW | loop_slow, extracted, run |
+| vdda current between windows after start-up | 2.21 (tt) | 2.21 | 4.61 (ff_hot) | nA | startup_vdda_first and startup_vcore_first, extracted, run |
 | vdda current with vcore off | 0.19 (ss_cold) | 0.26 | 2.31 (ff_hot) | nA | startup, extracted, run |
 | vdda current of one level shifter with vcore off | 0.012 (ss_cold) | 0.036 | 0.19 (ff_hot) | nA | level_shifter, schematic, run |
-| Fold span, input range where df/dx is -2 or steeper | 435 (ff_hot) | 510 | 544 (ss_cold) | mV | map, extracted, run |
-| Break point c of the map | 0.948 (ss_cold) | 1.063 | 1.165 (ff_hot) | V | map, extracted, run |
-| Peak f(c) | 1.663 (ss_cold) | 1.669 | 1.669 (tt) | V | map, extracted, run |
+| Fold span, input range where df/dx is -2 or steeper | 433 (ff_hot) | 509 | 547 (ss_cold) | mV | map, extracted, run |
+| Break point c of the map | 0.942 (ss_cold) | 1.052 | 1.152 (ff_hot) | V | map, extracted, run |
+| Peak f(c) | 1.657 (ff_hot) | 1.661 | 1.661 (tt) | V | map, extracted, run |
 | Mean rising slope over the orbit | 0.59 (ff_hot) | 0.72 | 0.80 (ss_cold) | | map, extracted, run |
-| Mean falling slope over the orbit | -2.42 (tt) | -2.42 | -2.30 (ff_hot) | | map, extracted, run |
-| Lowest orbit point above the buffer's floor | 73 (ss_cold) | 213 | 380 (ff_hot) | mV | map, extracted, run |
-| vbrk minus the map's peak | -21.1 (ss_cold) | -0.3 | 19.8 (ff_hot) | mV | map, extracted, run |
-| Threshold step vthr minus vbrk | 181.2 (ff_hot) | 189.1 | 198.4 (ss_cold) | mV | map, extracted, run; 154 to 233 mV at the supply and temperature ends (map, run) |
-| Comparator trip point minus vthr | -3.1 (ss_cold) | 0.5 | 6.1 (ff_hot) | mV | slicer, schematic with the extracted core, hand; -5.5 to +9.0 mV at the supply and temperature ends |
-| Change of f(c) per volt of vdda | 0.27 (ff_hot) | 0.27 | 0.31 (ss_cold) | V/V | map, extracted, run |
-| Tracking error max abs(x(n+1) - f(x(n))) at 1 MS/s | 5.70 (ss_cold) | 6.71 | 7.68 (ff_hot) | mV | loop_fast, extracted, run |
-| Tracking error at 50 kS/s, 8 iterations | 5.30 (ss_cold) | 6.33 | 7.57 (ff_hot) | mV | loop_slow, extracted, run |
+| Mean falling slope over the orbit | -2.41 (tt) | -2.41 | -2.28 (ff_hot) | | map, extracted, run |
+| Lowest orbit point above the buffer's floor | 66 (ss_cold) | 209 | 373 (ff_hot) | mV | map, extracted, run |
+| vbrk minus the map's peak | -14.4 (ss_cold) | 7.3 | 28.7 (ff_hot) | mV | map, extracted, run |
+| Threshold step vthr minus vbrk | 139.3 (ss_cold) | 180.2 | 204.0 (ff_hot) | mV | map, extracted, run; 122 to 231 mV at the supply and temperature ends (map, run) |
+| Comparator trip point minus vthr | 1.4 (tt) | 1.4 | 13.0 (ss_cold) | mV | slicer, schematic with the extracted core, hand; -11.1 to +20.5 mV at the supply and temperature ends |
+| Change of f(c) per volt of vdda | 0.27 (ff_hot) | 0.27 | 0.30 (ss_cold) | V/V | map, extracted, run |
+| Tracking error max abs(x(n+1) - f(x(n))) at 1 MS/s | 5.43 (ss_cold) | 6.55 | 7.54 (ff_hot) | mV | loop_fast, extracted, run |
+| Tracking error at 50 kS/s, 8 iterations | 5.24 (ss_cold) | 6.20 | 7.41 (ff_hot) | mV | loop_slow, extracted, run |
 | Shortest period within 60 iterations at 1 MS/s | 60 | 60 | 60 | iterations | loop_fast, extracted, run (60 means none found) |
-| Ones in 60 bits at 1 MS/s | 22 (ss_cold) | 29 | 29 (tt, ff_hot) | bits | loop_fast, extracted, run |
-| Same, 10 mismatch samples at tt: period, ones | 60, 26 | | 60, 31 | | loop_fast, extracted, run; 60 means none found |
+| Ones in 60 bits at 1 MS/s | 23 (ff_hot) | 28 | 31 (ss_cold) | bits | loop_fast, extracted, run |
+| Shortest period of the 60 raw bits at 1 MS/s | 60 | 60 | 60 | bits | loop_fast, extracted, run; 2 at tt, 3.0 V, 85 C and 20 at ff, 3.0 V, 85 C |
+| Same, 10 mismatch samples at tt: period, ones | 60, 25 | | 60, 33 | | loop_fast, extracted, run; 60 means none found |
 | Iterations to escape the cleared state, either supply first | 2 (ss_cold) | 3 | 3 | iterations | startup, startup_vdda_first, startup_vcore_first, extracted, run |
-| Comparator trip point minus vthr over 30 mismatch samples at tt, mean minus and plus 3 sigma | -5.68 | | +5.10 | mV | slicer, schematic with the extracted core, run |
-| Comparator trip point minus vbrk over the same samples, mean minus and plus 3 sigma | 171.4 | | 207.9 | mV | slicer, schematic with the extracted core, run |
+| Comparator trip point minus vthr over 30 mismatch samples at tt, mean minus and plus 3 sigma | -4.65 | | +8.92 | mV | slicer, schematic with the extracted core, run |
+| Comparator trip point minus vbrk over the same samples, mean minus and plus 3 sigma | 161.9 | | 198.2 | mV | slicer, schematic with the extracted core, run |
 | Comparator decision time after strobe_c, with its turn-on delay | 11.94 (ff_hot) | 11.96 | 13.32 (ss_cold) | ns | strongarm, schematic, hand |
 | Comparator kick on a floating 1.5 pF input | 0.11 (ss_cold) | 0.24 | 0.52 (ff_hot) | mV | strongarm, schematic, hand |
-| Lead of the comparator's tail over TG2's opening | 4.01 (ss_cold) | 4.56 | 4.74 (ff_hot) | ns | loop_fast and loop_slow, extracted, run |
-| Lead of vfold's turn-off over TG1's opening, bias_c 1 ns early | 4.37 (ss_cold) | 4.65 | 4.98 (ff_hot) | ns | bias_skew, extracted, run; 2.78 ns at the worst supply and temperature end |
-| C2 error with bias_c 1 ns early or late | 0.27 (ss_cold) | 0.33 | 0.27 (ff_hot) | mV | bias_skew, extracted, run; up to 1.918 mV at the ends, over the 1 mV row |
-| Lyapunov exponent of the DC map with hold noise | 0.291 (ff_hot) | 0.386 | 0.305 (ss_cold) | | map, extracted, run; -1.33 to 0.35 at the supply and temperature ends |
-| Ones fraction of the DC map against vbrk | 0.648 (tt) | 0.648 | 0.661 (ff_hot) | | map, extracted, run; 0.33 to 0.70 at the ends |
-| Ones fraction of the DC map against vthr | 0.433 (ss_cold) | 0.481 | 0.500 (ff_hot) | | map, extracted, run; 0.487 to 0.519 at the 85 C ends, 0.33 (period 3) at the -40 C ends; the model's rows count against its measured trip |
-| Model Lyapunov exponent | 0.283 (ff_hot) | 0.370 | 0.348 (ss_cold) | | model, run; 0.247 to 0.402 over 30 mismatch samples at tt |
-| Model ones fraction | 0.456 (ss_cold) | 0.473 | 0.517 (ff_hot) | | model, run; 0.500 to 0.546 at the 85 C ends |
-| Model one-step prediction of x(n+1), rms and largest, 31 iterations at 1 MS/s | | 1.57 and 3.96 | | mV | predict, extracted against the model, run |
+| Lead of the comparator's tail over TG2's opening | 4.00 (ss_cold) | 4.55 | 4.74 (ff_hot) | ns | loop_fast and loop_slow, extracted, run |
+| Lead of vfold's turn-off over TG1's opening, bias_c 1 ns early | 4.36 (ss_cold) | 4.64 | 4.96 (ff_hot) | ns | bias_skew, extracted, run; 2.77 ns at the worst supply and temperature end |
+| C2 error with bias_c 1 ns early or late | 0.25 (ss_cold) | 0.30 | 0.25 (ff_hot) | mV | bias_skew, extracted, run; up to 1.803 mV at the ends, over the 1 mV row |
+| Lyapunov exponent of the DC map with hold noise | 0.275 (ff_hot) | 0.370 | 0.346 (ss_cold) | | map, extracted, run; -1.13 to 0.35 at the supply and temperature ends |
+| Ones fraction of the DC map against vbrk | 0.635 (tt) | 0.635 | 0.662 (ss_cold) | | map, extracted, run; 0.333 to 0.683 at the ends |
+| Ones fraction of the DC map against vthr | 0.420 (ff_hot) | 0.471 | 0.495 (ss_cold) | | map, extracted, run; 0.420 to 0.493 at the 85 C ends, 0.33 (period 3) at the -40 C ends; the model's rows count against its measured trip |
+| Model Lyapunov exponent | 0.268 (ff_hot) | 0.370 | 0.349 (ss_cold) | | model, run; 0.319 to 0.402 over 30 mismatch samples at tt |
+| Model ones fraction | 0.481 (tt) | 0.481 | 0.493 (ss_cold) | | model, run; 0.468 to 0.523 at the 85 C ends, 0.467 to 0.524 at the supply and temperature ends with vcore at 1.08 and 1.32 V except the period-3 points |
+| Model one-step prediction of x(n+1), rms and largest, 31 iterations at 1 MS/s | | 1.53 and 3.72 | | mV | predict, extracted against the model, run |
 | Sequencer setup and hold slack after routing, slow and fast corners with a 5% derate | | 99.24 and 0.124 | | ns | seq_flow, ORFS, run; 0 routing violations |
 | Sequencer bench and reset test: failures, unknown outputs after reset | | 0 and 0 | | | seq_tb, Icarus, run |
 
 ## Entropy
 
-The figures here come from the model (model bench, hand run of `signoff run signoff/megrim.toml` on commit 1b31b9c): 10^6 iterations of the map of each corner with the hold noise of both holds, which is an estimate from .noise because ngspice's transient carries no device noise, sliced at the trip point that the model measures on the slicer. Two estimates of the min-entropy are given for the same 10^6 bits. The model's mismatch samples judge the exponent alone and give no bits.
+The figures here come from the model (model bench, hand run of `signoff run signoff/megrim.toml` on the sources of commit fc45197): 10^6 iterations of the map of each corner with the hold noise of both holds, which is an estimate from .noise because ngspice's transient carries no device noise, sliced at the trip point that the model measures on the slicer. Two estimates of the min-entropy are given for the same 10^6 bits. The model's mismatch samples judge the exponent alone and give no bits.
 
 | Estimate, bit per raw bit | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| most-common-value estimate | 0.875 | 0.922 | 0.947 |
-| NIST SP 800-90B non-IID assessment (ea_non_iid) | 0.162 | 0.110 | 0.012 |
-| ones fraction | 0.456 | 0.473 | 0.517 |
+| most-common-value estimate | 0.976 | 0.942 | 0.949 |
+| NIST SP 800-90B non-IID assessment (ea_non_iid) | 0.177 | 0.109 | 0.012 |
+| ones fraction | 0.493 | 0.481 | 0.483 |
 
 At 85 C, where the slicer's threshold sits furthest above the break, the same figures are:
 
 | 85 C, vdda | tt, 3.0 V | tt, 3.6 V | ss, 3.0 V | ss, 3.6 V | ff, 3.0 V |
 |---|---|---|---|---|---|
-| most-common-value estimate | 0.996 | 0.929 | 0.869 | 0.987 | 0.996 |
-| NIST SP 800-90B non-IID assessment (ea_non_iid) | 0 | 0.092 | 0.050 | 0.111 | 0 |
-| ones fraction | 0.500 | 0.524 | 0.546 | 0.503 | 0.500 |
+| most-common-value estimate | 0.906 | 0.989 | 0.930 | 0.971 | 0.948 |
+| NIST SP 800-90B non-IID assessment (ea_non_iid) | 0.023 | 0.077 | 0.042 | 0.123 | 0.013 |
+| ones fraction | 0.468 | 0.498 | 0.523 | 0.491 | 0.483 |
 
-The most-common-value estimate reads only the bias of the bit. The bits of a chaotic map are also correlated from one iteration to the next, and the non-IID assessment, whose predictors see that, gives a far lower figure. A conditioning stage should therefore be sized on the non-IID figure: at 0.012 bit per raw bit (ff_hot), 1 MS/s yields about 12 kbit of min-entropy per second and 50 kS/s about 0.6 kbit per second. At 85 C with vdda at 3.0 V the figure is 0 at tt and ff. There the orbit alternates between two bands that lie on either side of the threshold, so the bit alternates strictly. Neither health test of NIST SP 800-90B section 4.4 sees a strict alternation, which is balanced and never repeats a value, so an integrator who runs the source there needs a test of its own, for example on pairs of bits.
+The most-common-value estimate reads only the bias of the bit. The bits of a chaotic map are also correlated from one iteration to the next, and the non-IID assessment, whose predictors see that, gives a far lower figure. A conditioning stage should therefore be sized on the non-IID figure.
 
-Against the break point vbrk the bit would be biased towards one, because the map's rising slope a and falling slope -b satisfy a(b - 1) < 1 over most of the orbit, so most zeros are followed by a one (ones fractions of 0.648 to 0.661 on the DC maps). The comparator therefore slices against vthr, which the break replica holds near the level that divides the orbit into equal halves: 181 to 198 mV above vbrk at the three corners and 154 to 233 mV over their supply and temperature ends, rising with temperature and falling with vdda as that level does. The balance costs entropy. On the same orbits sliced at vbrk the non-IID assessment gives 0.165, 0.145 and 0.072 at tt, ss_cold and ff_hot, and 0.074 at tt, 85 C, 3.0 V (design notes, Threshold behind the median at 85 C).
+At ff_hot and at 85 C with vdda at 3.0 V the orbit splits into two bands that it visits in turn, and the raw bit is close to a strict alternation 1, 0, 1, 0. The threshold lies in the foot of the upper band, so the bit differs from the alternation only when x falls there, at most a tenth of the visits to that band, and that is all the entropy the bit carries: 0.012 to 0.023 bit per raw bit in the model. In the whole loop on transistors (loop_fast, 60 bits) the alternation broke often enough at ff_hot to leave no period (23 ones), twice at ff, 3.0 V, 85 C, and only once at tt, 3.0 V, 85 C, so there the bit carries no usable entropy. Neither health test of NIST SP 800-90B section 4.4 sees an alternation, which is balanced and never repeats a value, so an integrator who runs the source there needs a test of its own, for example on pairs of bits, and must not rely on the model's figures at those points.
+
+Against the break point vbrk the bit would be biased towards one, because the map's rising slope a and falling slope -b satisfy a(b - 1) < 1 over most of the orbit, so most zeros are followed by a one (ones fractions of 0.635 to 0.662 on the DC maps). The comparator therefore slices against vthr, which the break replica holds 139 to 204 mV above vbrk at the three corners and 122 to 231 mV over their supply and temperature ends, near the orbit's median in the cold and in the foot of the upper band at 85 C. The balance costs entropy. On the same orbits sliced at vbrk the non-IID assessment gives 0.160, 0.140 and 0.071 at tt, ss_cold and ff_hot, 0.074 at tt, 85 C, 3.0 V and 0.046 at ff, 85 C, 3.0 V (scratch slicing of the model's orbits; design notes, Threshold in the upper band at 85 C).
 
 The map is not chaotic over the whole operating range. At -40 C its DC map falls into a stable period-3 cycle with vdda at 3.6 V at tt, ss and ff, and has a negative exponent with vdda at 3.0 V at tt and ff (map bench, CI run on commit 1115645). The period-3 cycle is not confined to -40 C. The whole loop on transistors also locks into it at tt, 3.3 V, -20 C and at ss, 3.6 V, 0 C, between the grid's temperatures. At ff, 85 C and 3.0 V the exponent is 0.16. The record "Model at the crossings" (make model_crossings on commit 1854885) shows the same: ss at -40 C with 3.6 V gives a period-3 orbit and no entropy, and at ff, 85 C, 3.0 V the non-IID assessment gives 0 with a ones fraction of 0.500. Over the 45 points of the grid of processes tt, ss, ff, sf and fs, vdda 3.0, 3.3 and 3.6 V and -40, 27 and 85 C (make map_grid on commit 2cdc318, extracted core), the DC map's exponent is at least 0.2 at 29 points, 14 points are periodic, and the ones fraction against vbrk is 0.33 to 0.70. Where the map is periodic the raw bits repeat, and the repetition count and adaptive proportion tests, at cutoffs set from the non-IID figure, do not fire on the period-3 cycle (bits 1, 0, 0), so the integrator needs a test of its own that can stop the source.
 
@@ -154,16 +157,18 @@ The map is not chaotic over the whole operating range. At -40 C its DC map falls
 
 ![Power against rate, tt](power_rate.png)
 
-The composite map, the loop's stretch and the power are drawn by `make datasheet` from the spec folder of the run of megrim.toml on commit 1b31b9c; the bifurcation by `make bifurcation` (doc/bifurcation.rst), committed with commit 146c5fe.
+The composite map, the loop's stretch and the power are drawn by `make datasheet` from the spec folder of the run of megrim.toml on the sources of commit fc45197; the bifurcation by `make bifurcation` (doc/bifurcation.rst), committed with commit 146c5fe.
 
 ## Not met
 
 signoff/pending lists everything not met, with its best figure and the attempts made. Of the specification's rows:
 
-- map_ones: against vbrk the DC map's ones fraction is 0.648 to 0.661; the bit is balanced against vthr instead (model_ones and model_ones_hot_ends are met).
+- map_ones: against vbrk the DC map's ones fraction is 0.635 to 0.662; the bit is balanced against vthr instead (model_ones and model_ones_hot_ends are met).
+- fast_bit_period_hot_low, a row of the project's own: at tt, 3.0 V, 85 C the loop's 60 raw bits alternate 1, 0 but for one bit, a period of 2 against at least 17, and the bit carries no usable entropy there (see Entropy); at ff, 3.0 V, 85 C the period is 20.
+- model_ones_vcore_ends, a row of the project's own: 0.333 at the eight points with a period-3 orbit (at -40 C with 3.6 V, and at tt, -40 C, 3.0 V) and 0.376 and 0.388 at ff, -40 C, 3.0 V, close to that cycle; the other 14 points give 0.467 to 0.524.
 - map_lyapunov_ends and map_ones_ends: six of the twelve supply and temperature ends have an exponent below 0.2, all at -40 C or at ff, 85 C and 3.0 V, and no end has a ones fraction inside 0.45 to 0.55. Between the ends the map is also periodic over part of the cold range, for example at tt, 3.3 V, -20 C.
-- map_ones_mismatch: in 30 mismatch samples at tt the ones fraction against vbrk is 0.616 to 0.663 (map bench, hand run on commit 2cdc318's cells); map_lyapunov_mismatch is met (0.319 to 0.403).
+- map_ones_mismatch and map_lyapunov_mismatch: in 30 mismatch samples at tt the ones fraction against vbrk is 0.615 to 0.662, and one sample's DC map gives an exponent of 0.168 (0.339 to 0.404 in the others); the model gives that sample 0.322, and model_lyapunov_mismatch is met.
 - skew_c2_ends: with bias_c 1 ns early, C2 moves by 1.174 mV at tt, -40 C, 3.6 V, 1.18 mV at ff, -40 C, 3.0 V and 1.918 mV at ff, -40 C, 3.6 V, against 1 mV.
-- The stretch row fast_power is missed: 101.9 uW at 1 MS/s against 30 uW. The other stretch row, the model's most-common-value min-entropy, is met (0.875 to 0.947 against 0.8); the non-IID figure above is far lower.
+- The stretch row fast_power is missed: 99.0 uW at 1 MS/s against 30 uW. The other stretch row, the model's most-common-value min-entropy, is met (0.942 to 0.976 against 0.8); the non-IID figure above is far lower.
 
 Budgets of the plan that are not met, with no row failing on them: the map's shape box (peak height, slopes, a(b - 1), the third iterate of the peak, and M1's and M5's saturation over the orbit), M3's headroom and the orbit margin at ss_cold, the replica's offset from the peak (up to 24 mV against 10 mV), the supply dependence of the peak (0.27 to 0.31 V/V against 0.05), the settling, TG1 injection and comparator kick budgets, and the level shifter's charge per edge. The comparator slices against vthr above the break, not at the break as specified, until the map is balanced there, and the non-IID figures under Entropy show what that costs. Five redesigns of the map were screened and none kept (design notes, Map redesign attempts).
