@@ -145,7 +145,7 @@ Longer runs stay off CI, and each writes its table into doc/ with every miss: `m
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout with the kit's PCell library and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` prints its wall time, its CPU time (bash's `times` for make, signoff and every simulation under them) and the time of each bench and fault, summed from the run folders. On a clean clone of commit 14ecaf6 it took 1230 s of wall time and 8159 CPU-seconds on this machine's 8 cores, alone on the machine, against an aim of 10,000; loop_fast (13 runs, about 5 minutes each) took 3683 s of it, the slicer (30 samples) 1358 s and the model (33 runs) 1034 s. The CPU time of one and the same run moves by about 7% here. The map bench's 30 mismatch samples, added for map_lyapunov_mismatch and map_ones_mismatch, take about 200 s more; on a clean clone of commit e7f7774, which has them, CI took 1337 s of wall time and 8871 CPU-seconds, loop_fast 4392 s of it. Commit c787af1, before the model's samples were shortened, took 9582 CPU-seconds on 8 cores and, under `taskset -c 0,1 bash .ci/run` on two of the cores, 4538 s of wall time and 8812 CPU-seconds, with the same figures in every row (design notes, CI run time). The row model_ones_hot_ends adds six whole model runs at the 85 C ends, each about 75 s on one core (model bench, hand run on commit a203d91). On a clean clone of commit c28bbd2 CI took 1965 s of wall time and 13,598 CPU-seconds on 8 cores, over the aim, with loop_fast at 5833 s, the slicer at 2075 s and the model at 1861 s; the same slicer run takes about 5% longer with the present threshold stage than with the first one on that machine on the same day, so most of the rise is the machine's, and signoff/pending keeps the item open (ci_cpu_time).
+`.ci/run` prints its wall time, its CPU time (bash's `times` for make, signoff and every simulation under them) and the time of each bench and fault, summed from the run folders. On a clean clone of commit 14ecaf6 it took 1230 s of wall time and 8159 CPU-seconds on this machine's 8 cores, alone on the machine, against an aim of 10,000; loop_fast (13 runs, about 5 minutes each) took 3683 s of it, the slicer (30 samples) 1358 s and the model (33 runs) 1034 s. The CPU time of one and the same run moves by about 7% here. The map bench's 30 mismatch samples, added for map_lyapunov_mismatch and map_ones_mismatch, take about 200 s more; on a clean clone of commit e7f7774, which has them, CI took 1337 s of wall time and 8871 CPU-seconds, loop_fast 4392 s of it. Commit c787af1, before the model's samples were shortened, took 9582 CPU-seconds on 8 cores and, under `taskset -c 0,1 bash .ci/run` on two of the cores, 4538 s of wall time and 8812 CPU-seconds, with the same figures in every row (design notes, CI run time). The row model_ones_hot_ends adds six whole model runs at the 85 C ends, each about 75 s on one core (model bench, hand run on commit a203d91). On a clean clone of commit c28bbd2 CI took 1965 s of wall time and 13,598 CPU-seconds on 8 cores, over the aim, with loop_fast at 5833 s, the slicer at 2075 s and the model at 1861 s; the same slicer run takes about 5% longer with the present threshold stage than with the first one on that machine on the same day, so most of the rise is the machine's, and signoff/pending keeps the item open (ci_cpu_time). On a clean clone of commit def30f6, with two more loop_fast runs and 24 more model runs for the rows of the raw bit's period at 85 C and 3.0 V and of the model over vcore, CI took 2177 s of wall time and 15,318 CPU-seconds on 8 cores.
 
 ## Layout of the repository
 
