@@ -520,9 +520,9 @@ def trip_in_window(run_pass, centre, step, reach, name, moves=TRIP_MOVES):
     """The trip point from one pass of levels step apart, within reach of centre.
 
     run_pass(label, levels) strobes the slicer on the levels and returns x at each strobe, the
-    decisions and the record's path. Where every decision lies on one side, the window moves by its
-    own span towards the trip, at most moves times, because the trip can shift by more than a finer
-    pass's reach from one deck to the next. Each window starts on the last level of the one before,
+    decisions and the record's path. Where the decision at an end of the window lies on the wrong side
+    (trip_outside), the window moves by its own span towards the trip, at most moves times, because the
+    trip can shift by more than a finer pass's reach from one deck to the next. Each window starts on the last level of the one before,
     so that a trip between the two cannot escape both."""
     for move in range(moves + 1):
         label = name if move == 0 else f"{name}_move{move}"
