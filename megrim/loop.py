@@ -10,11 +10,21 @@ through the whole transient on a staircase. megrim.measure reads both records:
 
 with the bits, the periods, the floating holds and the switch leads over the iterations, and
 power_uw, the mean power that vdda delivers, from the loop deck.
+
+With --model-trip, at a corner (not in a mismatch sample), the model's trip search (megrim.model) runs in a folder of
+its own, and the loop's bits are read against it: after the first SETTLING iterations, x(n) read 0
+reach up to loop_read_0_to and x(n) read 1 start at loop_read_1_from, so that
+
+    model_trip_outside_mv = max(0, loop_read_0_to - trip, trip - loop_read_1_from)
+
+is how far the trip that the model counts its bits against lies outside the loop's own.
 """
 
 import argparse
 import os
 import sys
+
+import numpy as np
 
 from megrim import measure, model
 from megrim.measure import MeasureError, print_figures
@@ -26,6 +36,9 @@ COPY = "benches/open_loop_copy.inc"
 COSIM = "build/cosim"
 COSIM_LINK = "cosim"
 PROGRAM = "megrim_seq_cosim.vvp"
+TRIP_FOLDER = "model_trip"
+# iterations after the reset release in which vbrk and vthr come to their periodic state
+SETTLING = 4
 
 
 def includes(*paths):
@@ -70,13 +83,52 @@ def link_cosim(directory):
     os.symlink(os.path.dirname(program), link)
 
 
-def loop_figures(directory, header, netlist, rate, iterations, start):
+def trip_bracket(samples, bits, settling=SETTLING):
+    """The highest x(n) that the loop read 0 and the lowest that it read 1, after the settling iterations."""
+    samples = np.asarray(samples, dtype=float)[settling:]
+    bits = np.asarray(bits, dtype=int)[settling:]
+    if not np.any(bits == 0) or not np.any(bits == 1):
+        raise MeasureError(f"the loop read {int(np.sum(bits))} ones of {len(bits)} bits after its first {settling}, "
+                           "so its bits bound no trip")
+    return float(np.max(samples[bits == 0])), float(np.min(samples[bits == 1]))
+
+
+def trip_outside(trip, read_0_to, read_1_from):
+    """How far trip lies outside the loop's bracket, 0 inside it."""
+    return max(0.0, read_0_to - trip, trip - read_1_from)
+
+
+def model_trip_figures(directory, header, netlist, samples, bits):
+    """The model's trip point, from its own decks in a folder of their own, against the loop's bits."""
+    folder = os.path.join(directory, TRIP_FOLDER)
+    os.makedirs(folder, exist_ok=True)
+    model.simulate(folder, "dc", model.dc_deck(header, netlist))
+    levels_path = os.path.join(folder, "levels.txt")
+    values = model.read_values(levels_path, ["vbrk", "vthr"])
+    vbrk = model.number(levels_path, "vbrk", values["vbrk"])
+    vthr = model.number(levels_path, "vthr", values["vthr"])
+    trip = model.trip_search(folder, header, netlist, vthr)
+    read_0_to, read_1_from = trip_bracket(samples, bits)
+    kept = np.asarray(samples, dtype=float)[SETTLING:]
+    misreads = np.count_nonzero((kept > trip) != (np.asarray(bits)[SETTLING:] == 1))
+    return {
+        "model_trip_minus_vbrk_mv": 1e3 * (trip - vbrk),
+        "loop_read_0_to_mv": 1e3 * (read_0_to - vbrk),
+        "loop_read_1_from_mv": 1e3 * (read_1_from - vbrk),
+        "model_trip_outside_mv": 1e3 * trip_outside(trip, read_0_to, read_1_from),
+        "model_trip_misreads": int(misreads),
+    }
+
+
+def loop_figures(directory, header, netlist, rate, iterations, start, model_trip=False):
     link_cosim(directory)
     model.simulate(directory, "map", map_deck(header, netlist))
     model.simulate(directory, "loop", loop_deck(header, netlist, rate))
-    figures = measure.measure_loop(directory, iterations, start)
+    figures, rows = measure.measure_loop(directory, iterations, start)
     levels = measure.read_levels(os.path.join(directory, "levels.txt"), ["power_uw"])
     figures["power_uw"] = levels["power_uw"]
+    if model_trip:
+        figures.update(model_trip_figures(directory, header, netlist, rows["x_n"], rows["bit"]))
     return figures
 
 
@@ -85,6 +137,8 @@ def main(argv=None):
     parser.add_argument("rate", help="the rate's part of the loop deck, such as benches/loop_fast.inc")
     parser.add_argument("--iterations", type=int, default=measure.DEFAULT_ITERATIONS)
     parser.add_argument("--start", type=float, default=0.0, help="the reset release, in seconds")
+    parser.add_argument("--model-trip", action="store_true",
+                        help="read the bits against the model's trip point as well, except in a mismatch sample")
     arguments = parser.parse_args(argv)
     try:
         if arguments.iterations < 2:
@@ -93,7 +147,9 @@ def main(argv=None):
             raise MeasureError(f"{arguments.rate}: no such file")
         directory, header, netlist = model.command_environment(
             ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"], "the loop")
-        figures = loop_figures(directory, header, netlist, arguments.rate, arguments.iterations, arguments.start)
+        model_trip = arguments.model_trip and not os.environ.get("SIGNOFF_SEED")
+        figures = loop_figures(directory, header, netlist, arguments.rate, arguments.iterations, arguments.start,
+                               model_trip)
     except (ModelError, MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -468,7 +468,7 @@ def measure_loop(directory, iterations, start=0.0):
     except MeasureError as error:
         raise MeasureError(f"{path} against {sweep_path}: {error}") from None
     write_iterations(os.path.join(directory, "iterations.txt"), rows)
-    return figures
+    return figures, rows
 
 
 def escape_iteration(samples, breaks):
@@ -545,7 +545,7 @@ def main(argv=None):
         else:
             if arguments.iterations < 2:
                 raise MeasureError(f"--iterations must be at least 2, not {arguments.iterations}")
-            figures = measure_loop(arguments.directory, arguments.iterations, arguments.start)
+            figures, _ = measure_loop(arguments.directory, arguments.iterations, arguments.start)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -73,3 +73,46 @@ def test_a_failed_simulation_stops_the_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "link_cosim", lambda directory: None)
     with pytest.raises(ModelError, match="map.sp"):
         loop.loop_figures(str(tmp_path), "h", "n", "benches/loop_fast.inc", 60, 2e-6)
+
+
+def test_the_trip_bracket_skips_the_settling_iterations():
+    # the first iterations read against a threshold still coming up from the operating point
+    samples = [1.30, 1.10, 1.20, 1.25, 1.21, 1.35, 1.19, 1.26, 1.40]
+    bits = [0, 1, 1, 1, 0, 1, 0, 1, 1]
+    assert loop.trip_bracket(samples, bits, settling=4) == (pytest.approx(1.21), pytest.approx(1.26))
+
+
+def test_a_trip_bracket_needs_both_bits():
+    with pytest.raises(loop.MeasureError, match="bound no trip"):
+        loop.trip_bracket([1.2, 1.3, 1.4, 1.5, 1.6, 1.7], [0, 0, 1, 1, 1, 1], settling=2)
+
+
+@pytest.mark.parametrize("trip, outside", [(1.23, 0.0), (1.20, 0.01), (1.29, 0.03), (1.21, 0.0), (1.26, 0.0)])
+def test_a_trip_outside_the_bracket_counts_its_distance(trip, outside):
+    assert loop.trip_outside(trip, 1.21, 1.26) == pytest.approx(outside)
+
+
+def test_the_model_trip_runs_only_when_asked(tmp_path, monkeypatch):
+    asked = []
+    monkeypatch.setattr(model, "simulate", lambda directory, name, text: None)
+    monkeypatch.setattr(loop, "link_cosim", lambda directory: None)
+    monkeypatch.setattr(loop.measure, "measure_loop",
+                        lambda directory, iterations, start: ({"ones": 1}, {"x_n": [1.2], "bit": [1]}))
+    monkeypatch.setattr(loop.measure, "read_levels", lambda path, names: {"power_uw": 99.0})
+    monkeypatch.setattr(loop, "model_trip_figures", lambda *arguments: asked.append(arguments) or {"trip": 1})
+    assert "trip" not in loop.loop_figures(str(tmp_path), "h", "n", "benches/loop_fast.inc", 60, 2e-6)
+    assert loop.loop_figures(str(tmp_path), "h", "n", "benches/loop_fast.inc", 60, 2e-6, model_trip=True)["trip"] == 1
+    assert len(asked) == 1
+
+
+def test_a_mismatch_sample_skips_the_model_trip(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n")
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    monkeypatch.setattr(loop, "loop_figures", lambda *arguments: seen.append(arguments[-1]) or {"ones": 1})
+    assert loop.main(["benches/loop_fast.inc", "--model-trip"]) == 0
+    monkeypatch.delenv("SIGNOFF_SEED")
+    assert loop.main(["benches/loop_fast.inc", "--model-trip"]) == 0
+    assert seen == [False, True]
