@@ -107,7 +107,8 @@ def model_trip_figures(directory, header, netlist, samples, bits):
     values = model.read_values(levels_path, ["vbrk", "vthr"])
     vbrk = model.number(levels_path, "vbrk", values["vbrk"])
     vthr = model.number(levels_path, "vthr", values["vthr"])
-    trip = model.trip_search(folder, header, netlist, vthr)
+    swept, y, _ = model.read_sweep(os.path.join(folder, "sweep.txt"))
+    trip = model.trip_search(folder, header, netlist, vthr, model.hold_for_x(swept, y))
     read_0_to, read_1_from = trip_bracket(samples, bits)
     kept = np.asarray(samples, dtype=float)[SETTLING:]
     misreads = np.count_nonzero((kept > trip) != (np.asarray(bits)[SETTLING:] == 1))

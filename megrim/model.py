@@ -8,8 +8,10 @@ of both holds and the buffer's settling error, lumped and fitted as a cubic in x
 function of x along the map). e1 and e2 are the sampled noise of C1 and C2, the latter through
 the buffer's gain, drawn with a fixed seed; their rms is taken from .noise, or from kT/C where
 .noise reads below it (an estimate either way, since ngspice's transient is noiseless).
-The bit of iteration n is x(n) above the slicer's trip point, found by strobing the slicer, fed
-by the replica's threshold vthr in bias windows as in the loop, on levels of x around vthr.
+The bit of iteration n is x(n) above the slicer's trip point. The trip search runs megrim_fold as
+the loop runs it, its phases through its own level shifters, with C2 forced in place of phase 1
+to levels that the clear, the buffer and TG2 turn into x on C1 around vthr, and reads the
+comparator's decision on each.
 
     lyapunov       = mean of ln |F'(x(n))| after 1000 discarded iterations
     ones_fraction  = share of x(n) above the trip point
@@ -53,12 +55,13 @@ RESIDUE_STARTS = 2
 FREE_ITERATIONS = 4
 RESIDUE_DEGREE = 3
 TRIP_LEAD_STROBES = 2
-TRIP_PASSES = ((0.005, 0.015), (0.001, 0.003), (0.0002, 0.0006))
+TRIP_PASSES = ((0.003, 0.009), (0.0005, 0.002))
 TRIP_MOVES = 14
 # a comparator strobed on its own trip can decide either way over a fraction of a mV
 TRIP_BAND = 0.001
 
 CIRCUIT = "benches/model_circuit.inc"
+TRIP_CIRCUIT = "benches/model_trip_circuit.inc"
 HOLD_NODES = {"c1": "xfb", "c2": "hold"}
 PHASES = ("clear", "bias", "phi2", "strobe_control", "phi1")
 
@@ -242,37 +245,45 @@ def iteration_deck(header, netlist, plan):
                 iteration_sources(plan), CIRCUIT, control)
 
 
-def trip_deck(header, netlist, name, levels):
-    """One loop window for each level, x driven to the level between strobes and floating over each decision.
+def trip_deck(header, netlist, name, holds):
+    """One loop iteration for each level of C2, forced where phase 1 would sample y and released where
+    TG1 would open, so that the clear and phase 2 set x on C1 from the buffer and TG2 releases it, as in
+    the loop, and x floats on C1 over the decision.
 
-    The bias windows and the strobe follow the loop's timing at 1 MS/s, so that the replica's threshold
-    is read as the loop reads it. The first strobes, at the first level, only bring vbrk and vthr to
-    their periodic state and are not read. Both holds are driven in the lead-in, as in the iteration deck."""
+    megrim_fold runs as in the loop, its phases through its own level shifters on the loop's timing
+    at 1 MS/s, so that the comparator's kick and the replica's threshold act on the trip as the loop
+    has them. The first strobes, at the first level, only bring vbrk and vthr to their periodic
+    state and are not read. Both holds are driven in the lead-in, as in the iteration deck."""
     phases = lead_in_phases()
-    force, level = [(0.0, 1.0)], [(0.0, levels[0])]
-    shown = [levels[0]] * TRIP_LEAD_STROBES + list(levels)
+    shown = [holds[0]] * TRIP_LEAD_STROBES + list(holds)
+    force, level = [(0.0, 1.0)], [(0.0, shown[0])]
     for index, value in enumerate(shown):
         start = iteration_start(index)
-        edge = start + 2 * CYCLE
+        if index > 0:
+            change = start - CYCLE - EDGE
+            level += [(change - EDGE, level[-1][1]), (change, value)]
+            force += [(start - CYCLE, 0.0), (start - CYCLE + EDGE, 1.0)]
+        force += [(start, 1.0), (start + EDGE, 0.0)]
+        pulse(phases["clear"], start, start + CYCLE)
+        pulse(phases["phi2"], start + CYCLE, start + 2 * CYCLE)
         window(phases, start)
-        force += [(edge, 1.0), (edge + EDGE, 0.0), (edge + CYCLE + 2 * EDGE, 0.0), (edge + CYCLE + 3 * EDGE, 1.0)]
-        if index + 1 < len(shown):
-            level += [(edge + CYCLE, value), (edge + CYCLE + EDGE, shown[index + 1])]
     sources = phase_sources(phases) + [
         f"vforce force 0 {waveform(force)}",
-        "vloop loop 0 0",
         f"vlevel level 0 {waveform(level)}",
     ]
     stop = iteration_start(len(shown) - 1) + 4 * CYCLE + 10 * EDGE
     control = [
-        "save x strobe q vdda",
+        "save xdut.x xdut.strobe xdut.q vdda",
         f"tran 0.5n {stop:.6e} 0 5n",
+        "let x = v(xdut.x)",
+        "let strobe = v(xdut.strobe)",
+        "let q = v(xdut.q)",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.txt x strobe q vdda",
     ]
     return deck("megrim-fold model, trip search of the slicer against the replica's threshold", header, netlist,
-                sources, CIRCUIT, control)
+                sources, TRIP_CIRCUIT, control)
 
 
 def simulate(directory, name, text):
@@ -539,13 +550,43 @@ def trip_in_window(run_pass, centre, step, reach, name, moves=TRIP_MOVES):
                      f"from where the pass started")
 
 
-def trip_search(directory, header, netlist, vthr):
-    """The slicer's trip point against the replica's DC threshold, in three passes, each finer than the last."""
+def hold_for_x(swept, y):
+    """The level of C2 that the buffer turns into each x on C1: f against y along the DC sweep's rising
+    branch, up to the peak, inverted."""
+    top = int(np.argmax(swept.f))
+    made = np.asarray(swept.f[:top + 1], dtype=float)
+    held = np.asarray(y[:top + 1], dtype=float)
+    rising = np.concatenate([[True], made[1:] > np.maximum.accumulate(made)[:-1]])
+    made, held = made[rising], held[rising]
+    if len(made) < 3 or np.any(np.diff(held) <= 0):
+        raise ModelError("the buffer's output does not rise with its input along the DC sweep's rising branch")
+
+    def hold_of(levels):
+        levels = np.asarray(levels, dtype=float)
+        if np.min(levels) < made[0] or np.max(levels) > made[-1]:
+            raise ModelError(f"x from {np.min(levels):.4f} to {np.max(levels):.4f} V lies beyond the buffer's "
+                             f"{made[0]:.4f} to {made[-1]:.4f} V along the DC sweep's rising branch")
+        return np.interp(levels, made, held)
+
+    return hold_of
+
+
+def trip_search(directory, header, netlist, vthr, hold_of):
+    """The slicer's trip point against the replica's DC threshold, in three passes, each finer than the last.
+
+    A pass's levels are levels of x, which hold_of turns into the levels of C2 that the deck forces;
+    the trip is read from x on C1 at each strobe. x on C1 lies a few mV from the buffer's DC output,
+    after the buffer's settling and TG2's charge, so each deck asks for its levels less the median
+    offset that the deck before it read."""
+    offset = 0.0
 
     def run_pass(label, levels):
-        simulate(directory, label, trip_deck(header, netlist, label, levels))
+        nonlocal offset
+        asked = np.asarray(levels, dtype=float) - offset
+        simulate(directory, label, trip_deck(header, netlist, label, hold_of(asked)))
         path = os.path.join(directory, f"{label}.txt")
         sliced, decisions = read_decisions(path, len(levels))
+        offset = float(np.median(sliced - asked))
         return sliced, decisions, path
 
     trip = vthr
@@ -554,9 +595,9 @@ def trip_search(directory, header, netlist, vthr):
     return trip
 
 
-def bit_figures(directory, header, netlist, orbit, vbrk, vthr):
+def bit_figures(directory, header, netlist, orbit, vbrk, vthr, hold_of):
     """The slicer's trip point and the bits of the orbit against it."""
-    trip = trip_search(directory, header, netlist, vthr)
+    trip = trip_search(directory, header, netlist, vthr, hold_of)
     bits = dynamics.settled(orbit, dynamics.DISCARDED) > trip
     return {
         "trip_v": trip,
@@ -614,7 +655,7 @@ def model_figures(directory, header, netlist, temperature, bits_figures=True):
     figures["lyapunov"] = dynamics.lyapunov(model, orbit)
     figures["noiseless_period"] = dynamics.shortest_period(noiseless)
     if bits_figures:
-        figures.update(bit_figures(directory, header, netlist, orbit, vbrk, vthr))
+        figures.update(bit_figures(directory, header, netlist, orbit, vbrk, vthr, hold_for_x(swept, y)))
     return figures, notes
 
 

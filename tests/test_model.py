@@ -236,6 +236,31 @@ def test_a_trip_just_under_the_window_with_a_stray_high_moves_it_down():
     assert trip == pytest.approx(1.8360, abs=0.00015)
 
 
+def map_with_buffer():
+    """A map that rises to its peak at 1.0 V and falls after it, whose buffer puts f at y - 0.7."""
+    x = grid(0.0, 2.0)
+    f = np.where(x < 1.0, 0.5 + 0.8 * x, 1.3 - 2.0 * (x - 1.0))
+    return dynamics.SweptMap(x, f), f + 0.7
+
+
+def test_hold_levels_invert_the_buffer_on_the_rising_branch():
+    swept, y = map_with_buffer()
+    hold_of = model.hold_for_x(swept, y)
+    assert hold_of([0.9, 1.1, 1.25]) == pytest.approx([1.6, 1.8, 1.95])
+
+
+def test_hold_levels_beyond_the_buffer_fail():
+    swept, y = map_with_buffer()
+    with pytest.raises(ModelError, match="beyond the buffer"):
+        model.hold_for_x(swept, y)([1.2, 1.35])
+
+
+def test_a_buffer_that_falls_with_its_input_fails():
+    swept, y = map_with_buffer()
+    with pytest.raises(ModelError, match="does not rise"):
+        model.hold_for_x(swept, 3.0 - y)
+
+
 def test_trip_levels_must_increase():
     with pytest.raises(ModelError, match="increase"):
         model.trip_point([1.00, 1.02, 1.01], [1, 0, 0])
