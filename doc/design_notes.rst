@@ -328,6 +328,23 @@ In the run of ``signoff run signoff/megrim.toml`` on the sources of commit fc451
 
 What stays open is the loop's bit at tt, 3.0 V, 85 C (fast_bit_period_hot_low). In a two-band orbit a trip that keeps the model's ones fraction at 0.45 or more leaves at most a tenth of the upper band below it, so of the 15 visits to that band in the last 30 iterations, which the period search reads, about 1.5 differ from the alternation. Whether the record holds two of them in places that break every period up to 16 changes with a few mV of trip, as the attempts show. Only a map whose orbit stays in one band at 85 C and 3.0 V makes the bit robust there, which is the map's open work (map_lyapunov_ends).
 
+The model's trip against the loop's
+-----------------------------------
+
+The model counts its bits against the trip point of its own trip search, and the threshold stage was set so that the model's ones fraction stayed in 0.45 to 0.55. That search ran the loop open: x was driven to a level and left floating over each decision on the map's gates, the comparator and 10 fF instead of C1's 1.5 pF, and ideal drives stood in for the level shifters (megrim-fold design review, D4). The comparator's kick then moved x within the decision, and the deck read the trip 21.3 mV under vthr at ff_hot, where the loop trips near vthr. Counted at the loop's trip the model's ones fraction at ff_hot is 0.435, not 0.483.
+
+The row model_trip_loop shows the fault: with --model-trip, loop_fast runs the model's trip search beside the loop and prints how far its trip lies outside the loop's own bracket, between the highest x(n) read 0 and the lowest read 1 after the first four iterations. On the old deck it missed by 15.4 mV at ff_hot and 9.0 mV at ff, 3.0 V, 85 C (hand runs of loop_fast on commit 2c28ee7).
+
+The trip deck now runs megrim_fold as the loop runs it (benches/model_trip_circuit.inc): the phases pass through the sequencer's buffers and megrim_fold's own level shifters, C2 is forced in phase 1's place to a level that the buffer turns into the wanted x, and the clear, the buffer and TG2 set x on C1 and release it as in the loop. Each deck asks for its levels less the offset that the deck before it read, since x on C1 lies about 4 mV under the buffer's DC output. Two passes of 3 and 0.5 mV replace three, and a pass takes about 65 s in place of 20 s. Throwaway probes of megrim_fold running free for 300 iterations read x(n) as 0 up to 203.4, 232.4 and 140.6 mV above vbrk and as 1 from 204.2, 235.4 and 143.8 mV at ff_hot, tt, 3.0 V, 85 C and ss_cold, and the new deck gives 203.7, 233.9 and 142.4 mV. The slicer bench reads 4.3 to 9.9 mV higher (signoff/pending, slicer_bench_trip). On the new deck loop_fast's bits lie on the model's side of its trip at tt, ff_hot and tt and ff with 3.0 V, 85 C (hand runs on the work tree of commit 57ab436).
+
+Counted at the loop's trip, the model's ones fraction misses at ff_hot (0.435), at tt, 3.0 V, 85 C (0.445) and at ff, 3.0 V, 85 C (0.449) (model bench on the sources of commit 57ab436). Slicing the same orbits at every trip (a throwaway script) puts the limit for 0.45 at 195, 230 and 233 mV above vbrk, and the trips are 203.8, 233.7 and 234.5 mV. So the stage would have to come down by at least 9 mV at ff_hot, by 4 mV at tt, 3.0 V, 85 C and by 1.5 mV at ff, 3.0 V, 85 C. But at ff, 3.0 V, 85 C the orbit is two bands, and the lower the trip goes into the upper band's foot, the closer the bit comes to a strict alternation. Operating points of the stage (a throwaway screen of vthr - vbrk) show that its levers move those three points together: the narrow side's width moves them all by about 88 mV per um at 85 C, Mthr_a's length steepens the supply slope but lowers ff more than tt, and a sixth rhigh segment in the tap lowers tt more than ff but takes ss_cold down 29 mV. Three attempts, each judged on the model at the corners and the 85 C ends and on loop_fast at ff_hot and at tt and ff with 3.0 V, 85 C (hand runs):
+
+- Mthr_a 100 by 3.2 um, for a steeper supply slope. Its gate of 320 um2 on tap settles too slowly after the window opens: the trip lay 12 to 47 mV above vthr at 85 C, against -0.1 to +11 mV before, and ff_hot gave 0.377.
+- The narrow side 2.34 um wide, 12 to 13 mV lower at 85 C. Every ones point was met (ff_hot 0.461, tt and ff with 3.0 V, 85 C 0.479 and 0.474, ss 0.497 to 0.537), but loop_fast's raw bits at ff, 3.0 V, 85 C took a period of 2, against 20 before.
+- Mthr_a 40 by 2 um with the narrow side 1.95 um, steeper in supply at the same gate area. The trip at ff_hot rose 6 mV against vthr, so ff_hot gave 0.445, and the raw bits took periods of 2 at ff_hot and 12 at ff, 3.0 V, 85 C; tt, 3.0 V, 85 C ran without a period.
+
+Each would worsen a listed miss or bring back a period of 16 or shorter at ff_hot, so the stage is the one of commit fc45197, and model_ones, model_ones_hot_ends and the 85 C points of model_ones_vcore_ends stand in signoff/pending with the figures above. The cause is the one of fast_bit_period_hot_low: in a two-band orbit the trip must lie in the upper band's foot, where a few mV decide between a biased bit and an alternating one, and only a map that stays in one band at 85 C makes the bit robust there.
+
 Period-13 cycle in a mismatch sample
 ------------------------------------
 

@@ -191,7 +191,7 @@ A fourth review, run separately from the design work, read the sequencer, the ce
 Review of the drawn core and the model
 --------------------------------------
 
-A fifth review read the drawn core, the model and a clean-clone CI run on commit 93e91e7, and found D1 to D10 (megrim-fold design review, section Review of the drawn core and the model). D1 to D3, D7 and D8 are the map's and were taken up by five attempts at its redesign, none of which was kept (design notes, Map redesign attempts), so their rows stand in signoff/pending. D4 to D6 are the model's and D10 the drawing's, and are not yet taken up. D9 is the CI run's time.
+A fifth review read the drawn core, the model and a clean-clone CI run on commit 93e91e7, and found D1 to D10 (megrim-fold design review, section Review of the drawn core and the model). D1 to D3, D7 and D8 are the map's and were taken up by five attempts at its redesign, none of which was kept (design notes, Map redesign attempts), so their rows stand in signoff/pending. D4 to D6 are the model's and D10 the drawing's; D4 is fixed, and D5, D6 and D10 are not yet taken up. D9 is the CI run's time.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +220,8 @@ A fifth review read the drawn core, the model and a clean-clone CI run on commit
    * - D4
      - The model's trip search leaves x floating on the map's gates and the comparator, with ideal phases, so its trip at ff_hot lies -11.5 mV from vthr against +6.1 mV on the slicer bench.
      - model_ones judged against a trip the loop does not have
-     - Not yet taken up. With the present threshold stage the two read -21.3 and +4.1 mV at ff_hot and +10.1 and +13.0 mV at ss_cold (model, run; slicer, hand runs on the sources of commit fc45197).
-     - the model's trip_minus_vthr_mv beside the slicer bench's
+     - Fixed: the trip deck runs megrim_fold, x set on C1 through buffer and TG2, phases through the level shifters. Counted there, model_ones misses at ff_hot (0.435) after three stage attempts (design notes, The model's trip against the loop's).
+     - loop_fast's model_trip_outside_mv (rows model_trip_loop, model_trip_loop_hot_low)
    * - D5
      - The model's mismatch samples draw their own devices, so they cannot say whether the loop's sample 10, which runs period 13, is chaotic in the model.
      - the model is never checked where the map fails

@@ -57,6 +57,10 @@ RESIDUE_DEGREE = 3
 TRIP_LEAD_STROBES = 2
 TRIP_PASSES = ((0.003, 0.009), (0.0005, 0.002))
 TRIP_MOVES = 14
+# the buffer's transfer is taken on linearly beyond the map's rising branch, at most HOLD_REACH, with
+# the slope of the branch's last HOLD_FIT of x
+HOLD_REACH = 0.3
+HOLD_FIT = 0.05
 # a comparator strobed on its own trip can decide either way over a fraction of a mV
 TRIP_BAND = 0.001
 
@@ -550,9 +554,10 @@ def trip_in_window(run_pass, centre, step, reach, name, moves=TRIP_MOVES):
                      f"from where the pass started")
 
 
-def hold_for_x(swept, y):
+def hold_for_x(swept, y, reach=HOLD_REACH):
     """The level of C2 that the buffer turns into each x on C1: f against y along the DC sweep's rising
-    branch, up to the peak, inverted."""
+    branch, up to the peak, inverted, and beyond the branch's ends at most reach on along the slope
+    of its last HOLD_FIT of x, since C2 can be forced where the map's y never goes."""
     top = int(np.argmax(swept.f))
     made = np.asarray(swept.f[:top + 1], dtype=float)
     held = np.asarray(y[:top + 1], dtype=float)
@@ -560,13 +565,23 @@ def hold_for_x(swept, y):
     made, held = made[rising], held[rising]
     if len(made) < 3 or np.any(np.diff(held) <= 0):
         raise ModelError("the buffer's output does not rise with its input along the DC sweep's rising branch")
+    low_end = made <= made[0] + HOLD_FIT
+    high_end = made >= made[-1] - HOLD_FIT
+    low_gain = np.polyfit(held[low_end], made[low_end], 1)[0] if np.count_nonzero(low_end) > 1 else 0.0
+    high_gain = np.polyfit(held[high_end], made[high_end], 1)[0] if np.count_nonzero(high_end) > 1 else 0.0
+    if not (low_gain > 0 and high_gain > 0):
+        raise ModelError("the buffer's gain at an end of the DC sweep's rising branch is not positive")
 
     def hold_of(levels):
         levels = np.asarray(levels, dtype=float)
-        if np.min(levels) < made[0] or np.max(levels) > made[-1]:
-            raise ModelError(f"x from {np.min(levels):.4f} to {np.max(levels):.4f} V lies beyond the buffer's "
-                             f"{made[0]:.4f} to {made[-1]:.4f} V along the DC sweep's rising branch")
-        return np.interp(levels, made, held)
+        if np.min(levels) < made[0] - reach or np.max(levels) > made[-1] + reach:
+            raise ModelError(f"x from {np.min(levels):.4f} to {np.max(levels):.4f} V lies more than "
+                             f"{1e3 * reach:.0f} mV beyond the buffer's {made[0]:.4f} to {made[-1]:.4f} V "
+                             "along the DC sweep's rising branch")
+        inside = np.interp(levels, made, held)
+        below = held[0] + (levels - made[0]) / low_gain
+        above = held[-1] + (levels - made[-1]) / high_gain
+        return np.where(levels < made[0], below, np.where(levels > made[-1], above, inside))
 
     return hold_of
 

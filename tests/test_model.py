@@ -249,10 +249,15 @@ def test_hold_levels_invert_the_buffer_on_the_rising_branch():
     assert hold_of([0.9, 1.1, 1.25]) == pytest.approx([1.6, 1.8, 1.95])
 
 
-def test_hold_levels_beyond_the_buffer_fail():
+def test_hold_levels_go_on_along_the_buffer_beyond_the_branch():
+    swept, y = map_with_buffer()
+    assert model.hold_for_x(swept, y)([1.35, 1.5, 0.45]) == pytest.approx([2.05, 2.2, 1.15])
+
+
+def test_hold_levels_far_beyond_the_buffer_fail():
     swept, y = map_with_buffer()
     with pytest.raises(ModelError, match="beyond the buffer"):
-        model.hold_for_x(swept, y)([1.2, 1.35])
+        model.hold_for_x(swept, y, reach=0.1)([1.2, 1.45])
 
 
 def test_a_buffer_that_falls_with_its_input_fails():

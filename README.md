@@ -55,7 +55,7 @@ The bit is registered at the end of cycle 3 and bit_valid is high in cycle 4.
 
 ## Results
 
-The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. The model rows are judged on the Python model of the map, built from simulations of those blocks. Unless a row says otherwise, the figures of megrim.toml's rows are from a hand run of `signoff run signoff/megrim.toml` on the sources of commit fc45197, the command that CI runs, which failed only on the items of the pending list; the figures of fold_core.toml (core_fold_span, DRC and LVS) are from the CI run of `.ci/run` on a clean clone of commit c787af1, which ended SIGNOFF PASS for it, and the drawn core has not changed since. Against the figures this table gave before (run on commit 1b31b9c) two things changed: the bench reference now delivers the 1 uA that the documents give, where its 20 MOhm returned to its own supply and added 0.13 uA, which moved every figure a little, and the threshold stage of the break replica climbs more steeply with temperature (design notes, Threshold in the upper band at 85 C), which moved the slicer and model rows and the loop's bits. doc/datasheet.md gives the same figures as a reference manual.
+The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is drawn by layout/fold_core.py and simulated from its extraction; every other block is simulated as transistors from its SPICE netlist, with estimated wire loads. The model rows are judged on the Python model of the map, built from simulations of those blocks. Unless a row says otherwise, the figures of megrim.toml's rows are from a hand run of `signoff run signoff/megrim.toml` on the sources of commit fc45197, the command that CI runs, which failed only on the items of the pending list; the model's rows and model_trip_loop are from hand runs of the model bench at the three corners and of loop_fast at tt and ff_hot on the sources of commit 57ab436, whose trip search runs megrim_fold as the loop does (design notes, The model's trip against the loop's), and the circuit has not changed since fc45197; the figures of fold_core.toml (core_fold_span, DRC and LVS) are from the CI run of `.ci/run` on a clean clone of commit c787af1, which ended SIGNOFF PASS for it, and the drawn core has not changed since. Against the figures this table gave before (run on commit 1b31b9c) two things changed: the bench reference now delivers the 1 uA that the documents give, where its 20 MOhm returned to its own supply and added 0.13 uA, which moved every figure a little, and the threshold stage of the break replica climbs more steeply with temperature (design notes, Threshold in the upper band at 85 C), which moved the slicer and model rows and the loop's bits. doc/datasheet.md gives the same figures as a reference manual.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -84,11 +84,12 @@ The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is
 | slicer_threshold_mismatch: trip point minus vbrk, 30 samples at tt (slicer) | 120 to 210 mV, 3 sigma | 161.9 to 198.2 mV (3 sigma about the mean) | | |
 | model_lyapunov: the model's exponent (model) | at least 0.2 | 0.370 | 0.349 | 0.268 |
 | model_lyapunov_mismatch: the same in 30 samples at tt (model) | at least 0.2 | 0.319 to 0.402 | | |
-| model_ones: the model's ones fraction (model) | 0.45 to 0.55 | 0.481 | 0.493 | 0.483 |
-| model_ones_hot_ends: the same at 85 C with vdda at 3.0 and 3.6 V (model) | 0.45 to 0.55 | 0.468 and 0.498 | 0.523 and 0.491 | 0.483 and 0.483 |
-| model_ones_vcore_ends: the same at the 12 ends with vcore at 1.08 and 1.32 V (model) | 0.45 to 0.55 | 0.467 to 0.524 at 14 of the 24 points; 0.333 at the eight period-3 points and 0.376 and 0.388 at ff, -40 C, 3.0 V, unmet | | |
-| model_min_entropy: most-common-value estimate (model), stretch | at least 0.8 | 0.942 | 0.976 | 0.949 |
-| model_nist, model_nist_hot_ends: ea_non_iid on the same bits (model) | above 0 (at least 0.001) | 0.109 | 0.177 | 0.012; 0.012 to 0.123 at the 85 C ends |
+| model_ones: the model's ones fraction, counted at the trip that the loop has (model) | 0.45 to 0.55 | 0.479 | 0.499 | 0.435, unmet |
+| model_ones_hot_ends: the same at 85 C with vdda at 3.0 and 3.6 V (model) | 0.45 to 0.55 | 0.445, unmet, and 0.453 | 0.493 and 0.472 | 0.449 and 0.435, unmet |
+| model_ones_vcore_ends: the same at the 12 ends with vcore at 1.08 and 1.32 V (model) | 0.45 to 0.55 | 0.453 to 0.499 at 8 of the 24 points; 0.333 at the eight period-3 points, 0.378 and 0.390 at ff, -40 C, 3.0 V, and 0.444 to 0.450 at tt and ff, 85 C, 3.0 V and 0.435 at ff, 85 C, 3.6 V, unmet | | |
+| model_min_entropy: most-common-value estimate (model), stretch | at least 0.8 | 0.938 | 0.993 | 0.820 |
+| model_nist, model_nist_hot_ends: ea_non_iid on the same bits (model) | above 0 (at least 0.001) | 0.108 | 0.179 | 0.033; 0.027 to 0.104 at the 85 C ends |
+| model_trip_loop, model_trip_loop_hot_low: the model's trip outside the loop's bracket of x(n) read 0 and 1 (loop_fast) | at most 3 mV | 0 mV (176.1 mV above vbrk, inside 148.5 to 204.3); 0 mV at 3.0 V, 85 C (233.7, inside 222.2 to 234.0) | | 0 mV (203.8, inside 198.1 to 207.8); 0 mV at ff, 3.0 V, 85 C (234.5, inside 227.1 to 240.4) |
 | predict_rms: the model's one-step prediction against the loop at 1 MS/s (predict, extracted core) | at most 5 mV | 1.53 mV | | |
 | seq_bench, seq_reset: failures and unknown outputs (seq_tb, Icarus) | 0 | 0 and 0 | | |
 | flow_setup, flow_hold, flow_route: after ORFS routing, slow and fast with a 5% derate (seq_flow) | slack at least 0, no violations | 99.24 ns, 0.124 ns, 0 | | |
@@ -124,7 +125,7 @@ Block benches, run one at a time with `signoff sim signoff/megrim.toml BENCH --c
 | level_shifter | delay rising and falling; vdda charge per rising and falling edge, 30 fF on each output | 1.11 and 0.88 ns; 0.153 and 0.157 pC |
 | strongarm | trip offset; decision time from the strobe, with the 3.8 to 4.1 ns turn-on delay; net kick on a floating 1.5 pF input | -0.51 mV; 12.0 ns; 0.24 mV |
 
-The loop benches (loop_fast and loop_slow) are commands of megrim/loop.py that run two decks at each corner or sample: megrim_fold in the loop with the sequencer co-simulated in Icarus, and a DC sweep of an open-loop copy of the extracted core, whose f the tracking figure takes. In the mismatch samples the copy has its own mismatch draw, so track_mv is not a tracking figure there, and no row uses it.
+The loop benches (loop_fast and loop_slow) are commands of megrim/loop.py that run two decks at each corner or sample: megrim_fold in the loop with the sequencer co-simulated in Icarus, and a DC sweep of an open-loop copy of the extracted core, whose f the tracking figure takes. In the mismatch samples the copy has its own mismatch draw, so track_mv is not a tracking figure there, and no row uses it. At the corners loop_fast also runs the model's DC deck and trip search in a folder of its own (--model-trip) and prints how far that trip lies outside the loop's own, between the highest x(n) that the loop read 0 and the lowest that it read 1 after its first four iterations (model_trip_outside_mv); the rows model_trip_loop and model_trip_loop_hot_low hold it within 3 mV, so that the model's bits are counted against a trip that the loop has.
 
 ## Getting started
 
@@ -139,7 +140,7 @@ Either may come first. Every make target that simulates builds what it needs: th
 
 `make test` builds the drawn loop core (build/gds/fold_core.gds, from layout/fold_core.py with KLayout), runs the unit tests (pytest), prints the project's own LU.b and wide-metal spacing figures of the core (`make layout_rules`), and then runs `signoff run` on every configuration in signoff/: megrim.toml for the whole IP and fold_core.toml for the drawn core (DRC, LVS and the composite map on its extraction). It ends by printing signoff/pending, the list of what is not met or not built yet. `make layout_png` draws doc/fold_core_layout.png from the GDS. `make BENCH CORNER=ss_cold` runs one bench at one corner (map, loop_fast, loop_slow, startup, startup_vdda_first, startup_vcore_first, level_shifter, strongarm, slicer, slicer_slow, fold_settling, buffer_step, bias_skew). `make seq_tb` compiles and runs the sequencer's testbench in Icarus, which compares every output in every cycle with its own model of the phases and prints failures and unknown_outputs. `make seq_flow` runs the sequencer through the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, ihp-sg13g2, corners slow and fast with a 5% derate) in build/seq_flow and prints setup_slack_ns, hold_slack_ns and route_violations; the flow's own `make lvs` fails as installed and is not run.
 
-The model bench (`signoff sim signoff/megrim.toml model --corner tt`) builds the map's model from the blocks at one corner or mismatch sample: f from the loop core's DC sweep, a residue for charge injection, droop and buffer error from short loop transients, hold noise from .noise (kT/C where .noise reads below it, an estimate either way) and the trip point from strobes of the slicer against the break replica's threshold in loop windows. It iterates the model 10^6 times and prints lyapunov, ones_fraction, min_entropy (the most-common-value estimate) and nist_min_entropy, the estimate of NIST's SP 800-90B non-IID assessment (`ea_non_iid`, Debian package sp800-90b-entropy-assessment, which .ci/run installs) on the same bits. In a mismatch sample, where only the exponent is judged, it skips the trip search and prints the exponent and the noiseless period alone. The predict bench runs megrim_fold free at 1 MS/s at tt and prints the rms of the model's one-step prediction of x(n+1).
+The model bench (`signoff sim signoff/megrim.toml model --corner tt`) builds the map's model from the blocks at one corner or mismatch sample: f from the loop core's DC sweep, a residue for charge injection, droop and buffer error from short loop transients, hold noise from .noise (kT/C where .noise reads below it, an estimate either way) and the trip point from strobes of megrim_fold run as in the loop, its phases through its level shifters, with C2 forced in phase 1's place so that the buffer and TG2 set x on C1 at levels around the threshold. It iterates the model 10^6 times and prints lyapunov, ones_fraction, min_entropy (the most-common-value estimate) and nist_min_entropy, the estimate of NIST's SP 800-90B non-IID assessment (`ea_non_iid`, Debian package sp800-90b-entropy-assessment, which .ci/run installs) on the same bits. In a mismatch sample, where only the exponent is judged, it skips the trip search and prints the exponent and the noiseless period alone. The predict bench runs megrim_fold free at 1 MS/s at tt and prints the rms of the model's one-step prediction of x(n+1).
 
 Longer runs stay off CI, and each writes its table into doc/ with every miss: `make map_grid` sweeps the map over the processes tt, ss, ff, sf and fs, vdda 3.0, 3.3 and 3.6 V and -40, 27 and 85 C (doc/map_grid.rst), `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (doc/crossings.rst), `make model_crossings` runs the model there (doc/model_crossings.rst), `make bifurcation` runs the map at every fold code 0 to 15 at the three corners (doc/bifurcation.rst and its plot), and `make charge` tables the vdda charge of each block in each cycle of the iteration at tt at both rates (doc/charge.rst). Their configurations are in sweeps/, outside signoff/, so that CI does not run them. `make datasheet RESULTS=...` draws the datasheet's curves from the spec folder of a whole run of megrim.toml.
 

@@ -118,32 +118,33 @@ Sources: "run" is the whole sign-off of megrim.toml, `signoff run signoff/megrim
 | Ones fraction of the DC map against vbrk | 0.635 (tt) | 0.635 | 0.662 (ss_cold) | | map, extracted, run; 0.333 to 0.683 at the ends |
 | Ones fraction of the DC map against vthr | 0.420 (ff_hot) | 0.471 | 0.495 (ss_cold) | | map, extracted, run; 0.420 to 0.493 at the 85 C ends, 0.33 (period 3) at the -40 C ends; the model's rows count against its measured trip |
 | Model Lyapunov exponent | 0.268 (ff_hot) | 0.370 | 0.349 (ss_cold) | | model, run; 0.319 to 0.402 over 30 mismatch samples at tt |
-| Model ones fraction | 0.481 (tt) | 0.481 | 0.493 (ss_cold) | | model, run; 0.468 to 0.523 at the 85 C ends, 0.467 to 0.524 at the supply and temperature ends with vcore at 1.08 and 1.32 V except the period-3 points |
+| Model ones fraction, at the trip that the loop has | 0.435 (ff_hot) | 0.479 | 0.499 (ss_cold) | | model, hand on commit 57ab436; 0.445 to 0.493 at the 85 C ends, below 0.45 at ff_hot and at tt and ff with 3.0 V, 85 C (Not met) |
+| Model trip point minus vbrk, and the loop's bracket of x(n) read 0 and read 1 | 176.1 (tt) | 176.1 (148.5 to 204.3) | 203.8 (ff_hot; 198.1 to 207.8) | mV | model and loop_fast, hand on commit 57ab436 |
 | Model one-step prediction of x(n+1), rms and largest, 31 iterations at 1 MS/s | | 1.53 and 3.72 | | mV | predict, extracted against the model, run |
 | Sequencer setup and hold slack after routing, slow and fast corners with a 5% derate | | 99.24 and 0.124 | | ns | seq_flow, ORFS, run; 0 routing violations |
 | Sequencer bench and reset test: failures, unknown outputs after reset | | 0 and 0 | | | seq_tb, Icarus, run |
 
 ## Entropy
 
-The figures here come from the model (model bench, hand run of `signoff run signoff/megrim.toml` on the sources of commit fc45197): 10^6 iterations of the map of each corner with the hold noise of both holds, which is an estimate from .noise because ngspice's transient carries no device noise, sliced at the trip point that the model measures on the slicer. Two estimates of the min-entropy are given for the same 10^6 bits. The model's mismatch samples judge the exponent alone and give no bits.
+The figures here come from the model (model bench, hand runs at the three corners and their ends on the sources of commit 57ab436): 10^6 iterations of the map of each corner with the hold noise of both holds, which is an estimate from .noise because ngspice's transient carries no device noise, sliced at the trip point that the model measures on megrim_fold run as in the loop, which loop_fast's own bits bracket. Two estimates of the min-entropy are given for the same 10^6 bits. The model's mismatch samples judge the exponent alone and give no bits.
 
 | Estimate, bit per raw bit | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| most-common-value estimate | 0.976 | 0.942 | 0.949 |
-| NIST SP 800-90B non-IID assessment (ea_non_iid) | 0.177 | 0.109 | 0.012 |
-| ones fraction | 0.493 | 0.481 | 0.483 |
+| most-common-value estimate | 0.993 | 0.938 | 0.820 |
+| NIST SP 800-90B non-IID assessment (ea_non_iid) | 0.179 | 0.108 | 0.033 |
+| ones fraction | 0.499 | 0.479 | 0.435 |
 
 At 85 C, where the slicer's threshold sits furthest above the break, the same figures are:
 
 | 85 C, vdda | tt, 3.0 V | tt, 3.6 V | ss, 3.0 V | ss, 3.6 V | ff, 3.0 V |
 |---|---|---|---|---|---|
-| most-common-value estimate | 0.906 | 0.989 | 0.930 | 0.971 | 0.948 |
-| NIST SP 800-90B non-IID assessment (ea_non_iid) | 0.023 | 0.077 | 0.042 | 0.123 | 0.013 |
-| ones fraction | 0.468 | 0.498 | 0.523 | 0.491 | 0.483 |
+| most-common-value estimate | 0.845 | 0.868 | 0.976 | 0.917 | 0.856 |
+| NIST SP 800-90B non-IID assessment (ea_non_iid) | 0.027 | 0.073 | 0.035 | 0.104 | 0.033 |
+| ones fraction | 0.445 | 0.453 | 0.493 | 0.472 | 0.449 |
 
 The most-common-value estimate reads only the bias of the bit. The bits of a chaotic map are also correlated from one iteration to the next, and the non-IID assessment, whose predictors see that, gives a far lower figure. A conditioning stage should therefore be sized on the non-IID figure.
 
-At ff_hot and at 85 C with vdda at 3.0 V the orbit splits into two bands that it visits in turn, and the raw bit is close to a strict alternation 1, 0, 1, 0. The threshold lies in the foot of the upper band, so the bit differs from the alternation only when x falls there, at most a tenth of the visits to that band, and that is all the entropy the bit carries: 0.012 to 0.023 bit per raw bit in the model. In the whole loop on transistors (loop_fast, 60 bits) the alternation broke often enough at ff_hot to leave no period (23 ones), twice at ff, 3.0 V, 85 C, and only once at tt, 3.0 V, 85 C, so there the bit carries no usable entropy. Neither health test of NIST SP 800-90B section 4.4 sees an alternation, which is balanced and never repeats a value, so an integrator who runs the source there needs a test of its own, for example on pairs of bits, and must not rely on the model's figures at those points.
+At ff_hot and at 85 C with vdda at 3.0 V the orbit splits into two bands that it visits in turn, and the raw bit is close to a strict alternation 1, 0, 1, 0. The threshold lies in the foot of the upper band, so the bit differs from the alternation only when x falls there, 13.1 % of the visits to that band at ff_hot, 10.2 % at ff, 3.0 V and 11.1 % at tt, 3.0 V, and that is all the entropy the bit carries: 0.027 to 0.033 bit per raw bit in the model (its orbits at the trip above, sliced by a throwaway script). In the whole loop on transistors (loop_fast, 60 bits) the alternation broke often enough at ff_hot to leave no period (23 ones), twice at ff, 3.0 V, 85 C, and only once at tt, 3.0 V, 85 C, so there the bit carries no usable entropy. Neither health test of NIST SP 800-90B section 4.4 sees an alternation, which is balanced and never repeats a value, so an integrator who runs the source there needs a test of its own, for example on pairs of bits, and must not rely on the model's figures at those points.
 
 Against the break point vbrk the bit would be biased towards one, because the map's rising slope a and falling slope -b satisfy a(b - 1) < 1 over most of the orbit, so most zeros are followed by a one (ones fractions of 0.635 to 0.662 on the DC maps). The comparator therefore slices against vthr, which the break replica holds 139 to 204 mV above vbrk at the three corners and 122 to 231 mV over their supply and temperature ends, near the orbit's median in the cold and in the foot of the upper band at 85 C. The balance costs entropy. On the same orbits sliced at vbrk the non-IID assessment gives 0.160, 0.140 and 0.071 at tt, ss_cold and ff_hot, 0.074 at tt, 85 C, 3.0 V and 0.046 at ff, 85 C, 3.0 V (scratch slicing of the model's orbits; design notes, Threshold in the upper band at 85 C).
 
@@ -163,12 +164,13 @@ The composite map, the loop's stretch and the power are drawn by `make datasheet
 
 signoff/pending lists everything not met, with its best figure and the attempts made. Of the specification's rows:
 
-- map_ones: against vbrk the DC map's ones fraction is 0.635 to 0.662; the bit is balanced against vthr instead (model_ones and model_ones_hot_ends are met).
+- map_ones: against vbrk the DC map's ones fraction is 0.635 to 0.662; the bit is balanced against vthr instead, within 0.45 to 0.55 at tt and ss_cold but not at ff_hot (model_ones).
+- model_ones and model_ones_hot_ends: counted at the trip that the loop has, the model's ones fraction is 0.435 at ff_hot, 0.445 at tt, 3.0 V, 85 C and 0.449 at ff, 3.0 V, 85 C, against 0.45. The threshold stage was set against an earlier trip search that read up to 21 mV under the loop's trip. Three stage changes that met these points were each left out, because they took the raw bit into a strict alternation at ff, 3.0 V, 85 C or at ff_hot, or missed ff_hot (design notes, The model's trip against the loop's).
 - fast_bit_period_hot_low, a row of the project's own: at tt, 3.0 V, 85 C the loop's 60 raw bits alternate 1, 0 but for one bit, a period of 2 against at least 17, and the bit carries no usable entropy there (see Entropy); at ff, 3.0 V, 85 C the period is 20.
-- model_ones_vcore_ends, a row of the project's own: 0.333 at the eight points with a period-3 orbit (at -40 C with 3.6 V, and at tt, -40 C, 3.0 V) and 0.376 and 0.388 at ff, -40 C, 3.0 V, close to that cycle; the other 14 points give 0.467 to 0.524.
+- model_ones_vcore_ends, a row of the project's own: 0.333 at the eight points with a period-3 orbit (at -40 C with 3.6 V, and at tt, -40 C, 3.0 V), 0.378 and 0.390 at ff, -40 C, 3.0 V, close to that cycle, and the 85 C points of model_ones at both vcore ends; the other 8 points give 0.453 to 0.499.
 - map_lyapunov_ends and map_ones_ends: six of the twelve supply and temperature ends have an exponent below 0.2, all at -40 C or at ff, 85 C and 3.0 V, and no end has a ones fraction inside 0.45 to 0.55. Between the ends the map is also periodic over part of the cold range, for example at tt, 3.3 V, -20 C.
 - map_ones_mismatch and map_lyapunov_mismatch: in 30 mismatch samples at tt the ones fraction against vbrk is 0.615 to 0.662, and one sample's DC map gives an exponent of 0.168 (0.339 to 0.404 in the others); the model gives that sample 0.322, and model_lyapunov_mismatch is met.
 - skew_c2_ends: with bias_c 1 ns early, C2 moves by 1.174 mV at tt, -40 C, 3.6 V, 1.18 mV at ff, -40 C, 3.0 V and 1.918 mV at ff, -40 C, 3.6 V, against 1 mV.
-- The stretch row fast_power is missed: 99.0 uW at 1 MS/s against 30 uW. The other stretch row, the model's most-common-value min-entropy, is met (0.942 to 0.976 against 0.8); the non-IID figure above is far lower.
+- The stretch row fast_power is missed: 99.0 uW at 1 MS/s against 30 uW. The other stretch row, the model's most-common-value min-entropy, is met (0.820 to 0.993 against 0.8, at its edge at ff_hot); the non-IID figure above is far lower.
 
 Budgets of the plan that are not met, with no row failing on them: the map's shape box (peak height, slopes, a(b - 1), the third iterate of the peak, and M1's and M5's saturation over the orbit), M3's headroom and the orbit margin at ss_cold, the replica's offset from the peak (up to 24 mV against 10 mV), the supply dependence of the peak (0.27 to 0.31 V/V against 0.05), the settling, TG1 injection and comparator kick budgets, and the level shifter's charge per edge. The comparator slices against vthr above the break, not at the break as specified, until the map is balanced there, and the non-IID figures under Entropy show what that costs. Five redesigns of the map were screened and none kept (design notes, Map redesign attempts).
