@@ -89,7 +89,7 @@ The loop core (fold_core: map, buffer, TG1, TG2, the clear switch, C1 and C2) is
 | model_ones_vcore_ends: the same at the 12 ends with vcore at 1.08 and 1.32 V (model) | 0.45 to 0.55 | 0.453 to 0.499 at 8 of the 24 points; 0.333 at the eight period-3 points, 0.378 and 0.390 at ff, -40 C, 3.0 V, and 0.444 to 0.450 at tt and ff, 85 C, 3.0 V and 0.435 at ff, 85 C, 3.6 V, unmet | | |
 | model_min_entropy: most-common-value estimate (model), stretch | at least 0.8 | 0.938 | 0.993 | 0.820 |
 | model_nist, model_nist_hot_ends: ea_non_iid on the same bits (model) | above 0 (at least 0.001) | 0.108 | 0.179 | 0.033; 0.027 to 0.104 at the 85 C ends |
-| model_trip_loop, model_trip_loop_hot_low: the model's trip outside the loop's bracket of x(n) read 0 and 1 (loop_fast) | at most 3 mV | 0 mV (176.1 mV above vbrk, inside 148.5 to 204.3); 0 mV at 3.0 V, 85 C (233.7, inside 222.2 to 234.0) | | 0 mV (203.8, inside 198.1 to 207.8); 0 mV at ff, 3.0 V, 85 C (234.5, inside 227.1 to 240.4) |
+| model_trip_loop, model_trip_loop_hot_low: the model's trip outside the loop's bracket of x(n) read 0 and 1 (loop_fast) | at most 3 mV | 0 mV (176.1 mV above vbrk, inside 148.5 to 204.3); 0 mV at 3.0 V, 85 C (233.7, inside 222.2 to 234.0) | 0 mV (142.2, inside 135.7 to 155.1; CI run on commit 242d2d2) | 0 mV (203.8, inside 198.1 to 207.8); 0 mV at ff, 3.0 V, 85 C (234.5, inside 227.1 to 240.4) |
 | predict_rms: the model's one-step prediction against the loop at 1 MS/s (predict, extracted core) | at most 5 mV | 1.53 mV | | |
 | seq_bench, seq_reset: failures and unknown outputs (seq_tb, Icarus) | 0 | 0 and 0 | | |
 | flow_setup, flow_hold, flow_route: after ORFS routing, slow and fast with a 5% derate (seq_flow) | slack at least 0, no violations | 99.24 ns, 0.124 ns, 0 | | |
@@ -146,7 +146,7 @@ Longer runs stay off CI, and each writes its table into doc/ with every miss: `m
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with the kit's OSDI models, Icarus Verilog, KLayout with the kit's PCell library and the IHP SG13G2 kit in $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`.ci/run` prints its wall time, its CPU time (bash's `times` for make, signoff and every simulation under them) and the time of each bench and fault, summed from the run folders. On a clean clone of commit 14ecaf6 it took 1230 s of wall time and 8159 CPU-seconds on this machine's 8 cores, alone on the machine, against an aim of 10,000; loop_fast (13 runs, about 5 minutes each) took 3683 s of it, the slicer (30 samples) 1358 s and the model (33 runs) 1034 s. The CPU time of one and the same run moves by about 7% here. The map bench's 30 mismatch samples, added for map_lyapunov_mismatch and map_ones_mismatch, take about 200 s more; on a clean clone of commit e7f7774, which has them, CI took 1337 s of wall time and 8871 CPU-seconds, loop_fast 4392 s of it. Commit c787af1, before the model's samples were shortened, took 9582 CPU-seconds on 8 cores and, under `taskset -c 0,1 bash .ci/run` on two of the cores, 4538 s of wall time and 8812 CPU-seconds, with the same figures in every row (design notes, CI run time). The row model_ones_hot_ends adds six whole model runs at the 85 C ends, each about 75 s on one core (model bench, hand run on commit a203d91). On a clean clone of commit c28bbd2 CI took 1965 s of wall time and 13,598 CPU-seconds on 8 cores, over the aim, with loop_fast at 5833 s, the slicer at 2075 s and the model at 1861 s; the same slicer run takes about 5% longer with the present threshold stage than with the first one on that machine on the same day, so most of the rise is the machine's, and signoff/pending keeps the item open (ci_cpu_time). On a clean clone of commit def30f6, with two more loop_fast runs and 24 more model runs for the rows of the raw bit's period at 85 C and 3.0 V and of the model over vcore, CI took 2177 s of wall time and 15,318 CPU-seconds on 8 cores.
+`.ci/run` prints its wall time, its CPU time (bash's `times` for make, signoff and every simulation under them) and the time of each bench and fault, summed from the run folders. On a clean clone of commit 14ecaf6 it took 1230 s of wall time and 8159 CPU-seconds on this machine's 8 cores, alone on the machine, against an aim of 10,000; loop_fast (13 runs, about 5 minutes each) took 3683 s of it, the slicer (30 samples) 1358 s and the model (33 runs) 1034 s. The CPU time of one and the same run moves by about 7% here. The map bench's 30 mismatch samples, added for map_lyapunov_mismatch and map_ones_mismatch, take about 200 s more; on a clean clone of commit e7f7774, which has them, CI took 1337 s of wall time and 8871 CPU-seconds, loop_fast 4392 s of it. Commit c787af1, before the model's samples were shortened, took 9582 CPU-seconds on 8 cores and, under `taskset -c 0,1 bash .ci/run` on two of the cores, 4538 s of wall time and 8812 CPU-seconds, with the same figures in every row (design notes, CI run time). The row model_ones_hot_ends adds six whole model runs at the 85 C ends, each about 75 s on one core (model bench, hand run on commit a203d91). On a clean clone of commit c28bbd2 CI took 1965 s of wall time and 13,598 CPU-seconds on 8 cores, over the aim, with loop_fast at 5833 s, the slicer at 2075 s and the model at 1861 s; the same slicer run takes about 5% longer with the present threshold stage than with the first one on that machine on the same day, so most of the rise is the machine's, and signoff/pending keeps the item open (ci_cpu_time). On a clean clone of commit def30f6, with two more loop_fast runs and 24 more model runs for the rows of the raw bit's period at 85 C and 3.0 V and of the model over vcore, CI took 2177 s of wall time and 15,318 CPU-seconds on 8 cores. On a clean clone of commit 242d2d2, whose model trip search runs megrim_fold with its level shifters as the loop does, in every model run at a corner and beside loop_fast, CI took 3548 s of wall time and 22,471 CPU-seconds on 8 cores, the model 7852 s and loop_fast 7824 s of it; signoff/pending keeps the item open (ci_cpu_time).
 
 ## Layout of the repository
 

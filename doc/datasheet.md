@@ -98,7 +98,7 @@ Sources: "run" is the whole sign-off of megrim.toml, `signoff run signoff/megrim
 | Lowest orbit point above the buffer's floor | 66 (ss_cold) | 209 | 373 (ff_hot) | mV | map, extracted, run |
 | vbrk minus the map's peak | -14.4 (ss_cold) | 7.3 | 28.7 (ff_hot) | mV | map, extracted, run |
 | Threshold step vthr minus vbrk | 139.3 (ss_cold) | 180.2 | 204.0 (ff_hot) | mV | map, extracted, run; 122 to 231 mV at the supply and temperature ends (map, run) |
-| Comparator trip point minus vthr | 1.4 (tt) | 1.4 | 13.0 (ss_cold) | mV | slicer, schematic with the extracted core, hand; -11.1 to +20.5 mV at the supply and temperature ends |
+| Comparator trip point minus vthr | 1.4 (tt) | 1.4 | 13.0 (ss_cold) | mV | slicer, schematic with the extracted core, hand; -11.1 to +20.5 mV at the supply and temperature ends; at ff_hot, ss_cold and tt, 3.0 V, 85 C the loop trips 4.3 to 9.9 mV lower (signoff/pending, slicer_bench_trip) |
 | Change of f(c) per volt of vdda | 0.27 (ff_hot) | 0.27 | 0.30 (ss_cold) | V/V | map, extracted, run |
 | Tracking error max abs(x(n+1) - f(x(n))) at 1 MS/s | 5.43 (ss_cold) | 6.55 | 7.54 (ff_hot) | mV | loop_fast, extracted, run |
 | Tracking error at 50 kS/s, 8 iterations | 5.24 (ss_cold) | 6.20 | 7.41 (ff_hot) | mV | loop_slow, extracted, run |
