@@ -587,7 +587,7 @@ def hold_for_x(swept, y, reach=HOLD_REACH):
 
 
 def trip_search(directory, header, netlist, vthr, hold_of):
-    """The slicer's trip point against the replica's DC threshold, in three passes, each finer than the last.
+    """The slicer's trip point against the replica's DC threshold, in the passes of TRIP_PASSES, each finer than the last.
 
     A pass's levels are levels of x, which hold_of turns into the levels of C2 that the deck forces;
     the trip is read from x on C1 at each strobe. x on C1 lies a few mV from the buffer's DC output,
